@@ -1,0 +1,61 @@
+* Phase-noise deck body. The pnoise command puts the header and the cells ahead of it, and after
+* it the band's parameters (b0 b1), vctl and the control source.
+* At DC the ring rests with every stage at mid-transition. For .noise each stage node is shorted
+* to ground by a large capacitor, which opens the ring for the analysis and leaves the DC point
+* alone; the current in the capacitor on the first node is that stage's own noise at that bias.
+.include benches/vco.inc
+.param en0={vsup} cshort=1u iac=0
+
+* AC SHORTS ON THE STAGE NODES
+cshort1 xdut.xring.n1 sense1 {cshort}
+vsense1 sense1 0 0
+hsense1 stage1 0 vsense1 1
+cshort2 xdut.xring.n2 0 {cshort}
+cshort3 xdut.xring.n3 0 {cshort}
+cshort4 xdut.xring.n4 0 {cshort}
+cshort5 xdut.ro 0 {cshort}
+iinject 0 xdut.xring.n1 dc 0 ac {iac}
+
+.control
+* bias nodes at two controls: their slope gives gm/I of the bias devices
+op
+let vbn = v(xdut.ictl)
+let vbp = v(xdut.vring) - v(xdut.xring.vbp)
+let vring = v(xdut.vring)
+let vctl = v(vctrl_src)
+let vctl_up = 1.02 * vctl
+echo "vbn = $&vbn"
+echo "vbp = $&vbp"
+echo "vring = $&vring"
+echo "vctl = $&vctl"
+alterparam vctl = $&vctl_up
+reset
+op
+let vbn_up = v(xdut.ictl)
+let vbp_up = v(xdut.vring) - v(xdut.xring.vbp)
+echo "vbn_up = $&vbn_up"
+echo "vbp_up = $&vbp_up"
+echo "vctl_up = $&vctl_up"
+alterparam vctl = $&vctl
+reset
+
+* noise densities around 1 MHz
+noise v(stage1) vctl dec 10 500k 2meg
+wrdata noise_stage.txt onoise_spectrum
+noise v(xdut.ictl) vctl dec 10 500k 2meg
+wrdata noise_vbn.txt onoise_spectrum
+noise v(xdut.vring, xdut.xring.vbp) vctl dec 10 500k 2meg
+wrdata noise_vbp.txt onoise_spectrum
+noise v(xdut.vring) vctl dec 10 500k 2meg
+wrdata noise_vring.txt onoise_spectrum
+
+* stage node capacitance, with its neighbours shorted
+alterparam cshort = 1e-18
+alterparam iac = 1
+reset
+ac lin 1 100meg 100meg
+let node_re = re(v(xdut.xring.n1))
+let node_im = im(v(xdut.xring.n1))
+echo "node_re = $&node_re"
+echo "node_im = $&node_im"
+.endc

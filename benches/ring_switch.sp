@@ -1,0 +1,51 @@
+band switch on-resistance, unit capacitance and the stage node's load
+* copies of the unit switch and unit capacitor of the ring's band bank
+VG g 0 {vdd}
+VD d 0 10m
+XSW d g 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=1.52p pd=8.76u ps=8.76u
+VC c 0 DC 0 AC 1
+XCU c 0 cap_cmim w=4u l=4u
+
+* RING HELD AT MID-RAIL
+* every stage node held at 0.4 V; the AC current of VN2 is the whole load of N2, band 0
+VRR vrr 0 0.8
+VLS vrr vrr_ls 0
+ICT 0 ictl 80u
+Xr vrr 0 ictl 0 0 ro ring
+Xls vdd vrr_ls 0 vdd ro out lshift
+VDD vdd 0 {vdd}
+VN1 xr.n1 0 0.4
+VN2 xr.n2 0 DC 0.4 AC 1
+VN3 xr.n3 0 0.4
+VN4 xr.n4 0 0.4
+VN5 ro 0 0.4
+
+.control
+op
+let ron = 10m/(-i(VD))
+echo "ron_ohm = $&ron"
+set ronv = "$&ron"
+let cdrain = 1e15*(@n.xr.xmpi2.nsg13_lv_pmos[cdd] + @n.xr.xmni2.nsg13_lv_nmos[cdd])
+let cgate = 1e15*(@n.xr.xmpi3.nsg13_lv_pmos[cgg] + @n.xr.xmni3.nsg13_lv_nmos[cgg])
+let cdummy = 1e15*(@n.xr.xmdp2.nsg13_lv_pmos[cgg] + @n.xr.xmdn2.nsg13_lv_nmos[cgg])
+let cswu = 1e15*@n.xr.xmsu2.nsg13_lv_nmos[cdd]
+let csw2u = 1e15*@n.xr.xms2u2.nsg13_lv_nmos[cdd]
+let cpnode = 1e15*(@n.xr.xmps2.nsg13_lv_pmos[cdd] + @n.xr.xmpi2.nsg13_lv_pmos[css])
+let csnode = 1e15*(@n.xr.xmns2.nsg13_lv_nmos[cdd] + @n.xr.xmni2.nsg13_lv_nmos[css])
+echo "load_drains_ff = $&cdrain"
+echo "load_next_gates_ff = $&cgate"
+echo "load_dummy_ff = $&cdummy"
+echo "switch_u_off_ff = $&cswu"
+echo "switch_2u_off_ff = $&csw2u"
+echo "inner_p_ff = $&cpnode"
+echo "inner_s_ff = $&csnode"
+ac lin 1 1e6 1e6
+let cu = -imag(i(VC))/(2*pi*1e6)
+let tau = $ronv*real(cu)*1e12
+let cu_ff = real(cu)*1e15
+echo "cu_ff = $&cu_ff"
+echo "ron_cu_ps = $&tau"
+let cn2 = 1e15*abs(imag(i(VN2)))/(2*pi*1e6)
+echo "load_n2_total_ff = $&cn2"
+.endc
+.end

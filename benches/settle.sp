@@ -1,0 +1,21 @@
+hagvco settling after enable: band 3 at 0.15 V and band 0 at 0.45 V
+.include benches/vco.inc
+.param vctl=0.15
+vctl vctrl_src 0 {vctl}
+
+.control
+save out
+alterparam b0=1
+alterparam b1=1
+alterparam vctl=0.15
+reset
+tran 10p 620n
+wrdata settle_lo.txt v(out)
+alterparam b0=0
+alterparam b1=0
+alterparam vctl=0.45
+reset
+tran 10p 620n
+wrdata settle_hi.txt v(out)
+.endc
+.end

@@ -1,0 +1,15 @@
+hagvco start-up: VDD ramped from zero in 1 us, EN on VDD, band 3, control 0.15 V
+.include benches/vco.inc
+.param vsup0=0 tramp=1u ten=0 ten_edge=1u b0=1 b1=1
+vctl vctrl_src 0 0.15
+
+.control
+save xdut.vring vref
+tran 10p 2u
+meas tran rail avg v(xdut.vring) from=1.95u to=2u
+meas tran ref avg v(vref) from=1.95u to=2u
+let rail_err = 100 * abs(rail - ref) / ref
+echo "rail_err_pct = $&rail_err"
+echo "rail_v = $&rail"
+.endc
+.end

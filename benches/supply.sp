@@ -1,0 +1,25 @@
+hagvco supply: bands 0 and 3, control 0.30 V, VDD 1.08, 1.20 and 1.32 V with B and EN on VDD
+.include benches/vco.inc
+.param vsup=1.2
+vctl vctrl_src 0 0.30
+
+.control
+save out
+foreach band 0 3
+  if $band = 0
+    alterparam b0=0
+    alterparam b1=0
+  else
+    alterparam b0=1
+    alterparam b1=1
+  end
+  foreach volts 1.08 1.20 1.32
+    alterparam vsup=$volts
+    alterparam vsup0=$volts
+    reset
+    tran 10p 310n
+    wrdata supply_b{$band}_{$volts}.txt v(out)
+  end
+end
+.endc
+.end

@@ -1,0 +1,112 @@
+"""Figures of the VCO's plain decks, from the tables they write in $SIGNOFF_DIR.
+
+python3 -m measure.post BENCH [FOLDER]
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import edges, loopgain
+from .spiceout import SimulationError, figures, read_table
+
+VSUP_MID = 0.5      # crossings at half the supply
+EN_RISE = 20e-9     # func and settle decks: EN rises here
+SETTLE_AT = 200e-9  # settling row: frequency from 200 ns after EN
+
+
+def func(folder, vsup):
+    """Frequency, swing and duty at OUT, and the standby current before EN rises."""
+    time, out, supply = read_table(folder / "func.txt", 3).T
+    rises = edges.crossings(time, out, VSUP_MID * vsup)
+    window = edges.settled_window(rises, EN_RISE + SETTLE_AT)
+    standby = -edges.mean(time, supply, 5e-9, EN_RISE - 2e-9)
+    return {
+        "f_mhz": edges.frequency(window) / 1e6,
+        "swing_pct": 100.0 * edges.swing(time, out, window) / vsup,
+        "duty_pct": edges.duty(time, out, VSUP_MID * vsup, window),
+        "standby_ua": standby * 1e6,
+    }
+
+
+def settle(folder, vsup):
+    """Largest single-period error from 200 ns after EN on, against the mean of the last 16 periods."""
+    result = {}
+    for case in ("lo", "hi"):
+        time, out = read_table(folder / f"settle_{case}.txt", 2).T
+        rises = edges.crossings(time, out, VSUP_MID * vsup)
+        final_window = rises[-(edges.MEAN_PERIODS + 1):]
+        if len(final_window) < edges.MEAN_PERIODS + 1 or final_window[0] < EN_RISE + 2 * SETTLE_AT:
+            raise SimulationError(f"settle_{case}: too few periods for the final value")
+        final = edges.frequency(final_window)
+        errors = edges.period_errors(rises, EN_RISE + SETTLE_AT, final)
+        ripple = edges.period_errors(final_window, final_window[0], final)
+        result[f"err_{case}_pct"] = float(np.max(np.abs(errors)))
+        result[f"ripple_{case}_pct"] = float(np.max(np.abs(ripple)))
+        result[f"f_{case}_mhz"] = final / 1e6
+    return result
+
+
+def supply(folder, vsup):
+    """Largest minus smallest frequency over the supply sweep, as a share of the mean, per band."""
+    result = {}
+    for band in (0, 3):
+        found = []
+        for volts in (1.08, 1.20, 1.32):
+            time, out = read_table(folder / f"supply_b{band}_{volts:.2f}.txt", 2).T
+            rises = edges.crossings(time, out, VSUP_MID * volts)
+            found.append(edges.frequency(edges.settled_window(rises, EN_RISE + SETTLE_AT)))
+        result[f"dfs_b{band}_pct"] = 100.0 * (max(found) - min(found)) / np.mean(found)
+        result[f"f_b{band}_mhz"] = float(np.mean(found)) / 1e6
+    return result
+
+
+STEP_AT = 250e-9     # loopstep deck: VREF steps here
+
+
+def loopstep(folder, vsup):
+    """Overshoot of the ring rail after a VREF step, the rail averaged over each ring period, in %
+    of the step it settles to."""
+    result = {}
+    for control, case in (("0.15", "lo"), ("0.45", "hi")):
+        time, out, rail = read_table(folder / f"loopstep_{control}.txt", 3).T
+        averages = edges.period_means(time, rail, edges.crossings(time, out, VSUP_MID * vsup))
+        result[f"reg_overshoot_{case}_pct"] = edges.overshoot(averages, STEP_AT)
+    return result
+
+
+def loops(folder, vsup):
+    """Phase margin and unity-gain frequency of both loops at the lowest and highest ring current."""
+    result = {}
+    for control, case in (("0.15", "lo"), ("0.45", "hi")):
+        voltage, current = (folder / f"loops_{control}_{run}.txt" for run in ("v", "i"))
+        freq, vectors = loopgain.read_ac(voltage, 6)
+        freq_i, injected = loopgain.read_ac(current, 6)
+        if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
+            raise SimulationError(f"loops at {control} V: the two probe runs have different frequencies")
+        for loop, first in (("vtoi", 0), ("reg", 3)):
+            gain = loopgain.loop_gain(*vectors[first:first + 3], injected[first + 2])
+            margin, crossover = loopgain.margin(freq, gain)
+            result[f"{loop}_pm_{case}_deg"] = margin
+            result[f"{loop}_ugf_{case}_mhz"] = crossover / 1e6
+    return result
+
+
+BENCHES = {"func": func, "settle": settle, "supply": supply, "loops": loops, "loopstep": loopstep}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}} [FOLDER]")
+    folder = Path(argv[2] if len(argv) == 3 else os.environ["SIGNOFF_DIR"])
+    vsup = float(os.environ["SIGNOFF_VDD"])
+    try:
+        figures(BENCHES[argv[1]](folder, vsup))
+    except SimulationError as error:
+        raise SystemExit(f"{argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,110 @@
+import numpy as np
+import pytest
+
+from measure import post, power, tune
+from measure.spiceout import SimulationError, read_table
+
+
+def clock(segments, stop, vsup=1.2, step=2e-12, duty=0.5):
+    """A clock at OUT whose frequency steps: segments lists (start time, Hz); phase stays continuous."""
+    time = np.arange(0.0, stop, step)
+    rate = np.zeros_like(time)
+    for start, hertz in segments:
+        rate[time >= start] = hertz
+    phase = np.cumsum(rate) * step
+    volts = vsup * (np.mod(phase, 1.0) < duty)
+    return time, volts.astype(float)
+
+
+def write(path, *columns):
+    """A wrdata table: the time repeated before each vector."""
+    time = columns[0]
+    rows = np.column_stack([part for vector in columns[1:] for part in (time, vector)])
+    np.savetxt(path, rows, fmt="%.10e")
+
+
+def test_func_known(tmp_path):
+    time, out = clock([(0, 0), (post.EN_RISE, 500e6)], 330e-9, duty=0.45)
+    supply = np.where(time < post.EN_RISE, -50e-6, -1e-3)
+    write(tmp_path / "func.txt", time, out, supply)
+    found = post.func(tmp_path, 1.2)
+    assert found["f_mhz"] == pytest.approx(500, rel=1e-3)
+    assert found["duty_pct"] == pytest.approx(45, abs=0.2)
+    assert found["swing_pct"] == pytest.approx(100)
+    assert found["standby_ua"] == pytest.approx(50)
+
+
+def test_func_missing_and_garbled(tmp_path):
+    with pytest.raises(SimulationError):
+        post.func(tmp_path, 1.2)
+    (tmp_path / "func.txt").write_text("0.0 0.0 0.0 1.2\n1e-12 0.1 1e-12 oops\n")
+    with pytest.raises(SimulationError):
+        post.func(tmp_path, 1.2)
+
+
+def test_settle_single_period_error(tmp_path):
+    # lo: 2% low until 210 ns, then right; hi: settled at once. The error is that of one late period.
+    for case, late in (("lo", 0.98), ("hi", 1.0)):
+        time, out = clock([(0, 0), (post.EN_RISE, 400e6 * late), (230e-9, 400e6)], 620e-9)
+        write(tmp_path / f"settle_{case}.txt", time, out)
+    found = post.settle(tmp_path, 1.2)
+    assert 1.5 < found["err_lo_pct"] <= 2.1
+    assert found["err_hi_pct"] < 0.1
+    assert found["f_lo_mhz"] == pytest.approx(400, rel=1e-3)
+
+
+def test_supply_worst_in_both_orders(tmp_path):
+    for band, hertz in ((0, (1.00e9, 1.01e9, 1.02e9)), (3, (0.51e9, 0.50e9, 0.50e9))):
+        for volts, value in zip((1.08, 1.20, 1.32), hertz):
+            time, out = clock([(0, 0), (post.EN_RISE, value)], 310e-9, vsup=volts)
+            write(tmp_path / f"supply_b{band}_{volts:.2f}.txt", time, out)
+    found = post.supply(tmp_path, 1.2)
+    assert found["dfs_b0_pct"] == pytest.approx(2.0, rel=0.01)
+    assert found["dfs_b3_pct"] == pytest.approx(100 * 0.01 / 0.50333, rel=0.01)
+
+
+def test_tune_staircase_known(tmp_path):
+    want = [300e6, 420e6, 540e6, 660e6, 780e6]
+    starts = tune.schedule()
+    segments = [(0, 0), (tune.EN_AT, want[0])] + [(start, hertz) for start, hertz in zip(starts[1:], want[1:])]
+    time, out = clock(segments, tune.stop_time())
+    found = tune.band_frequencies(time, out, 1.2)
+    assert found == pytest.approx([hertz / 1e6 for hertz in want], rel=1e-3)
+
+
+def test_tune_figures_of_known_table():
+    bands = [[700 + 200 * k for k in range(5)], [500 + 120 * k for k in range(5)],
+             [380 + 90 * k for k in range(5)], [300 + 70 * k for k in range(5)]]
+    found = tune.figures_of(bands)
+    assert found["f_b2_v3_mhz"] == 650
+    assert found["f_lo_mhz"] == 300 and found["f_hi_mhz"] == 1500
+    assert found["overlap_01_pct"] == pytest.approx(100 * (980 - 700) / 480)
+    assert found["lin_b1_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_tune_staircase_source():
+    source = tune.staircase()
+    assert source.startswith("vctl vctrl_src 0 pwl(0 0.15 ")
+    assert source.rstrip(")").split()[-1] == "0.45"
+
+
+def test_power_band_choice_both_orders():
+    assert power.choose_band([1500, 1100, 900, 700]) == 2
+    assert power.choose_band([700, 900, 1100, 1500]) == 3
+    with pytest.raises(SimulationError):
+        power.choose_band([700, 600, 500, 400])
+
+
+def test_power_secant_known_line():
+    line = lambda x: 200 + 2000 * x
+    assert power.secant([(0.30, line(0.30)), (0.45, line(0.45))]) == pytest.approx(0.30)
+    assert power.secant([(0.45, line(0.45)), (0.30, line(0.30))]) == pytest.approx(0.30)
+    assert power.secant([(0.2, 100), (0.3, 200)]) == power.CONTROL_RANGE[1]
+
+
+def test_read_table_counts_columns(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("0 1 0 2\n1 1 1 2\n")
+    assert read_table(path, 3).shape == (2, 3)
+    with pytest.raises(SimulationError):
+        read_table(path, 2)

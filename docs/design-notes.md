@@ -1,0 +1,52 @@
+# Design notes
+
+Each failure met while designing the blocks, with its cause and the fix. Figures are from block
+benches run with `signoff sim` at the corner named.
+
+## vtoi
+
+- **Mirror in triode.** The first cascode bias diode (2u/1u) left the mirror devices at a
+  source-drain voltage of 0.13 V, in triode, so ICTL read 0.8% under the R_V leg and moved 2.5%
+  with its output voltage. A narrower, longer diode (1u/1.2u) and longer cascodes (80u/0.4u) fixed it.
+- **Input device in triode at 0.15 V.** 1u/2u loads put the OTA's diode node at 0.48 V and the
+  VCTRL-side input device 60 mV into triode; ICTL tracked VCTRL 6% high. Wider loads (4u/2u) and
+  a narrower pair (20u/1u, more source-gate voltage) fixed it.
+- **Longer pair cost phase margin.** A 40u/2u pair added 4 dB of OTA gain, but its gate
+  capacitance on the R_V node brought that pole down to about 60 MHz, and the margin at 0.45 V
+  fell to 55 degrees. We went back to 20u/1u.
+- **OTA output at its ceiling.** At 0.15 V control a 10u/0.5u gain device with 1 kohm
+  degeneration needed 0.40 V of gate, pushing the output-side input device into triode. A 40u/1u
+  gain device needs 0.33 V.
+- **Restart overshoot.** Slewing the compensated gain gate up from ground at 10 uA into 1.2 pF
+  takes too long for the settling row, so EN low now parks the gate on a replica bias (NBIAS)
+  instead of grounding it. The OTA still drives its whole tail while the mirror gate falls from
+  VDD, and ICTL overshoots 13 to 20% for about 30 ns after EN at 0.15 V control. Parking the gate
+  at the 20 uA point rather than 40 uA reduced the overshoot from 38%; it is not removed.
+- **EN off differs from the plan.** The cascode gates are not cut with EN low: cutting them would
+  make the gate fall 0.7 V on 5 uA at every enable. The tail, the gain device's source and the
+  mirror gates are switched instead, and ICTL is 0.2 nA at tt with EN low.
+
+## ringreg
+
+- **Latched operating point.** A 2u/2u PMOS load sat 0.8 V below VDD, put the feedback input
+  device in triode, and the loop latched with VRING at 1.19 V. A wide load (5u/1u) fixed it.
+- **Line regulation of -0.6%.** The sg13_lv NMOS Early voltage is only 1.2 to 2.3 V at the
+  pair's drain voltages, even at L = 2 um, so the OTA gain is about 25 and the error follows the
+  difference of the two halves' drain voltages. A 2u/2u pair and a load whose source-gate voltage
+  equals the pass device's at mid load brought it to -0.05% and +0.08% at the two ring loads.
+- **Injector leakage.** Driving the start-up injector straight from its sense node (0.04 to
+  0.13 V in operation) leaked nanoamperes into the pass gate and moved the line regulation by
+  0.03%. Two inverters now hold START at 0 V.
+- **Supply-dependent release threshold.** A weak PMOS reference with its gate on VSS grew 2.25
+  times from 1.08 to 1.32 V at ss_cold, crossed the copy of I_B, and left the start-up half on
+  (VRING 22 mV high). The reference is now an NMOS gated by VREF.
+- **Narrow copy device.** A 1.6u copy of the 8u bias diode lost about half its current at
+  ss_cold through the narrow-width threshold shift, so the release point sat at 100% of I_B. The
+  copy is now identical to the diode and the ratio is set in the PMOS mirror.
+- **Slow start from zero.** At ss_cold the rail was still 1.6% low 1 us after release, because
+  the tail at threshold current had to slew the pass gate through 2 pF. A pass-gate pull-down
+  inside the start-up (XSU10) and a 1 pF Miller capacitor fixed it.
+- **Bench artefact.** `.ic` with `uic` left the Miller capacitor's inner node and the devices'
+  internal nodes at 0 V, and the zero state then started itself with no start-up. The zero-state
+  benches use `.ic` without `uic`: the nodes are held through the operating point and released
+  at t = 0.
