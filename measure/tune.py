@@ -63,6 +63,14 @@ def figures_of(bands):
     return result
 
 
+def table(bands):
+    """The tuning table as text: a row a band, a column a control point, in MHz."""
+    head = "band " + "".join(f"{volts:>9.3f} V" for volts in CONTROL)
+    rows = [head] + [f"{band:>4} " + "".join(f"{value:>9.1f}  " for value in points)
+                     for band, points in enumerate(bands)]
+    return "\n".join(rows) + "\n"
+
+
 def main():
     header, netlist, folder = ngspice.environment()
     vsup = float(os.environ["SIGNOFF_VDD"])
@@ -77,6 +85,7 @@ def main():
     for deck in decks:
         time, out = read_table(deck.parent / "tune.txt", 2).T
         bands.append(band_frequencies(time, out, vsup))
+    (folder / "tune_table.txt").write_text(table(bands))
     figures(figures_of(bands))
 
 

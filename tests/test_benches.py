@@ -82,6 +82,15 @@ def test_tune_figures_of_known_table():
     assert found["lin_b1_pct"] == pytest.approx(0, abs=1e-9)
 
 
+def test_tune_table_rows_are_bands():
+    bands = [[700 + 200 * k for k in range(5)], [500 + 120 * k for k in range(5)],
+             [380 + 90 * k for k in range(5)], [300 + 70 * k for k in range(5)]]
+    lines = tune.table(bands).splitlines()
+    assert len(lines) == 5 and "0.150 V" in lines[0] and "0.450 V" in lines[0]
+    assert lines[1].split() == ["0", "700.0", "900.0", "1100.0", "1300.0", "1500.0"]
+    assert lines[4].split()[1] == "300.0"
+
+
 def test_tune_staircase_source():
     source = tune.staircase()
     assert source.startswith("vctl vctrl_src 0 pwl(0 0.15 ")

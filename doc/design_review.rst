@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first circuit, each time by working concrete
+cases through the specification and the plan, without simulation. Each case that held is listed
+below with its fix and the run that covers it. Figures for each run are in ``docs/review.md``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A PMOS-input OTA cannot pull a PMOS mirror gate down to VDD - 0.5 V at 0.15 V control, so
+       the V-to-I loop saturates and ICTL overshoots.
+     - high
+     - The OTA drives a wide NMOS gain device that is the mirror's diode leg.
+     - ``vtoi_dc`` at ss_cold and ff_cold; rows pm_vtoi_low and pm_vtoi_high
+   * - D2
+     - At ss_cold, Vtn + abs(Vtp) exceeds the 0.8 V rail, so the swing the ring charges is not
+       the rail, and band 0's top falls short.
+     - high
+     - Band plan made at ss_cold with a fitted V_eff, longer inverter NMOS, 4:1 starvers.
+     - ``ring_tune`` (veff per band); row coverage_high at every corner
+   * - D3
+     - A start-up released on rail voltage lets go while I_B is still near zero.
+     - high
+     - Release on a copy of I_B above half its nominal value.
+     - row startup at every corner; ``reg_slowramp`` (20 us ramp, outside CI)
+   * - D4
+     - EN restarting regulator, bias and V-to-I in sequence cannot settle in 200 ns.
+     - high
+     - The regulator runs whenever VDD is up; EN gates only ICTL and OUT.
+     - rows settle_low and settle_high; standby current printed by ``func``
+   * - D5
+     - An .ac run sees the ring at its metastable DC point, with the wrong rail load.
+     - medium
+     - The regulator's .ac uses a starver-sized replica leg drawing the ring's mean current.
+     - rows pm_reg_low and pm_reg_high; ``loopstep`` overshoot as a cross-check
+   * - D6
+     - Band switch resistance follows VDD and a bench with fixed B levels hides it.
+     - medium
+     - R_on·Cu at most 3 ps; the supply bench drives B and EN from its swept VDD.
+     - ``ring_switch`` at ss_cold; rows supply_b0 and supply_b3
+   * - D7
+     - The supply budget gave the rail's share to the wrong block.
+     - low
+     - Folded into D1, with the budget split anew.
+     - rows supply_b0 and supply_b3
+   * - D8
+     - A ring-alone characterisation misses the level shifter and the RO wire, and the model
+       runs 2.7% fast.
+     - medium
+     - The model's characterisation loads RO as the top does.
+     - the model, not built yet
+   * - D9
+     - Phase noise from an ISF estimate alone misses the bias chain's FM noise.
+     - low
+     - The estimate adds the FM term of ICTL, VBN, VBP and VRING noise.
+     - ``pnoise``, which prints both parts
+   * - D10
+     - Whole-VCO transient in CI ran to about 95 us.
+     - medium
+     - Shorter settling windows, tune bands side by side, short start-up and fault benches.
+     - ngspice rate and simulated times in the README
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The start-up bench ramps VDD in 1 us, and the pass gate's coupling alone can carry the
+       rail up. With a dead start-up branch the row would still pass, while on a slow real supply
+       the regulator stays in its zero-current state.
+     - high
+     - A bench that starts in the zero-current state (VDD up, pass gate at VDD, rail and bias at
+       0 V) and is then released, with its own row and a planted fault that removes the
+       start-up branch.
+     - row startup_zero; fault ``tests/faults/no_startup.patch``
+   * - R2
+     - No bench runs the band search with the transistor VCO, so a miscount on the real OUT or
+       after a band change would go unseen.
+     - medium
+     - A closed-loop search bench (W = 32) at all four corners, with a row on the final code
+       against the tune table.
+     - not built yet; listed in ``signoff/pending`` with the band search
+   * - R3
+     - Settling averaged over 8 periods from 200 ns hides a slow tail: a control path 1.5% off
+       at 200 ns with a 40 ns time constant reads 0.95%.
+     - medium
+     - The settling figure is the largest single-period error from 200 ns on; the ripple of the
+       settled waveform is printed beside it.
+     - rows settle_low and settle_high

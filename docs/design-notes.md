@@ -50,3 +50,40 @@ benches run with `signoff sim` at the corner named.
   internal nodes at 0 V, and the zero state then started itself with no start-up. The zero-state
   benches use `.ic` without `uic`: the nodes are held through the operating point and released
   at t = 0.
+
+## ring
+
+- **Wide single fingers.** Starvers drawn as one 40 to 240 um finger gave currents far from the
+  hand estimate, because the kit's model mis-handles very wide single fingers. Every device is
+  now split into fingers of at most 5 um.
+- **Parameter names.** Subcircuit parameters called ln, lp and ld collided with names that the
+  netlist already used, and ngspice silently took the wrong value. The sizes are now written out
+  on each device.
+- **Band switch too slow.** A 6u switch on Cu gave R_on·Cu above 3 ps at ss_cold. The switches
+  are now 8u (Cu) and 16u (2Cu) at minimum length: 1.95 ps at tt, 2.54 ps at ss_cold
+  (`ring_switch` bench).
+- **Ring limited by its inverters.** Fitting 1/f = a/I + b to the ring-alone staircase
+  (`ring_tune`) gives b = 0.95 ns at tt and 1.27 ns at ss_cold in band 0. This part of each
+  delay is the inverters' own on-resistance times the node capacitance (about 114 fF in band 0,
+  mostly devices), and the starving current does not set it. It caps band 0 and bends every
+  band's line. V_eff came out at 1.17 to 1.30 V at tt and about 2 V at ss_cold, well above the
+  plan's 1.05 V. Recorded attempts on coverage_high and linearity:
+  1. 27 sizings of inverters and starvers on the 0.8 V rail: best band 0 top at ss_cold
+     591 MHz.
+  2. The ring alone on a 0.9 V and a 1.0 V rail at ss_cold, band 0: 690 MHz (linearity 5.7%)
+     and 826 MHz (4.1%). A higher rail is an architecture change, and at 1.08 V supply it
+     would leave the pass device 80 mV. It is not adopted.
+- **Bias ripple.** With 24 x 24 um MIM on VBN and VBP the bias nodes still move 0.5 to 0.9% of
+  their value each period, against the plan's 0.2%. The frequency error that follows is inside
+  the settling and supply rows at tt, so the decoupling was left as it is.
+
+## lshift
+
+- **Duty cycle 38%.** A symmetric NAND after the cross-coupled shifter switched late on the slow
+  rising edge of X. Skewing the NAND (4u pull-downs, 1u pull-ups) moved the low trip point onto
+  that edge, and the duty cycle at the divider input is 48.8% ring-alone at tt.
+
+## Benches
+
+- **Tune steps too short.** With 110 ns a control step, band 3 at 0.15 V did not fit 16
+  periods after 60 ns of settling. Steps are now 150 ns.
