@@ -4,6 +4,8 @@ VDD vdd 0 {vdd}
 VREFSRC vrefsrc 0 0.8
 RREF vrefsrc vref 1k
 XDUT vdd 0 vref vring ibias loopout loopin ringreg_core
+* unpowered ringreg: only a named cell brings in its file, which holds ringreg_core
+XFILE 0 0 0 nc_vring nc_ibias ringreg
 
 * probe: 0 V in series from the OTA output to the pass gate, current injected into the pass gate
 VI loopin loopout dc 0 ac 1

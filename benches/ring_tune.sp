@@ -115,7 +115,7 @@ while band < nband
   let veff = 4*120u/(5*ceff*y[4]*1e6)
   echo "ceff_b{$bs}_ff = $&ceff_ff"
   echo "veff_b{$bs}_v = $&veff"
-  let px = 1e6/ipts
+  let px = 1e-6/ipts
   let py = 1e3/y
   let pxm = mean(px)
   let pym = mean(py)

@@ -17,7 +17,7 @@ foreach band 0 3
     alterparam vsup=$volts
     alterparam vsup0=$volts
     reset
-    tran 10p 310n
+    tran 10p 350n
     wrdata supply_b{$band}_{$volts}.txt v(out)
   end
 end

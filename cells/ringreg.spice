@@ -12,17 +12,19 @@ Xcore VDD VSS VREF VRING IBIAS OTAOUT OTAOUT ringreg_core
 * against the pass gate. The Miller capacitor makes the gate pole dominant and moves the rail
 * pole to gm_pass/C_rail, lowest with EN low, where the bleeder alone sets gm_pass.
 XMPASS VRING LOOPIN VDD VDD sg13_lv_pmos w=300u l=0.4u ng=30 ad=51p as=54.4p pd=310u ps=331u  ; 0.66 mA at 0.28 V drop, gate 0.5 V, ss -20 C; L for gds
-XCMILLER LOOPIN VRING cap_cmim w=26u l=26u  ; 1 pF, crossover gm1/Cc near 6 MHz
+XCMILLER LOOPIN VRING cap_cmim w=26u l=26u  ; 1 pF, crossover gm1/Cc near 12 MHz at tt
 XCRAIL1 VRING VSS cap_cmim w=40u l=42u  ; 2 x 2.5 pF: handover ripple under 8 mV p-p; more costs EN-low margin
 XCRAIL2 VRING VSS cap_cmim w=40u l=42u
-XRBLEED VRING VSS VSS rppd w=0.5u l=61u  ; 32 kohm, 25 uA keeps gm_pass up with EN low
+XRBLEED VRING VSS VSS rppd w=0.5u l=38u  ; 20 kohm, 40 uA keeps gm_pass up with EN low
 
 * OTA
-XM1 MIRROR VRING TAIL VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; Vgs 0.43 V keeps the tail low for output swing
-XM2 LOOPOUT VREF TAIL VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM3 MIRROR MIRROR VDD VDD sg13_lv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; Vsg equals the pass Vsg mid-load: equal pair Vds, flat line regulation
-XM4 LOOPOUT MIRROR VDD VDD sg13_lv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMTAIL TAIL BIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* Sized at twice I_B: the ring's start on EN steps the rail load by up to 0.45 mA, and at 1 x I_B
+* the pass gate slewed and the rail recovered with a 40 ns time constant, 0.5% low 200 ns after EN.
+XM1 MIRROR VRING TAIL VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; Vgs 0.43 V at 10 uA keeps the tail low for output swing
+XM2 LOOPOUT VREF TAIL VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XM3 MIRROR MIRROR VDD VDD sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u  ; Vsg equals the pass Vsg mid-load: equal pair Vds, flat line regulation
+XM4 LOOPOUT MIRROR VDD VDD sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+XMTAIL TAIL BIAS VSS VSS sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; 2 x I_B, fingers as the bias diode
 
 * BIAS
 XRB VRING BIAS VSS rppd w=0.5u l=123u  ; I_B = (VRING - Vgs)/R_B, 10 uA into vtoi at 27 C

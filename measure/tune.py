@@ -13,9 +13,10 @@ CONTROL = (0.15, 0.225, 0.30, 0.375, 0.45)
 BANDS = 4
 EN_AT = 10e-9
 EN_SETTLE = 200e-9    # the first point is measured from 200 ns after EN
-FIRST_STEP = EN_SETTLE + 100e-9
-DWELL = 150e-9        # each later point: 60 ns settling, then 16 periods
-SETTLE = 60e-9
+SETTLE = 60e-9        # each later point settles 60 ns after its control step
+MEASURE = 130e-9      # 16 whole periods down to 131 MHz: band 3 at 0.15 V is 149 MHz at ss_cold
+FIRST_STEP = EN_SETTLE + MEASURE
+DWELL = SETTLE + MEASURE
 EDGE = 1e-9           # control steps, through the 1 kohm source
 
 

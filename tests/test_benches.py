@@ -72,6 +72,16 @@ def test_tune_staircase_known(tmp_path):
     assert found == pytest.approx([hertz / 1e6 for hertz in want], rel=1e-3)
 
 
+def test_tune_staircase_fits_the_slowest_band(tmp_path):
+    # band 3 at 0.15 V runs 149 MHz at ss_cold; every step must hold 16 settled periods there
+    want = [140e6, 150e6, 165e6, 180e6, 195e6]
+    starts = tune.schedule()
+    segments = [(0, 0), (tune.EN_AT, want[0])] + [(start, hertz) for start, hertz in zip(starts[1:], want[1:])]
+    time, out = clock(segments, tune.stop_time())
+    found = tune.band_frequencies(time, out, 1.2)
+    assert found == pytest.approx([hertz / 1e6 for hertz in want], rel=1e-3)
+
+
 def test_tune_figures_of_known_table():
     bands = [[700 + 200 * k for k in range(5)], [500 + 120 * k for k in range(5)],
              [380 + 90 * k for k in range(5)], [300 + 70 * k for k in range(5)]]

@@ -43,6 +43,14 @@ benches run with `signoff sim` at the corner named.
 - **Narrow copy device.** A 1.6u copy of the 8u bias diode lost about half its current at
   ss_cold through the narrow-width threshold shift, so the release point sat at 100% of I_B. The
   copy is now identical to the diode and the ratio is set in the PMOS mirror.
+- **Rail droop on enable.** The ring's start on EN steps the rail load from the bleeder alone to
+  up to 0.45 mA. With the OTA's tail at 1 x I_B, the pass gate slewed for about 20 ns, the rail fell
+  from 0.80 to 0.69 V, and it came back with the loop's 40 ns time constant: at ss_hot it was still
+  0.5% low 200 ns after EN, and because the ring's delay follows its rail about 3.5 times over,
+  settle_high read 1.87% (the whole `signoff run` of the first circuit). The OTA is now sized at
+  2 x I_B (pair, loads and tail doubled, same voltages), which doubles the slew and the crossover
+  (`reg_loop`: 12 MHz at tt, 17 MHz at ff_cold). The loop with EN low then had 50 degrees at
+  ff_cold, so the bleeder went from 25 to 40 uA (56 degrees).
 - **Slow start from zero.** At ss_cold the rail was still 1.6% low 1 us after release, because
   the tail at threshold current had to slew the pass gate through 2 pF. A pass-gate pull-down
   inside the start-up (XSU10) and a 1 pF Miller capacitor fixed it.
@@ -86,4 +94,14 @@ benches run with `signoff sim` at the corner named.
 ## Benches
 
 - **Tune steps too short.** With 110 ns a control step, band 3 at 0.15 V did not fit 16
-  periods after 60 ns of settling. Steps are now 150 ns.
+  periods after 60 ns of settling. Steps went to 150 ns, which held at tt but not at ss_cold,
+  where band 3 at 0.15 V runs 149 MHz and only 14 periods fitted. Each step now has 60 ns of
+  settling and 130 ns for 16 whole periods (down to 131 MHz), and the first point 130 ns from
+  200 ns after EN; a test runs the staircase at 140 MHz.
+- **Supply sweep too short.** The supply deck ran 310 ns, so the window from 200 ns after EN
+  held only 10 periods of band 3 at ss_cold (230 MHz). It now runs 350 ns.
+- **Loop bench without its cell.** `reg_loop` opens the loop at `ringreg_core`, and a deck only
+  brings in the file of a cell it names, so it failed with an unknown subcircuit. It now holds an
+  unpowered `ringreg` as `vtoi_loop` holds an unpowered `vtoi`.
+- **Fit label.** `ring_tune` printed the slope of 1/f against 1/I a million times too small for
+  its unit (ns·uA); the abscissa is now 1/I in 1/uA.
