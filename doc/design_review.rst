@@ -105,4 +105,4 @@ Second round
      - medium
      - The settling figure is the largest single-period error from 200 ns on; the ripple of the
        settled waveform is printed beside it.
-     - rows settle_low and settle_high
+     - rows settle_low and settle_high; the review's case as a test of the measurement

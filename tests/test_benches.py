@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import post, power, tune
+from measure import edges, post, power, tune
 from measure.spiceout import SimulationError, read_table
 
 
@@ -51,6 +51,26 @@ def test_settle_single_period_error(tmp_path):
     assert 1.5 < found["err_lo_pct"] <= 2.1
     assert found["err_hi_pct"] < 0.1
     assert found["f_lo_mhz"] == pytest.approx(400, rel=1e-3)
+
+
+def test_settle_slow_tail_is_not_averaged_away(tmp_path):
+    # band 3 at 200 MHz, 1.5% low 200 ns after EN and settling with 40 ns: a mean over 8 periods
+    # from there reads about 0.86%; the first whole period after 200 ns reads about 1.25%
+    def tail(start):
+        return 200e6 * (1 - 0.015 * np.exp(-(start - post.EN_RISE - post.SETTLE_AT) / 40e-9))
+    steps = np.arange(post.EN_RISE, 620e-9, 0.5e-9)
+    segments = [(0, 0)] + [(start, tail(start)) for start in steps]
+    for case in ("lo", "hi"):
+        time, out = clock(segments, 620e-9)
+        write(tmp_path / f"settle_{case}.txt", time, out)
+    found = post.settle(tmp_path, 1.2)
+    assert 1.15 < found["err_lo_pct"] < 1.55
+    assert found["ripple_lo_pct"] < 0.1
+    # the same input through a mean over the 8 periods from 200 ns passes the 1% row
+    rises = edges.crossings(time, out, 0.6)
+    first = rises[rises >= post.EN_RISE + post.SETTLE_AT][:9]
+    mean_error = 100 * (1 - edges.frequency(first) / edges.frequency(rises[-17:]))
+    assert 0.7 < mean_error < 1.0
 
 
 def test_supply_worst_in_both_orders(tmp_path):

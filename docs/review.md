@@ -28,7 +28,7 @@ Runs named below:
 | D10 CI time | full run; `func` alone | 2.3 min per simulated us alone, 7.8 inside the whole run; the spec check took 1940 s; simulated time per bench in the README | shown |
 | R1 start-up from the zero-current state | full run, row startup_zero and fault `tests/faults/no_startup.patch` | startup_zero 0.54 to 1.00% (ss_hot), against 2%; the fault (start-up branch left out) makes startup_zero fail, and the faults check passed | fixed |
 | R2 closed-loop band search with the transistor VCO | none | | not yet: the band search is not built (`closed_loop_search` in `signoff/pending`) |
-| R3 settling figure hides a slow tail | full run, settle rows | the figure is the largest single-period error from 200 ns after EN on; the settled ripple printed beside it is at most 0.0085% | fixed |
+| R3 settling figure hides a slow tail | full run, settle rows; `tests/test_benches.py::test_settle_slow_tail_is_not_averaged_away` | the figure is the largest single-period error from 200 ns after EN on; the settled ripple printed beside it is at most 0.0085%; on the review's case (1.5% low at 200 ns, 40 ns tail) the figure reads 1.26%, where a mean over the 8 periods from 200 ns reads 0.86% and passes | fixed |
 
 ## Slow ramp (D3)
 
