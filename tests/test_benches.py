@@ -83,18 +83,16 @@ def test_supply_worst_in_both_orders(tmp_path):
     assert found["dfs_b3_pct"] == pytest.approx(100 * 0.01 / 0.50333, rel=0.01)
 
 
-def test_tune_staircase_known(tmp_path):
-    want = [300e6, 420e6, 540e6, 660e6, 780e6]
-    starts = tune.schedule()
-    segments = [(0, 0), (tune.EN_AT, want[0])] + [(start, hertz) for start, hertz in zip(starts[1:], want[1:])]
-    time, out = clock(segments, tune.stop_time())
-    found = tune.band_frequencies(time, out, 1.2)
-    assert found == pytest.approx([hertz / 1e6 for hertz in want], rel=1e-3)
+# four straight bands, MHz at the five control points
+KNOWN_BANDS = [[700 + 200 * k for k in range(5)], [500 + 120 * k for k in range(5)],
+               [380 + 90 * k for k in range(5)], [300 + 70 * k for k in range(5)]]
 
 
-def test_tune_staircase_fits_the_slowest_band(tmp_path):
-    # band 3 at 0.15 V runs 149 MHz at ss_cold; every step must hold 16 settled periods there
-    want = [140e6, 150e6, 165e6, 180e6, 195e6]
+# the second staircase is the slowest band: band 3 at 0.15 V runs 149 MHz at ss_cold, and every
+# step must still hold 16 settled periods
+@pytest.mark.parametrize("want", [[300e6, 420e6, 540e6, 660e6, 780e6],
+                                  [140e6, 150e6, 165e6, 180e6, 195e6]])
+def test_tune_staircase_known(want):
     starts = tune.schedule()
     segments = [(0, 0), (tune.EN_AT, want[0])] + [(start, hertz) for start, hertz in zip(starts[1:], want[1:])]
     time, out = clock(segments, tune.stop_time())
@@ -103,9 +101,7 @@ def test_tune_staircase_fits_the_slowest_band(tmp_path):
 
 
 def test_tune_figures_of_known_table():
-    bands = [[700 + 200 * k for k in range(5)], [500 + 120 * k for k in range(5)],
-             [380 + 90 * k for k in range(5)], [300 + 70 * k for k in range(5)]]
-    found = tune.figures_of(bands)
+    found = tune.figures_of(KNOWN_BANDS)
     assert found["f_b2_v3_mhz"] == 650
     assert found["f_lo_mhz"] == 300 and found["f_hi_mhz"] == 1500
     assert found["overlap_01_pct"] == pytest.approx(100 * (980 - 700) / 480)
@@ -113,9 +109,7 @@ def test_tune_figures_of_known_table():
 
 
 def test_tune_table_rows_are_bands():
-    bands = [[700 + 200 * k for k in range(5)], [500 + 120 * k for k in range(5)],
-             [380 + 90 * k for k in range(5)], [300 + 70 * k for k in range(5)]]
-    lines = tune.table(bands).splitlines()
+    lines = tune.table(KNOWN_BANDS).splitlines()
     assert len(lines) == 5 and "0.150 V" in lines[0] and "0.450 V" in lines[0]
     assert lines[1].split() == ["0", "700.0", "900.0", "1100.0", "1300.0", "1500.0"]
     assert lines[4].split()[1] == "300.0"
