@@ -4,7 +4,7 @@ hagvco supply: bands 0 and 3, control 0.30 V, VDD 1.08, 1.20 and 1.32 V with B a
 vctl vctrl_src 0 0.30
 
 .control
-save out
+save out xdut.vring xdut.xvtoi.xcore.sense
 foreach band 0 3
   if $band = 0
     alterparam b0=0
@@ -17,8 +17,8 @@ foreach band 0 3
     alterparam vsup=$volts
     alterparam vsup0=$volts
     reset
-    tran 10p 350n
-    wrdata supply_b{$band}_{$volts}.txt v(out)
+    tran 20p 270n
+    wrdata supply_b{$band}_{$volts}.txt v(out) v(xdut.vring) v(xdut.xvtoi.xcore.sense)
   end
 end
 .endc

@@ -1,11 +1,12 @@
 * Tune deck body. The tune command puts the header and the cells ahead of it, and after it the band's
 * parameters (vsup b0 b1 ten tstop) and the control staircase on vctrl_src.
+* The voltage on R_V stands for the starving current in the fit of the period's fixed part.
 .include benches/vco.inc
 
-.tran 10p {tstop}
+.tran 20p {tstop}
 
 .control
-save out
+save out xdut.xvtoi.xcore.sense
 run
-wrdata tune.txt v(out)
+wrdata tune.txt v(out) v(xdut.xvtoi.xcore.sense)
 .endc

@@ -53,10 +53,28 @@ def duty(time, volts, level, window):
     return 100.0 * np.sum(falls - window[:-1]) / (window[-1] - window[0])
 
 
-def swing(time, volts, window):
-    """Peak-to-peak swing over the window."""
-    inside = (time >= window[0]) & (time <= window[-1])
-    return float(np.max(volts[inside]) - np.min(volts[inside]))
+def levels(time, volts, level, window, share=0.5):
+    """Settled (high, low) levels over the window's periods.
+
+    Each level is the mean over the middle `share` of every high or low phase, so the edges and
+    their overshoot never count; a driver that stops short of a rail reads short.
+    """
+    falls = crossings(time, volts, level, rising=False)
+    falls = falls[(falls > window[0]) & (falls < window[-1])]
+    if len(falls) != len(window) - 1:
+        raise SimulationError(f"{len(falls)} falling edges inside {len(window) - 1} periods")
+    highs, lows = [], []
+    for rise, fall, next_rise in zip(window[:-1], falls, window[1:]):
+        for start, stop, found in ((rise, fall, highs), (fall, next_rise, lows)):
+            middle, half = 0.5 * (start + stop), 0.5 * share * (stop - start)
+            found.append(mean(time, volts, middle - half, middle + half))
+    return float(np.mean(highs)), float(np.mean(lows))
+
+
+def swing(time, volts, level, window):
+    """Settled swing over the window: the high level less the low level."""
+    high, low = levels(time, volts, level, window)
+    return high - low
 
 
 def period_errors(rises, start, final):

@@ -1,11 +1,12 @@
 """Phase-noise estimate at 800 MHz, 1 MHz offset, typical corner.
 
 ngspice has no periodic noise analysis, so the figure is an estimate of two parts:
-- the ring's own noise, through its impulse sensitivity function (Hajimiri and Lee, "A general
-  theory of phase noise in electrical oscillators", IEEE JSSC 1998, the white-noise region):
-  L = N * Gamma_rms^2 * S_i / (4 * q_max^2 * (2*pi*df)^2), with S_i the stage's noise current
-  from .noise at mid-transition bias, q_max = C_node * swing / 2, and Gamma from the settled
-  waveform (Gamma = f'/(f'^2 + f''^2) of the normalised waveform, from the same paper);
+- the ring's own noise, through its impulse sensitivity function, in the ring form of Hajimiri,
+  Limotyrakis and Lee, "Jitter and phase noise in ring oscillators", IEEE JSSC 1999:
+  L = N * Gamma_rms^2 * S_i / (8 * pi^2 * df^2 * q_max^2), with S_i the stage's noise current
+  from .noise at mid-transition bias, q_max = C_node * swing, and Gamma from the settled
+  waveform (Gamma = f'/(f'^2 + f''^2) of the normalised waveform, Hajimiri and Lee, "A general
+  theory of phase noise in electrical oscillators", IEEE JSSC 1998);
 - the control path's noise as FM: L = f0^2 * S_r / (2 * df^2), S_r the relative noise of the
   stage current from the noise of VBN, VBP (as gm/I times their voltage noise) and VRING.
 """
@@ -59,8 +60,8 @@ def density_at(path, frequency=OFFSET):
 
 def isf_term(gamma_rms, noise_current, node_farad, swing, offset=OFFSET, stages=STAGES):
     """L in dBc/Hz from the ring's own noise."""
-    charge = node_farad * swing / 2
-    return 10 * np.log10(stages * gamma_rms ** 2 * noise_current / (4 * charge ** 2 * (2 * np.pi * offset) ** 2))
+    charge = node_farad * swing
+    return 10 * np.log10(stages * gamma_rms ** 2 * noise_current / (8 * np.pi ** 2 * offset ** 2 * charge ** 2))
 
 
 def fm_term(carrier, relative, offset=OFFSET):

@@ -15,6 +15,7 @@ from .spiceout import SimulationError, figures, read_table
 VSUP_MID = 0.5      # crossings at half the supply
 EN_RISE = 20e-9     # func and settle decks: EN rises here
 SETTLE_AT = 200e-9  # settling row: frequency from 200 ns after EN
+FINAL_AFTER = 150e-9  # settle deck: the final value begins at least this long after that
 
 
 def func(folder, vsup):
@@ -25,20 +26,21 @@ def func(folder, vsup):
     standby = -edges.mean(time, supply, 5e-9, EN_RISE - 2e-9)
     return {
         "f_mhz": edges.frequency(window) / 1e6,
-        "swing_pct": 100.0 * edges.swing(time, out, window) / vsup,
+        "swing_pct": 100.0 * edges.swing(time, out, VSUP_MID * vsup, window) / vsup,
         "duty_pct": edges.duty(time, out, VSUP_MID * vsup, window),
         "standby_ua": standby * 1e6,
     }
 
 
 def settle(folder, vsup):
-    """Largest single-period error from 200 ns after EN on, against the mean of the last 16 periods."""
+    """Largest single-period error from 200 ns after EN on, against the mean of the last 16 periods,
+    which begin at least 150 ns later."""
     result = {}
     for case in ("lo", "hi"):
         time, out = read_table(folder / f"settle_{case}.txt", 2).T
         rises = edges.crossings(time, out, VSUP_MID * vsup)
         final_window = rises[-(edges.MEAN_PERIODS + 1):]
-        if len(final_window) < edges.MEAN_PERIODS + 1 or final_window[0] < EN_RISE + 2 * SETTLE_AT:
+        if len(final_window) < edges.MEAN_PERIODS + 1 or final_window[0] < EN_RISE + SETTLE_AT + FINAL_AFTER:
             raise SimulationError(f"settle_{case}: too few periods for the final value")
         final = edges.frequency(final_window)
         errors = edges.period_errors(rises, EN_RISE + SETTLE_AT, final)
@@ -49,17 +51,35 @@ def settle(folder, vsup):
     return result
 
 
+SUPPLY_FROM = 150e-9   # supply deck: frequency from 150 ns after EN
+SUPPLY_PERIODS = 8
+
+
 def supply(folder, vsup):
-    """Largest minus smallest frequency over the supply sweep, as a share of the mean, per band."""
+    """Largest minus smallest frequency over the supply sweep, as a share of the mean, per band.
+
+    Beside it, the move from 1.08 to 1.32 V split by cause: the rail's share (-dV/V), the control
+    current's (dI/I, from the voltage on R_V), and what is left (band switches, inverters).
+    """
     result = {}
     for band in (0, 3):
-        found = []
+        found, rail, drive = [], [], []
         for volts in (1.08, 1.20, 1.32):
-            time, out = read_table(folder / f"supply_b{band}_{volts:.2f}.txt", 2).T
+            time, out, ring_rail, sense = read_table(folder / f"supply_b{band}_{volts:.2f}.txt", 4).T
             rises = edges.crossings(time, out, VSUP_MID * volts)
-            found.append(edges.frequency(edges.settled_window(rises, EN_RISE + SETTLE_AT)))
+            window = edges.settled_window(rises, EN_RISE + SUPPLY_FROM, periods=SUPPLY_PERIODS)
+            found.append(edges.frequency(window))
+            rail.append(edges.mean(time, ring_rail, window[0], window[-1]))
+            drive.append(edges.mean(time, sense, window[0], window[-1]))
+        moved = 100.0 * (found[-1] - found[0]) / found[0]
+        rail_part = -100.0 * (rail[-1] - rail[0]) / rail[0]
+        drive_part = 100.0 * (drive[-1] - drive[0]) / drive[0]
         result[f"dfs_b{band}_pct"] = 100.0 * (max(found) - min(found)) / np.mean(found)
         result[f"f_b{band}_mhz"] = float(np.mean(found)) / 1e6
+        result[f"rail_move_b{band}_mv"] = 1e3 * (max(rail) - min(rail))
+        result[f"split_rail_b{band}_pct"] = rail_part
+        result[f"split_ictl_b{band}_pct"] = drive_part
+        result[f"split_rest_b{band}_pct"] = moved - rail_part - drive_part
     return result
 
 

@@ -1,10 +1,13 @@
 """Tune bench: four bands, five control points each, one ngspice run a band side by side.
 
-Prints each frequency, the coverage and overlap figures, and each band's linearity.
+Prints each frequency, the coverage and overlap figures, each band's linearity, and each band's
+fixed part of the period from the fit 1/f = a/I + b.
 """
 
 import os
 from pathlib import Path
+
+import numpy as np
 
 from . import edges, lines, ngspice
 from .spiceout import SimulationError, figures, read_table
@@ -12,22 +15,32 @@ from .spiceout import SimulationError, figures, read_table
 CONTROL = (0.15, 0.225, 0.30, 0.375, 0.45)
 BANDS = 4
 EN_AT = 10e-9
-EN_SETTLE = 200e-9    # the first point is measured from 200 ns after EN
-SETTLE = 60e-9        # each later point settles 60 ns after its control step
-MEASURE = 130e-9      # 16 whole periods down to 131 MHz: band 3 at 0.15 V is 149 MHz at ss_cold
-FIRST_STEP = EN_SETTLE + MEASURE
-DWELL = SETTLE + MEASURE
+EN_SETTLE = 150e-9    # the first point is measured from 150 ns after EN
+STEP_SETTLE = 80e-9   # each later point settles at least 80 ns after its control step
+PERIODS = 8           # periods averaged for one point
 EDGE = 1e-9           # control steps, through the 1 kohm source
 
+# Slowest frequency, at 0.15 V, that each band's windows must hold (MHz). Each window is sized to
+# its band's floor, so a corner or sample below it makes the bench fail, never read short.
+FLOOR_MHZ = (236.0, 185.0, 150.0, 127.0)
 
-def schedule():
-    """Start time of each control point."""
-    return [EN_AT + FIRST_STEP + DWELL * (k - 1) if k else 0.0 for k in range(len(CONTROL))]
+
+def dwell(band):
+    """Length of one control point of a band: its settling, then PERIODS periods and one spare."""
+    period = 1e-6 / FLOOR_MHZ[band]
+    return max(STEP_SETTLE, edges.SETTLE_PERIODS * period) + (PERIODS + 1) * period
 
 
-def staircase():
+def schedule(band):
+    """Start time of each control point of a band: the first from zero, the later ones at their steps."""
+    step = dwell(band)
+    first = EN_AT + EN_SETTLE - STEP_SETTLE + step
+    return [first + step * (k - 1) if k else 0.0 for k in range(len(CONTROL))]
+
+
+def staircase(band):
     """The control source: a PWL staircase over CONTROL."""
-    starts = schedule()
+    starts = schedule(band)
     points = [f"0 {CONTROL[0]}"]
     for start, before, after in zip(starts[1:], CONTROL, CONTROL[1:]):
         points.append(f"{start:.4g} {before}")
@@ -35,21 +48,38 @@ def staircase():
     return f"vctl vctrl_src 0 pwl({' '.join(points)})"
 
 
-def stop_time():
-    return schedule()[-1] + DWELL
+def stop_time(band):
+    return schedule(band)[-1] + dwell(band)
 
 
-def band_frequencies(time, out, vsup):
-    """The five settled frequencies of one band's run, in MHz."""
+def windows(time, out, vsup, band):
+    """The settled window of edges of each control point of one band's run."""
     rises = edges.crossings(time, out, 0.5 * vsup)
-    starts = schedule()
-    ends = starts[1:] + [stop_time()]
+    starts = schedule(band)
+    ends = starts[1:] + [stop_time(band)]
     found = []
     for k, (start, end) in enumerate(zip(starts, ends)):
-        settle_from = EN_AT + EN_SETTLE - SETTLE if k == 0 else start
-        window = edges.settled_window(rises, settle_from, end, settle=SETTLE)
-        found.append(edges.frequency(window) / 1e6)
+        settle_from = EN_AT + EN_SETTLE - STEP_SETTLE if k == 0 else start
+        found.append(edges.settled_window(rises, settle_from, end, periods=PERIODS, settle=STEP_SETTLE))
     return found
+
+
+def band_frequencies(time, out, vsup, band):
+    """The five settled frequencies of one band's run, in MHz."""
+    return [edges.frequency(window) / 1e6 for window in windows(time, out, vsup, band)]
+
+
+def fixed_part_ns(mhz, current):
+    """Intercept b of the line 1/f = a/I + b through a band's points, in ns.
+
+    current may be any quantity proportional to the starving current (the voltage on R_V):
+    a scale on I moves a, never b.
+    """
+    mhz, current = np.asarray(mhz, float), np.asarray(current, float)
+    if np.any(current <= 0) or np.any(mhz <= 0):
+        raise SimulationError("the fixed part needs positive frequencies and currents")
+    _, intercept = lines.fit(1.0 / current, 1e3 / mhz)
+    return intercept
 
 
 def figures_of(bands):
@@ -78,16 +108,19 @@ def main():
     body = Path("benches/tune.sp").read_text()
     decks = []
     for band in range(BANDS):
-        params = f".param b0={band & 1} b1={band >> 1} ten={EN_AT} tstop={stop_time():.4g}"
+        params = f".param b0={band & 1} b1={band >> 1} ten={EN_AT} tstop={stop_time(band):.4g}"
         decks.append(ngspice.write_deck(folder / f"band{band}", f"hagvco tune, band {band}", header, netlist,
-                                        [params, staircase()], body))
+                                        [params, staircase(band)], body))
     ngspice.run(decks)
-    bands = []
-    for deck in decks:
-        time, out = read_table(deck.parent / "tune.txt", 2).T
-        bands.append(band_frequencies(time, out, vsup))
+    bands, fixed = [], {}
+    for band, deck in enumerate(decks):
+        time, out, sense = read_table(deck.parent / "tune.txt", 3).T
+        found = windows(time, out, vsup, band)
+        bands.append([edges.frequency(window) / 1e6 for window in found])
+        drive = [edges.mean(time, sense, window[0], window[-1]) for window in found]
+        fixed[f"b_b{band}_ns"] = fixed_part_ns(bands[-1], drive)
     (folder / "tune_table.txt").write_text(table(bands))
-    figures(figures_of(bands))
+    figures({**figures_of(bands), **fixed})
 
 
 if __name__ == "__main__":

@@ -73,14 +73,34 @@ def test_settle_slow_tail_is_not_averaged_away(tmp_path):
     assert 0.7 < mean_error < 1.0
 
 
+def supply_case(folder, band, hertz, rails, drives, stop=270e-9):
+    for volts, value, rail, drive in zip((1.08, 1.20, 1.32), hertz, rails, drives):
+        time, out = clock([(0, 0), (post.EN_RISE, value)], stop, vsup=volts)
+        write(folder / f"supply_b{band}_{volts:.2f}.txt", time, out, np.full_like(time, rail),
+              np.full_like(time, drive))
+
+
 def test_supply_worst_in_both_orders(tmp_path):
-    for band, hertz in ((0, (1.00e9, 1.01e9, 1.02e9)), (3, (0.51e9, 0.50e9, 0.50e9))):
-        for volts, value in zip((1.08, 1.20, 1.32), hertz):
-            time, out = clock([(0, 0), (post.EN_RISE, value)], 310e-9, vsup=volts)
-            write(tmp_path / f"supply_b{band}_{volts:.2f}.txt", time, out)
+    supply_case(tmp_path, 0, (1.00e9, 1.01e9, 1.02e9), (1.0, 1.0005, 1.001), (0.3, 0.3, 0.3003))
+    supply_case(tmp_path, 3, (0.51e9, 0.50e9, 0.50e9), (1.001, 1.0, 1.0), (0.3, 0.3, 0.3))
     found = post.supply(tmp_path, 1.2)
     assert found["dfs_b0_pct"] == pytest.approx(2.0, rel=0.01)
     assert found["dfs_b3_pct"] == pytest.approx(100 * 0.01 / 0.50333, rel=0.01)
+    # a rising rail slows the ring, a rising control current speeds it
+    assert found["rail_move_b0_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert found["split_rail_b0_pct"] == pytest.approx(-0.1, rel=1e-6)
+    assert found["split_ictl_b0_pct"] == pytest.approx(0.1, rel=1e-6)
+    assert found["split_rest_b0_pct"] == pytest.approx(2.0, rel=0.01)
+    assert found["split_rail_b3_pct"] == pytest.approx(100 * 0.001 / 1.001, rel=1e-6)
+
+
+def test_supply_missing_or_short_fails(tmp_path):
+    supply_case(tmp_path, 0, (1e9, 1e9, 1e9), (1, 1, 1), (0.3, 0.3, 0.3))
+    with pytest.raises(SimulationError):
+        post.supply(tmp_path, 1.2)
+    supply_case(tmp_path, 3, (1e9, 1e9, 1e9), (1, 1, 1), (0.3, 0.3, 0.3), stop=180e-9)
+    with pytest.raises(SimulationError):
+        post.supply(tmp_path, 1.2)
 
 
 # four straight bands, MHz at the five control points
@@ -88,16 +108,46 @@ KNOWN_BANDS = [[700 + 200 * k for k in range(5)], [500 + 120 * k for k in range(
                [380 + 90 * k for k in range(5)], [300 + 70 * k for k in range(5)]]
 
 
-# the second staircase is the slowest band: band 3 at 0.15 V runs 149 MHz at ss_cold, and every
-# step must still hold 16 settled periods
-@pytest.mark.parametrize("want", [[300e6, 420e6, 540e6, 660e6, 780e6],
-                                  [140e6, 150e6, 165e6, 180e6, 195e6]])
-def test_tune_staircase_known(want):
-    starts = tune.schedule()
+# each band's staircase at its own floor, the slowest frequency its windows must hold, and one
+# band 30% faster; the last case sits below band 3's floor and must fail, never read short
+@pytest.mark.parametrize("band, scale", [(0, 1.0), (0, 1.3), (3, 1.0), (3, 1.3)])
+def test_tune_staircase_known(band, scale):
+    floor = tune.FLOOR_MHZ[band] * 1e6 * scale
+    want = [floor * (1 + 0.5 * k) for k in range(5)]
+    starts = tune.schedule(band)
     segments = [(0, 0), (tune.EN_AT, want[0])] + [(start, hertz) for start, hertz in zip(starts[1:], want[1:])]
-    time, out = clock(segments, tune.stop_time())
-    found = tune.band_frequencies(time, out, 1.2)
+    time, out = clock(segments, tune.stop_time(band))
+    found = tune.band_frequencies(time, out, 1.2, band)
     assert found == pytest.approx([hertz / 1e6 for hertz in want], rel=1e-3)
+
+
+def test_tune_staircase_below_its_floor_fails():
+    slow = tune.FLOOR_MHZ[3] * 1e6 * 0.8
+    starts = tune.schedule(3)
+    segments = [(0, 0), (tune.EN_AT, slow)] + [(start, slow) for start in starts[1:]]
+    time, out = clock(segments, tune.stop_time(3))
+    with pytest.raises(SimulationError):
+        tune.band_frequencies(time, out, 1.2, 3)
+
+
+def test_fixed_part_known_and_scale_free():
+    # 1/f = a/I + b with a = 20 ns uA and b = 0.9 ns, I from 40 to 120 uA
+    current = np.array([40.0, 60.0, 80.0, 100.0, 120.0])
+    mhz = 1e3 / (20.0 / current + 0.9)
+    assert tune.fixed_part_ns(mhz, current) == pytest.approx(0.9, rel=1e-9)
+    # any proportional drive gives the same b: a voltage on 3.4 kohm
+    assert tune.fixed_part_ns(mhz, current * 3.4e-3) == pytest.approx(0.9, rel=1e-9)
+    # a line through the origin has no fixed part; a negative one is read as negative
+    assert tune.fixed_part_ns(1e3 / (20.0 / current), current) == pytest.approx(0.0, abs=1e-9)
+    assert tune.fixed_part_ns(1e3 / (20.0 / current - 0.1), current) == pytest.approx(-0.1, rel=1e-6)
+
+
+def test_fixed_part_rejects_a_reversed_drive():
+    current = np.array([40.0, 60.0, 80.0, 100.0, 120.0])
+    with pytest.raises(SimulationError):
+        tune.fixed_part_ns(1e3 / (20.0 / current + 0.9), -current)
+    with pytest.raises(ValueError):
+        tune.fixed_part_ns([500.0, 600.0], [40.0, 60.0])
 
 
 def test_tune_figures_of_known_table():
@@ -116,7 +166,7 @@ def test_tune_table_rows_are_bands():
 
 
 def test_tune_staircase_source():
-    source = tune.staircase()
+    source = tune.staircase(2)
     assert source.startswith("vctl vctrl_src 0 pwl(0 0.15 ")
     assert source.rstrip(")").split()[-1] == "0.45"
 

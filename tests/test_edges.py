@@ -30,7 +30,37 @@ def test_frequency_and_duty_known():
     window = edges.settled_window(rises, 0.0)
     assert edges.frequency(window) == pytest.approx(500e6, rel=1e-6)
     assert edges.duty(time, volts, 0.5, window) == pytest.approx(40.0, abs=0.05)
-    assert edges.swing(time, volts, window) == pytest.approx(1.0)
+    assert edges.swing(time, volts, 0.5, window) == pytest.approx(1.0)
+
+
+def test_swing_ignores_edge_spikes():
+    # plateaus at 0.1 and 1.0 V with 0.3 V spikes at every edge: the settled swing is 0.9 V,
+    # where peak to peak reads 1.5 V
+    time, volts = square(500e6, 50, 200e-9)
+    rises = edges.crossings(time, volts, 0.5)
+    window = edges.settled_window(rises, 0.0)
+    plateau = 0.1 + 0.9 * volts
+    for edge in np.concatenate([rises, edges.crossings(time, volts, 0.5, rising=False)]):
+        near = np.abs(time - edge) < 30e-12
+        plateau[near] += 0.3 * np.sign(plateau[near] - 0.55)
+    assert edges.levels(time, plateau, 0.55, window) == pytest.approx((1.0, 0.1), abs=1e-3)
+    assert edges.swing(time, plateau, 0.55, window) == pytest.approx(0.9, abs=1e-3)
+    assert np.ptp(plateau[(time > window[0]) & (time < window[-1])]) > 1.4
+
+
+def test_swing_of_a_weak_driver_reads_short():
+    # a driver that stops at 0.7 of the rail: 0.7, not 1.0; low and high not swapped
+    time, volts = square(500e6, 50, 200e-9)
+    window = edges.settled_window(edges.crossings(time, volts, 0.5), 0.0)
+    high, low = edges.levels(time, 0.7 * volts, 0.35, window)
+    assert (high, low) == pytest.approx((0.7, 0.0), abs=1e-3)
+
+
+def test_levels_need_whole_periods():
+    time, volts = square(500e6, 50, 200e-9)
+    window = edges.settled_window(edges.crossings(time, volts, 0.5), 0.0)
+    with pytest.raises(SimulationError):
+        edges.levels(time, np.full_like(volts, 0.2), 0.5, window)
 
 
 def test_settled_window_skips_time_and_periods():

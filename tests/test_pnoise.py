@@ -31,8 +31,16 @@ def test_isf_term_scales():
     base = pnoise.isf_term(0.3, 1e-23, 100e-15, 0.8)
     assert pnoise.isf_term(0.3, 1e-23, 200e-15, 0.8) == pytest.approx(base - 6.0206, abs=1e-3)
     assert pnoise.isf_term(0.6, 1e-23, 100e-15, 0.8) == pytest.approx(base + 6.0206, abs=1e-3)
-    want = 10 * np.log10(5 * 0.09 * 1e-23 / (4 * (40e-15) ** 2 * (2 * np.pi * 1e6) ** 2))
-    assert base == pytest.approx(want)
+    assert pnoise.isf_term(0.3, 1e-23, 100e-15, 1.6) == pytest.approx(base - 6.0206, abs=1e-3)
+
+
+def test_isf_term_against_the_published_ring_formula():
+    # Worked by hand from L = N Gamma_rms^2 (i_n^2/df) / (8 pi^2 df^2 q_max^2), q_max = C V_swing:
+    # N = 5, Gamma_rms = 0.3, i_n^2/df = 1e-23 A^2/Hz, C = 100 fF, V_swing = 1.0 V, df = 1 MHz;
+    # q_max = 1e-13 C, numerator 4.5e-24, denominator 8 x 9.8696 x 1e12 x 1e-26 = 7.8957e-13,
+    # L = 5.6993e-12, or -112.44 dBc/Hz. The form with q_max = C V/2 and 4 q_max^2 (2 pi df)^2
+    # reads 3 dB higher, -109.43.
+    assert pnoise.isf_term(0.3, 1e-23, 100e-15, 1.0) == pytest.approx(-112.44, abs=0.01)
 
 
 def test_relative_noise_known_and_sign():

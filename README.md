@@ -130,5 +130,4 @@ eight cores (1940 s, commit 9bd5630); `.ci/run` prints its own total at the end.
 | `measure/` | the Python behind the command benches and the post-processing of the decks |
 | `signoff/` | the configuration, the copy of the locked limits, and `pending` |
 | `tests/` | pytest, self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `docs/` | design notes and the review status |
-| `doc/` | the design review |
+| `docs/` | design notes, the design review and its status |

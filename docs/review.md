@@ -1,7 +1,7 @@
 # Review status
 
 The status of each finding of the design review (D1 to D10, and the second round R1 to R3; the
-cases and fixes are tabled in `doc/design_review.rst`): the run that shows it, its figure, or
+cases and fixes are tabled in `docs/design_review.rst`): the run that shows it, its figure, or
 "not yet" and why. All figures are from the schematic; no layout is drawn yet.
 
 Runs named below:
