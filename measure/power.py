@@ -1,15 +1,22 @@
 """Power bench: the control that puts the VCO at 800 MHz in the band with the most capacitance
-that reaches it, found by secant steps, and the supply power there (divider excluded)."""
+that reaches it, and the supply power there (divider excluded).
+
+Every band runs a short control staircase side by side; the band is chosen from their tops, the
+control interpolated from its band's staircase and confirmed in one run, with one more
+interpolated run at most."""
 
 import os
 from pathlib import Path
 
-from . import edges, ngspice
+import numpy as np
+
+from . import edges, ngspice, tune
 from .spiceout import SimulationError, figures, read_table
 
 TARGET_MHZ = 800.0
 TOLERANCE = 0.005    # frequency within 0.5% of the target
-TRIES = 6            # secant steps at most
+STAIRCASE = (0.30, 0.375, 0.45)
+CONFIRMS = 2         # the confirming run and one correction
 EN_AT = 20e-9
 SETTLE_AT = 200e-9   # window begins 200 ns after EN, as in func
 STOP = 330e-9
@@ -32,13 +39,22 @@ def choose_band(tops):
     return max(reaching)
 
 
-def secant(points):
-    """Next control from the two latest (control, MHz) points, kept inside the control range."""
-    (x0, f0), (x1, f1) = points[-2], points[-1]
-    if f1 == f0:
-        raise SimulationError("frequency does not move with control")
-    x = x1 + (TARGET_MHZ - f1) * (x1 - x0) / (f1 - f0)
-    return min(max(x, CONTROL_RANGE[0]), CONTROL_RANGE[1])
+def interpolate(points):
+    """Control for the target from a band's (control, MHz) points: the parabola through the three
+    nearest the target, solved on a fine grid of the control range. The band must rise."""
+    points = sorted(points)
+    controls, mhz = np.array(points).T
+    if np.any(np.diff(mhz) <= 0):
+        raise SimulationError("frequency does not rise with control")
+    nearest = np.sort(np.argsort(np.abs(mhz - TARGET_MHZ))[:3])
+    curve = np.polyfit(controls[nearest], mhz[nearest], min(2, len(nearest) - 1))
+    grid = np.linspace(*CONTROL_RANGE, 3001)
+    values = np.polyval(curve, grid)
+    if np.any(np.diff(values) <= 0):
+        raise SimulationError("the interpolated curve does not rise over the control range")
+    if not values[0] <= TARGET_MHZ <= values[-1]:
+        raise SimulationError(f"{TARGET_MHZ:g} MHz lies outside the band's reach")
+    return float(np.interp(TARGET_MHZ, values, grid))
 
 
 class Runner:
@@ -48,32 +64,47 @@ class Runner:
         self.body = Path("benches/power.sp").read_text()
         self.count = 0
 
-    def batch(self, settings):
-        """Run (band, control) pairs side by side; their (MHz, mW) in order."""
+    def deck(self, name, band, lines, body):
+        self.count += 1
+        return ngspice.write_deck(self.folder / f"{name}{self.count}", f"hagvco power, band {band}",
+                                  self.header, self.netlist, lines, body)
+
+    def staircases(self):
+        """Every band's frequencies at the staircase's controls, run side by side."""
+        body = Path("benches/tune.sp").read_text()
         decks = []
-        for band, control in settings:
-            self.count += 1
-            lines = [f".param b0={band & 1} b1={band >> 1} ten={EN_AT} tstop={STOP}",
-                     f"vctl vctrl_src 0 {control:.5f}"]
-            decks.append(ngspice.write_deck(self.folder / f"run{self.count}", f"hagvco power, band {band}",
-                                            self.header, self.netlist, lines, self.body))
+        for band in range(4):
+            lines = [f".param b0={band & 1} b1={band >> 1} ten={tune.EN_AT} "
+                     f"tstop={tune.stop_time(band, len(STAIRCASE)):.4g}", tune.staircase(band, STAIRCASE)]
+            decks.append(self.deck("staircase", band, lines, body))
         ngspice.run(decks)
-        return [measure(deck.parent, self.vsup) for deck in decks]
+        found = []
+        for band, deck in enumerate(decks):
+            time, out, _ = read_table(deck.parent / "tune.txt", 3).T
+            found.append([edges.frequency(window) / 1e6
+                          for window in tune.windows(time, out, self.vsup, band, len(STAIRCASE))])
+        return found
+
+    def point(self, band, control):
+        """(MHz, mW) at one control, and the run's folder."""
+        lines = [f".param b0={band & 1} b1={band >> 1} ten={EN_AT} tstop={STOP}", f"vctl vctrl_src 0 {control:.5f}"]
+        deck = self.deck("run", band, lines, self.body)
+        ngspice.run([deck])
+        return measure(deck.parent, self.vsup), deck.parent
 
 
 def search(runner):
     """(band, control, MHz, mW, folder of that run) at the target frequency."""
-    top = CONTROL_RANGE[1]
-    tops = runner.batch([(band, top) for band in range(4)])
-    band = choose_band([mhz for mhz, _ in tops])
-    points = [(0.30, runner.batch([(band, 0.30)])[0]), (top, tops[band])]
-    for _ in range(TRIES):
-        control = secant([(x, mhz) for x, (mhz, _) in points])
-        points.append((control, runner.batch([(band, control)])[0]))
-        mhz, milliwatts = points[-1][1]
+    staircases = runner.staircases()
+    band = choose_band([points[-1] for points in staircases])
+    points = list(zip(STAIRCASE, staircases[band]))
+    for _ in range(CONFIRMS):
+        control = interpolate(points)
+        (mhz, milliwatts), folder = runner.point(band, control)
         if abs(mhz - TARGET_MHZ) <= TOLERANCE * TARGET_MHZ:
-            return band, control, mhz, milliwatts, runner.folder / f"run{runner.count}"
-    raise SimulationError(f"no control within {TOLERANCE:.1%} of {TARGET_MHZ:g} MHz after {TRIES} steps")
+            return band, control, mhz, milliwatts, folder
+        points.append((control, mhz))
+    raise SimulationError(f"no control within {TOLERANCE:.1%} of {TARGET_MHZ:g} MHz after {CONFIRMS} runs")
 
 
 def main():

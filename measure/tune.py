@@ -31,32 +31,33 @@ def dwell(band):
     return max(STEP_SETTLE, edges.SETTLE_PERIODS * period) + (PERIODS + 1) * period
 
 
-def schedule(band):
-    """Start time of each control point of a band: the first from zero, the later ones at their steps."""
+def schedule(band, count=len(CONTROL)):
+    """Start time of each of count control points of a band: the first from zero, the later ones
+    at their steps."""
     step = dwell(band)
     first = EN_AT + EN_SETTLE - STEP_SETTLE + step
-    return [first + step * (k - 1) if k else 0.0 for k in range(len(CONTROL))]
+    return [first + step * (k - 1) if k else 0.0 for k in range(count)]
 
 
-def staircase(band):
-    """The control source: a PWL staircase over CONTROL."""
-    starts = schedule(band)
-    points = [f"0 {CONTROL[0]}"]
-    for start, before, after in zip(starts[1:], CONTROL, CONTROL[1:]):
+def staircase(band, control=CONTROL):
+    """The control source: a PWL staircase over the control points."""
+    starts = schedule(band, len(control))
+    points = [f"0 {control[0]}"]
+    for start, before, after in zip(starts[1:], control, control[1:]):
         points.append(f"{start:.4g} {before}")
         points.append(f"{start + EDGE:.4g} {after}")
     return f"vctl vctrl_src 0 pwl({' '.join(points)})"
 
 
-def stop_time(band):
-    return schedule(band)[-1] + dwell(band)
+def stop_time(band, count=len(CONTROL)):
+    return schedule(band, count)[-1] + dwell(band)
 
 
-def windows(time, out, vsup, band):
-    """The settled window of edges of each control point of one band's run."""
+def windows(time, out, vsup, band, count=len(CONTROL)):
+    """The settled window of edges of each of count control points of one band's run."""
     rises = edges.crossings(time, out, 0.5 * vsup)
-    starts = schedule(band)
-    ends = starts[1:] + [stop_time(band)]
+    starts = schedule(band, count)
+    ends = starts[1:] + [stop_time(band, count)]
     found = []
     for k, (start, end) in enumerate(zip(starts, ends)):
         settle_from = EN_AT + EN_SETTLE - STEP_SETTLE if k == 0 else start

@@ -178,11 +178,22 @@ def test_power_band_choice_both_orders():
         power.choose_band([700, 600, 500, 400])
 
 
-def test_power_secant_known_line():
+def test_power_interpolation_known_curves_in_both_orders():
     line = lambda x: 200 + 2000 * x
-    assert power.secant([(0.30, line(0.30)), (0.45, line(0.45))]) == pytest.approx(0.30)
-    assert power.secant([(0.45, line(0.45)), (0.30, line(0.30))]) == pytest.approx(0.30)
-    assert power.secant([(0.2, 100), (0.3, 200)]) == power.CONTROL_RANGE[1]
+    points = [(x, line(x)) for x in (0.30, 0.375, 0.45)]
+    assert power.interpolate(points) == pytest.approx(0.30, abs=1e-4)
+    assert power.interpolate(points[::-1]) == pytest.approx(0.30, abs=1e-4)
+    bent = lambda x: 1500 * x + 1250 * x * x          # 800 MHz at 0.4 V
+    assert power.interpolate([(x, bent(x)) for x in (0.45, 0.30, 0.375)]) == pytest.approx(0.4, abs=1e-4)
+    # a confirming point nearer the target takes the place of the farthest one
+    assert power.interpolate([(x, bent(x)) for x in (0.30, 0.375, 0.45, 0.41)]) == pytest.approx(0.4, abs=1e-4)
+
+
+def test_power_interpolation_refuses_falling_or_short_bands():
+    with pytest.raises(SimulationError):
+        power.interpolate([(0.30, 900), (0.375, 850), (0.45, 800)])
+    with pytest.raises(SimulationError):
+        power.interpolate([(0.30, 500), (0.375, 550), (0.45, 600)])
 
 
 def test_read_table_counts_columns(tmp_path):
