@@ -5,6 +5,7 @@ fixed part of the period from the fit 1/f = a/I + b.
 """
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -83,6 +84,70 @@ def fixed_part_ns(mhz, current):
     return intercept
 
 
+# RING CHARACTERISATION
+# The ring alone, loaded as the top loads it, at two bias currents a band: the period's slope
+# against 1/I, its fixed part, the stage's charged capacitance and the swing it is charged through.
+STAGES = 5
+STARVER_RATIO = 4             # starving current over ICTL, as the ring's starvers are drawn
+CHAR_CURRENT = (45e-6, 140e-6)
+RING_RAIL = 1.0               # 1.25 x 0.8 V
+TOP = Path("cells/hagvco.spice")
+
+
+def ring_wire(top=TOP):
+    """The RO wire load of the top, on the characterisation deck's nodes."""
+    found = re.search(r"^(X\S+)\s+RO\s+VSS\s+(cparasitic\s+c=\S+)", Path(top).read_text(), re.M | re.I)
+    if not found:
+        raise SimulationError(f"{top}: no wire load on RO")
+    return f"{found.group(1)} ro 0 {found.group(2)}"
+
+
+def char_source(band):
+    """ICTL's staircase over the two characterisation currents, stepping at the band's dwell."""
+    low, high = CHAR_CURRENT
+    step = dwell(band)
+    return f"ICHAR 0 ictl pwl(0 {low:.4g} {step:.4g} {low:.4g} {step + EDGE:.4g} {high:.4g})"
+
+
+def characterise(mhz, ring_current, bias=CHAR_CURRENT, rail=RING_RAIL):
+    """Band figures from two (frequency, mean ring current) points at two bias currents.
+
+    The period is T = a/I + T0; the ring's current is N*C_eff*V*f plus a leg proportional to I,
+    solved from both points together. V_eff = k*a/(N*C_eff) is the swing that the starving
+    current k*I charges C_eff through.
+    """
+    (f1, f2), (i1, i2), (b1, b2) = np.asarray(mhz, float) * 1e6, np.asarray(ring_current, float), bias
+    if min(f1, f2, i1, i2, b1, b2) <= 0 or b1 == b2:
+        raise SimulationError("characterisation needs positive frequencies and currents at two biases")
+    slope = (1 / f1 - 1 / f2) / (1 / b1 - 1 / b2)
+    if slope <= 0:
+        raise SimulationError("the ring does not speed up with its bias current")
+    fixed = 1 / f1 - slope / b1
+    ceff, leg = np.linalg.solve([[STAGES * rail * f1, b1], [STAGES * rail * f2, b2]], [i1, i2])
+    if ceff <= 0:
+        raise SimulationError("the ring's current does not grow with its frequency")
+    return {"a_fc": slope * 1e15, "t0_ns": fixed * 1e9, "ceff_ff": ceff * 1e15,
+            "veff_v": STARVER_RATIO * slope / (STAGES * ceff), "leg": leg}
+
+
+def char_figures(time, out, rail_current, shifter_current, vsup, band):
+    """Characterisation figures of one band's run, named for the band."""
+    rises = edges.crossings(time, out, 0.5 * vsup)
+    step = dwell(band)
+    mhz, current = [], []
+    for start in (0.0, step):
+        window = edges.settled_window(rises, start, start + step, periods=PERIODS, settle=STEP_SETTLE)
+        mhz.append(edges.frequency(window) / 1e6)
+        current.append(-edges.mean(time, rail_current - shifter_current, window[0], window[-1]))
+    return {band_name(name, band): value for name, value in characterise(mhz, current).items()}
+
+
+def band_name(name, band):
+    """A figure's name for one band: the band goes before the unit (t0_ns to t0_b2_ns)."""
+    stem, unit = name.rsplit("_", 1) if "_" in name else (name, "")
+    return f"{stem}_b{band}_{unit}" if unit else f"{stem}_b{band}"
+
+
 def figures_of(bands):
     """All tune figures from the table bands[b][k] in MHz."""
     result = {}
@@ -107,21 +172,33 @@ def main():
     header, netlist, folder = ngspice.environment()
     vsup = float(os.environ["SIGNOFF_VDD"])
     body = Path("benches/tune.sp").read_text()
-    decks = []
+    char_body = Path("benches/ring_char.sp").read_text()
+    wire = ring_wire()
+    # the characterisation feeds no mismatch row, so it runs at the corners only
+    characterising = not os.environ.get("SIGNOFF_SEED")
+    decks, char_decks = [], []
     for band in range(BANDS):
         params = f".param b0={band & 1} b1={band >> 1} ten={EN_AT} tstop={stop_time(band):.4g}"
         decks.append(ngspice.write_deck(folder / f"band{band}", f"hagvco tune, band {band}", header, netlist,
                                         [params, staircase(band)], body))
-    ngspice.run(decks)
-    bands, fixed = [], {}
+        if not characterising:
+            continue
+        params = f".param b0={band & 1} b1={band >> 1} tstop={2 * dwell(band):.4g}"
+        char_decks.append(ngspice.write_deck(folder / f"ring{band}", f"hagvco ring characterisation, band {band}",
+                                             header, netlist, [params, wire, char_source(band)], char_body))
+    ngspice.run(decks + char_decks)
+    bands, more = [], {}
     for band, deck in enumerate(decks):
         time, out, sense = read_table(deck.parent / "tune.txt", 3).T
         found = windows(time, out, vsup, band)
         bands.append([edges.frequency(window) / 1e6 for window in found])
         drive = [edges.mean(time, sense, window[0], window[-1]) for window in found]
-        fixed[f"b_b{band}_ns"] = fixed_part_ns(bands[-1], drive)
+        more[f"b_b{band}_ns"] = fixed_part_ns(bands[-1], drive)
+    for band, deck in enumerate(char_decks):
+        time, out, rail_current, shifter_current = read_table(deck.parent / "ring.txt", 4).T
+        more.update(char_figures(time, out, rail_current, shifter_current, vsup, band))
     (folder / "tune_table.txt").write_text(table(bands))
-    figures({**figures_of(bands), **fixed})
+    figures({**figures_of(bands), **more})
 
 
 if __name__ == "__main__":

@@ -202,3 +202,47 @@ def test_read_table_counts_columns(tmp_path):
     assert read_table(path, 3).shape == (2, 3)
     with pytest.raises(SimulationError):
         read_table(path, 2)
+
+
+# a ring with C_eff = 100 fF, V_eff = 1.2 V, T0 = 0.3 ns and a 1:1 leg, on 1.0 V with 4:1 starvers:
+# a = 5 x 100 fF x 1.2 V / 4 = 150 fC; at 45 uA T = 3.6333 ns (275.23 MHz), at 140 uA T = 1.3714 ns
+# (729.17 MHz); the ring draws 5 x 100 fF x 1 V x f plus the leg: 182.6 and 504.6 uA
+RING_CASE = ([275.229, 729.167], [182.615e-6, 504.583e-6])
+
+
+def test_characterise_known_ring():
+    found = tune.characterise(*RING_CASE)
+    assert found["a_fc"] == pytest.approx(150, rel=1e-3)
+    assert found["t0_ns"] == pytest.approx(0.3, rel=1e-3)
+    assert found["ceff_ff"] == pytest.approx(100, rel=1e-3)
+    assert found["veff_v"] == pytest.approx(1.2, rel=1e-3)
+    assert found["leg"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_characterise_points_in_either_order():
+    (f1, f2), (i1, i2) = RING_CASE
+    swapped = tune.characterise([f2, f1], [i2, i1], bias=tune.CHAR_CURRENT[::-1])
+    assert swapped == pytest.approx(tune.characterise(*RING_CASE), rel=1e-9)
+
+
+def test_characterise_refuses_a_ring_that_slows_with_current():
+    (f1, f2), currents = RING_CASE
+    with pytest.raises(SimulationError):
+        tune.characterise([f2, f1], currents)
+    with pytest.raises(SimulationError):
+        tune.characterise([f1, f2], [-1e-6, 5e-4])
+
+
+def test_band_names():
+    assert tune.band_name("t0_ns", 2) == "t0_b2_ns"
+    assert tune.band_name("leg", 3) == "leg_b3"
+
+
+def test_ring_wire_from_the_top(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt top A\nXWro RO VSS cparasitic c=1.5f   ; note\n.ends\n")
+    assert tune.ring_wire(top) == "XWro ro 0 cparasitic c=1.5f"
+    top.write_text(".subckt top A\n.ends\n")
+    with pytest.raises(SimulationError):
+        tune.ring_wire(top)
+    assert " ro 0 cparasitic c=" in tune.ring_wire()
