@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches' Python (measure/) runs as python3 from the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical check test signoff slowramp
+.PHONY: typical check test signoff slowramp crossings
 .DEFAULT_GOAL := typical
 
 $(PYTHON):
@@ -36,3 +36,11 @@ signoff: $(PYTHON)
 CORNERS := tt ss_cold ss_hot ff_cold
 slowramp: $(PYTHON)
 	for corner in $(CORNERS); do signoff sim $(CONFIG) reg_slowramp --corner $$corner --samples 0 || exit 1; done
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := vtoi_dc reg_dc ring_tune lshift_pass
+crossings: $(PYTHON)
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+

@@ -105,3 +105,14 @@ benches run with `signoff sim` at the corner named.
   unpowered `ringreg` as `vtoi_loop` holds an unpowered `vtoi`.
 - **Fit label.** `ring_tune` printed the slope of 1/f against 1/I a million times too small for
   its unit (ns·uA); the abscissa is now 1/I in 1/uA.
+- **Tune cost.** Every band ran 1.1 us with band 3's windows at ss_cold, 14.5 CPU-minutes a corner.
+  Each band's windows are now sized to its own floor frequency (`FLOOR_MHZ` in `measure/tune.py`,
+  below which the bench fails rather than reading short), each point averages 8 periods, and the
+  step is capped at 20 ps. A first cut let each control step settle 40 ns, and on the first circuit
+  at tt the four upper points of band 0 read 0.4 to 0.5% low: the voltage on R_V settles within
+  0.05% in 40 ns, but the rail recovers from the ring's load step for about 70 ns more. With 80 ns
+  of settling, `signoff sim signoff/hagvco.toml tune --corner tt` on the first circuit gave every
+  frequency within 0.2% of the 10 ps run of the whole `signoff run` at 9bd5630 (band 0 at 0.45 V
+  711.4 against 712.8 MHz, the largest difference, from the 20 ps step) and every linearity within
+  0.07 points, in 6.0 CPU-minutes instead of 14.5.
+
