@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches' Python (measure/) runs as python3 from the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical check test signoff slowramp
+.PHONY: typical check test signoff slowramp layout rules
 .DEFAULT_GOAL := typical
 
 $(PYTHON):
@@ -23,10 +23,26 @@ typical: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# every check: the tests, then the whole sign-off run
-check: test signoff
+# every check: the tests, the layouts and their own rules, then the whole sign-off run
+check: test rules signoff
 
-signoff: $(PYTHON)
+# LAYOUT
+# KLayout scripts on the kit's PCells; the GDS stays in build/
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+BLOCKS := lshift ring
+GDS := $(BLOCKS:%=build/layout/%.gds)
+
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	klayout -zz -r $< -rd gds=$@
+
+# LU.b and the wide-line spacing, which the kit's deck leaves out
+rules: layout
+	set -e; for gds in $(GDS); do klayout -b -r layout/rules.py -rd gds=$$gds; done
+
+signoff: $(PYTHON) layout
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@echo "-------------------------"
