@@ -1,0 +1,312 @@
+# Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring.py -rd gds=OUT.gds
+import klayout.db as db
+
+# SIZES, as in cells/ring.spice
+# name: kind, w (um), l (um), ng, PCell rows that share it (parallel copies, each w/rows and ng/rows)
+SIZES = {
+    "MBN": ("nmos", 40, 0.5, 8, 1),
+    "MLEG": ("nmos", 40, 0.5, 8, 1),
+    "MBP": ("pmos", 60, 0.3, 12, 1),
+    "MPS": ("pmos", 240, 0.3, 48, 2),
+    "MPI": ("pmos", 15, 0.13, 3, 1),
+    "MNI": ("nmos", 8, 0.25, 2, 1),
+    "MNS": ("nmos", 160, 0.5, 32, 2),
+    "MSU": ("nmos", 8, 0.13, 2, 1),
+    "MS2U": ("nmos", 16, 0.13, 4, 1),
+    "MDP": ("pmos", 2, 0.13, 1, 1),
+    "MDN": ("nmos", 1, 0.13, 1, 1),
+}
+MIMS = {"C0": (2, 2), "CU": (4, 4), "C2U": (5.7, 5.7), "CBN": (24, 24), "CBP": (24, 24)}
+
+# STAGE SLICE
+# rows from the bottom: device, gate, source, drain; P, S, U, T, D are the slice's own nodes
+STAGE_ROWS = [
+    ("MNS", "ICTL", "VSS", "S"),
+    ("MNI", "IN", "S", "N"),
+    ("MSU", "B0", "VSS", "U"),
+    ("MS2U", "B1", "VSS", "T"),
+    ("MDN", "N", "VSS", "D"),
+    "WELL",
+    ("MDP", "N", "VRING", "D"),
+    ("MPI", "IN", "P", "N"),
+    ("MPS", "VBP", "VRING", "P"),
+]
+BIAS_ROWS = [
+    ("MBN", "ICTL", "VSS", "ICTL"),
+    ("MLEG", "ICTL", "VSS", "VBP"),
+    "WELL",
+    ("MBP", "VBP", "VRING", "VBP"),
+]
+# Metal3 risers, x in the slice; bias lines sit between supply risers
+RISERS = {"VSS": 1.0, "ICTL": 1.6, "VSS2": 2.2, "VRING": 4.0, "VBP": 4.6, "VRING2": 5.2, "B0": 5.8,
+          "B1": 6.4, "U": 7.0, "S": 7.6, "T": 10.0, "P": 10.6, "D": 11.2, "IN": 11.8, "N": 12.4}
+# band bank over the starvers: MIM, top plate, bottom plate, x in the slice
+STAGE_MIMS = [("C0", "N", "VSS", 0.8), ("CU", "N", "U", 4.4), ("C2U", "N", "T", 10.0)]
+BIAS_MIMS = [("CBN", "ICTL", "VSS", 0.8, 0), ("CBP", "VRING", "VBP", 0.8, 1)]
+BIAS_RISERS = {"VSS": 1.0, "ICTL": 1.6, "VSS2": 2.2, "VRING": 4.0, "VBP": 4.6, "VRING2": 5.2}
+
+# FLOOR PLAN
+# folded order, so the loop's hops are short and alike; every node runs on a full-width track
+ORDER = [None, 1, 3, 5, 4, 2, None, "bias"]
+SLICE = 18.0
+BIAS_WIDTH = 27.0
+TRACKS = ["VSS", "ICTL", "VSS", "VBP", "VRING", "B0", "B1", "N1", "N2", "N3", "N4", "N5"]
+TRACK = 0.6
+
+# LAYERS
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+PIN = {METAL1: (8, 2), METAL4: (50, 2)}
+TEXT = {METAL1: (8, 25), METAL4: (50, 25)}
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("ring")
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.shapes(layout.layer(*layer)).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)),
+                                                    um(max(x0, x1)), um(max(y0, y1))))
+
+
+def label(layer, name, x0, y0, x1, y1):
+    rect(PIN[layer], x0, y0, x1, y1)
+    top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(name, db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2))))
+
+
+def contacts(x0, x1, y):
+    count = int((x1 - x0 - 0.14 + 0.18) / 0.36)
+    start = (x0 + x1) / 2 - (count - 1) * 0.18
+    for k in range(count):
+        x = start + k * 0.36
+        rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def via1(x, y):
+    rect(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via2(x, y):
+    rect(METAL2, x - 0.3, y - 0.125, x + 0.3, y + 0.125)
+    rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via3(x, y):
+    rect(METAL3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+    rect(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(METAL4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def via4(x, y):
+    rect(METAL4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect(VIA4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+pcells = {}
+
+
+def pcell(kind, **params):
+    key = (kind,) + tuple(sorted(params.items()))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(kind, "SG13_dev", params)
+    return pcells[key]
+
+
+class Slice:
+    def __init__(self, x0, risers):
+        self.x0 = x0
+        self.risers = risers
+        self.reach = {}
+
+    def riser(self, net):
+        return self.x0 + self.risers[net]
+
+    def touch(self, net, y):
+        low, high = self.reach.get(net, (y, y))
+        self.reach[net] = (min(low, y), max(high, y))
+
+    def land(self, net, y):
+        # Metal2 at (riser, y) down to the net's riser
+        x = self.riser(net)
+        via2(x, y)
+        self.touch(net, y)
+        return x
+
+    def mos(self, name, gate, source, drain, y0):
+        kind, width, length, fingers, rows = SIZES[name]
+        finger = width / fingers
+        cell = pcell(kind, w="%gu" % (width / rows), l="%gu" % length, ng="%d" % (fingers // rows))
+        metal1 = layout.layer(*METAL1)
+        strips = sorted((box.center().x * layout.dbu for box in
+                         (shape.bbox() for shape in cell.shapes(metal1).each())
+                         if box.height() * layout.dbu > finger - 0.01), key=float)
+        strips = sorted(set(round(x, 3) for x in strips))
+        left = self.x0 + 0.4
+        for row in range(rows):
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(left), um(y0))))
+
+            # gate: poly bar over the finger ends, contacted at every finger
+            gates = [left + (a + b) / 2 for a, b in zip(strips, strips[1:])]
+            end = max(length / 2, 0.15)
+            rect(GATPOLY, gates[0] - end, y0 + finger + 0.17, gates[-1] + end, y0 + finger + 0.49)
+            for x in gates:
+                rect(CONT, x - 0.08, y0 + finger + 0.25, x + 0.08, y0 + finger + 0.41)
+            gate_x = self.riser(gate)
+            bar = (min(gates[0], gate_x) - 0.2, max(gates[-1], gate_x) + 0.2)
+            rect(METAL1, bar[0], y0 + finger + 0.2, bar[1], y0 + finger + 0.46)
+            rect(VIA1, gate_x - 0.095, y0 + finger + 0.235, gate_x + 0.095, y0 + finger + 0.425)
+            self.land(gate, y0 + finger + 0.33)
+
+            # source and drain strips down to their own Metal2 bus
+            for parity, net, bus in ((0, source, y0 - 1.0), (1, drain, y0 - 0.5)):
+                xs = [left + x for x in strips[parity::2]]
+                for x in xs:
+                    rect(METAL1, x - 0.08, bus, x + 0.08, y0)
+                    via1(x, bus)
+                riser = self.riser(net)
+                rect(METAL2, min(xs + [riser]) - 0.2, bus - 0.1, max(xs + [riser]) + 0.2, bus + 0.1)
+                self.land(net, bus)
+            y0 += finger + 2.0
+        return y0
+
+    def mim(self, name, top_net, bottom_net, x, y):
+        width, length = MIMS[name]
+        x += self.x0
+        top.insert(db.CellInstArray(pcell("cmim", w="%gu" % width, l="%gu" % length).cell_index(),
+                                    db.Trans(um(x), um(y))))
+
+        # bottom plate: a Metal5 tab below the plate, down to the net's riser
+        riser = self.riser(bottom_net)
+        rect(METAL5, riser - 0.3, y - 1.4, riser + 0.3, y - 0.5)
+        via4(riser, y - 1.1)
+        via3(riser, y - 1.1)
+        self.touch(bottom_net, y - 1.1)
+
+        # top plate: TopMetal1 out to a Metal5 island over the net's riser
+        riser = self.riser(top_net)
+        island = y - 3.2
+        rect(TOPMETAL1, riser - 0.82, island - 0.82, riser + 0.82, y + 1.0)
+        rect(TOPMETAL1, x + 0.11, y + 0.11, x + width - 0.11, y + length - 0.11)
+        rect(TOPMETAL1, min(x + 0.11, riser - 0.82), y + 0.11, max(x + width - 0.11, riser + 0.82), y + 1.75)
+        rect(METAL5, riser - 0.5, island - 1.2, riser + 0.5, island + 0.5)
+        rect(TOPVIA1, riser - 0.21, island - 0.21, riser + 0.21, island + 0.21)
+        via4(riser, island - 0.85)
+        via3(riser, island - 0.85)
+        self.touch(top_net, island - 0.85)
+
+
+def rows_height(rows):
+    y = 2.3
+    for row in rows:
+        if row == "WELL":
+            y += 4.0
+            continue
+        kind, width, length, fingers, copies = SIZES[row[0]]
+        y += copies * (width / fingers + 2.0)
+    return y
+
+
+HEIGHT = max(rows_height(STAGE_ROWS), rows_height(BIAS_ROWS)) + 1.5
+WIDTH = SLICE * (len(ORDER) - 1) + BIAS_WIDTH
+Y_TRACKS = HEIGHT + 1.6
+
+
+def draw_rows(part, rows, nets):
+    y = 2.3
+    for row in rows:
+        if row == "WELL":
+            y = WELL_BOTTOM + 2.7
+            continue
+        name, gate, source, drain = row
+        if nets is not None:
+            kind = SIZES[name][0]
+            gate, source, drain = nets(kind, gate), nets(kind, source), nets(kind, drain)
+        if name in ("MDN", "MDP") and part.stage == 5:
+            # the level shifter's input is stage 5's load; slot left empty
+            kind, width, length, fingers, copies = SIZES[name]
+            y += copies * (width / fingers + 2.0)
+            continue
+        y = part.mos(name, gate, source, drain, y)
+    return y
+
+
+# TIES AND WELL
+def ptap(y):
+    rect(ACTIV, 0.3, y + 0.1, WIDTH - 0.3, y + 0.7)
+    rect(PSD, 0.2, y, WIDTH - 0.2, y + 0.8)
+    contacts(0.3, WIDTH - 0.3, y + 0.4)
+    rect(METAL1, 0.3, y + 0.1, WIDTH - 0.3, y + 0.7)
+
+
+WELL_BOTTOM = rows_height(STAGE_ROWS[:STAGE_ROWS.index("WELL")]) + 1.3
+ptap(0.0)
+ptap(WELL_BOTTOM - 2.2)
+rect(NWELL, 0.0, WELL_BOTTOM, WIDTH, HEIGHT + 0.6)
+# well ties at both ends of the well, so every PMOS is within LU.a of one
+for y in (WELL_BOTTOM + 0.3, HEIGHT - 0.6):
+    rect(ACTIV, 0.3, y, WIDTH - 0.3, y + 0.6)
+    contacts(0.3, WIDTH - 0.3, y + 0.3)
+    rect(METAL1, 0.3, y, WIDTH - 0.3, y + 0.6)
+label(METAL1, "VSS", 0.3, 0.1, 2.3, 0.7)
+label(METAL1, "VRING", 0.3, HEIGHT - 0.6, 2.3, HEIGHT)
+supply_rows = {"VSS": [0.4, WELL_BOTTOM - 1.8], "VRING": [WELL_BOTTOM + 0.6, HEIGHT - 0.3]}
+
+# SLICES
+track_y = {}
+for index, name in enumerate(TRACKS):
+    track_y.setdefault(name, []).append(Y_TRACKS + index * TRACK)
+for index, stage in enumerate(ORDER):
+    x0 = index * SLICE
+    part = Slice(x0, BIAS_RISERS if stage == "bias" else RISERS)
+    part.stage = stage
+    if stage == "bias":
+        draw_rows(part, BIAS_ROWS, None)
+        for name, top_net, bottom_net, x, level in BIAS_MIMS:
+            part.mim(name, top_net, bottom_net, x + 0.6, 5.0 + level * 30.0)
+        own = {}
+    elif stage is None:
+        # dummy slice: the same devices, every terminal on the device's own supply
+        draw_rows(part, STAGE_ROWS, lambda kind, net: "VSS" if kind == "nmos" else "VRING")
+        own = {}
+    else:
+        draw_rows(part, STAGE_ROWS, None)
+        for name, top_net, bottom_net, x in STAGE_MIMS:
+            part.mim(name, top_net, bottom_net, x, 5.0)
+        previous = {1: 5, 2: 1, 3: 2, 4: 3, 5: 4}[stage]
+        own = {"N": "N%d" % stage, "IN": "N%d" % previous}
+
+    # supplies: both risers of each on the tie rows
+    for net in ("VSS", "VRING"):
+        for riser in (net, net + "2"):
+            if riser in part.risers:
+                for y in supply_rows[net]:
+                    via1(part.riser(riser), y)
+                    part.land(riser, y)
+
+    # risers, up to their full-width tracks where the net leaves the slice
+    for net, (low, high) in part.reach.items():
+        x = part.riser(net)
+        globalname = own.get(net, net.rstrip("2"))
+        for y in track_y.get(globalname, []):
+            via3(x, y)
+            high = max(high, y)
+        rect(METAL3, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+
+# TRACKS
+for name, ys in track_y.items():
+    for y in ys:
+        rect(METAL4, 0.3, y - 0.15, WIDTH - 0.3, y + 0.15)
+ports = {"ICTL": "ICTL", "B0": "B0", "B1": "B1", "N5": "RO"}
+for name, port in ports.items():
+    y = track_y[name][0]
+    label(METAL4, port, 0.3, y - 0.15, 1.3, y + 0.15)
+
+layout.write(gds)
