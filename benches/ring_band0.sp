@@ -18,7 +18,7 @@ Xdiv q qn out qn vddd vddd 0 sg13g2_dfrbp_1
 .ic v(ro)=0
 .control
 save v(out) v(vdd)
-tran 10p 40n 0 10p
+tran 10p 60n 0 10p
 
 * 16 periods from 20 ns, after the bias and the ring have settled
 let vmid = 0.5*v(vdd)[0]

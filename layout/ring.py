@@ -37,21 +37,25 @@ BIAS_ROWS = [
     "WELL",
     ("MBP", "VBP", "VRING", "VBP"),
 ]
-# Metal3 risers, x in the slice; bias lines sit between supply risers
+# Metal3 risers, x in the slice; bias lines sit between supply risers, stage nodes far apart
 RISERS = {"VSS": 1.0, "ICTL": 1.6, "VSS2": 2.2, "VRING": 4.0, "VBP": 4.6, "VRING2": 5.2, "B0": 5.8,
-          "B1": 6.4, "U": 7.0, "S": 7.6, "T": 10.0, "P": 10.6, "D": 11.2, "IN": 11.8, "N": 12.4}
+          "B1": 6.4, "U": 7.0, "S": 7.6, "T": 10.0, "P": 10.6, "D": 11.2, "IN": 14.0, "N": 16.0}
+# inverter and load devices sit beside the node risers, the rest at the slice's left edge
+PLACE = {"MNI": 12.0, "MPI": 12.0, "MDN": 12.0, "MDP": 12.0}
 # band bank over the starvers: MIM, top plate, bottom plate, x in the slice
 STAGE_MIMS = [("C0", "N", "VSS", 0.8), ("CU", "N", "U", 4.4), ("C2U", "N", "T", 10.0)]
 BIAS_MIMS = [("CBN", "ICTL", "VSS", 0.8, 0), ("CBP", "VRING", "VBP", 0.8, 1)]
 BIAS_RISERS = {"VSS": 1.0, "ICTL": 1.6, "VSS2": 2.2, "VRING": 4.0, "VBP": 4.6, "VRING2": 5.2}
 
 # FLOOR PLAN
-# folded order, so the loop's hops are short and alike; every node runs on a full-width track
-ORDER = [None, 1, 3, 5, 4, 2, None, "bias"]
+# folded: the loop visits slice positions 1-3-5-4-2, so no hop spans more than two slices,
+# and every node's track is drawn to the same length
+ORDER = [None, 1, 5, 2, 4, 3, None, "bias"]
 SLICE = 18.0
 BIAS_WIDTH = 27.0
-TRACKS = ["VSS", "ICTL", "VSS", "VBP", "VRING", "B0", "B1", "N1", "N2", "N3", "N4", "N5"]
+TRACKS = ["B0", "B1", "VSS", "ICTL", "VSS", "VRING", "VBP", "VRING"]
 TRACK = 0.6
+NODE_TRACK = 1.2
 
 # LAYERS
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -149,7 +153,7 @@ class Slice:
                          (shape.bbox() for shape in cell.shapes(metal1).each())
                          if box.height() * layout.dbu > finger - 0.01), key=float)
         strips = sorted(set(round(x, 3) for x in strips))
-        left = self.x0 + 0.4
+        left = self.x0 + PLACE.get(name, 0.4)
         for row in range(rows):
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(left), um(y0))))
 
@@ -263,6 +267,10 @@ supply_rows = {"VSS": [0.4, WELL_BOTTOM - 1.8], "VRING": [WELL_BOTTOM + 0.6, HEI
 track_y = {}
 for index, name in enumerate(TRACKS):
     track_y.setdefault(name, []).append(Y_TRACKS + index * TRACK)
+# node tracks cross the slices at mid-height, which halves the node risers
+Y_NODES = WELL_BOTTOM - 9.0
+for stage in range(1, 6):
+    track_y["N%d" % stage] = [Y_NODES + (stage - 1) * NODE_TRACK]
 for index, stage in enumerate(ORDER):
     x0 = index * SLICE
     part = Slice(x0, BIAS_RISERS if stage == "bias" else RISERS)
@@ -302,9 +310,28 @@ for index, stage in enumerate(ORDER):
 
 # TRACKS
 for name, ys in track_y.items():
-    for y in ys:
-        rect(METAL4, 0.3, y - 0.15, WIDTH - 0.3, y + 0.15)
-ports = {"ICTL": "ICTL", "B0": "B0", "B1": "B1", "N5": "RO"}
+    if not name.startswith("N"):
+        for y in ys:
+            rect(METAL4, 0.3, y - 0.15, WIDTH - 0.3, y + 0.15)
+
+# node tracks, each padded past its far end to the longest hop
+hops = {}
+for stage in range(1, 6):
+    following = stage % 5 + 1
+    ends = [ORDER.index(stage) * SLICE + RISERS["N"], ORDER.index(following) * SLICE + RISERS["IN"]]
+    hops[stage] = (min(ends), max(ends))
+longest = max(high - low for low, high in hops.values())
+for stage, (low, high) in hops.items():
+    pad = longest - (high - low)
+    if high + pad > WIDTH - 0.5:
+        low -= pad
+    else:
+        high += pad
+    y = track_y["N%d" % stage][0]
+    rect(METAL4, low - 0.2, y - 0.15, high + 0.2, y + 0.15)
+    if stage == 5:
+        label(METAL4, "RO", low - 0.2, y - 0.15, low + 0.8, y + 0.15)
+ports = {"ICTL": "ICTL", "B0": "B0", "B1": "B1"}
 for name, port in ports.items():
     y = track_y[name][0]
     label(METAL4, port, 0.3, y - 0.15, 1.3, y + 0.15)
