@@ -48,7 +48,7 @@ def disc(radius_dbu, points=64):
                        for k in range(points)])
 
 
-def latchup(layout):
+def latchup(layout, seen):
     um = 1.0 / layout.dbu
     activ = flat(layout, ACTIV)
     nwell = flat(layout, NWELL)
@@ -57,6 +57,8 @@ def latchup(layout):
 
     nplus = (activ - psd) - nwell
     ties = ((activ & psd) - nwell).interacting(cont)
+    seen["N+ areas"] = nplus.count()
+    seen["substrate ties"] = ties.count()
     if nplus.is_empty():
         return db.Region()
     if ties.is_empty():
@@ -70,7 +72,7 @@ def latchup(layout):
     return (nplus - reach.merged()).merged()
 
 
-def wide_space(layout, metal, width, run, space):
+def wide_space(layout, metal, width, run, space, seen):
     um = 1.0 / layout.dbu
     lines = flat(layout, METAL[metal])
     if lines.is_empty():
@@ -79,6 +81,7 @@ def wide_space(layout, metal, width, run, space):
     # parts wider than the width: an opening by half of it, one grid step more
     half = int(round(width * um / 2)) + 1
     wide = lines.sized(-half).sized(half) & lines
+    seen["%s wider than %g" % (metal, width)] = wide.count()
     if wide.is_empty():
         return db.EdgePairs()
     # each facing pair is found from both lines when both are wide: count merged markers
@@ -93,10 +96,11 @@ def check(path):
     if not layout.top_cells():
         raise ValueError("no top cell")
 
-    counts = {"LU.b": latchup(layout).count()}
+    seen = {}
+    counts = {"LU.b": latchup(layout, seen).count()}
     for rule, metal, width, run, space in WIDE_RULES:
-        counts[rule] = wide_space(layout, metal, width, run, space).count()
-    return counts
+        counts[rule] = wide_space(layout, metal, width, run, space, seen).count()
+    return counts, seen
 
 
 def main(path):
@@ -104,16 +108,18 @@ def main(path):
         print("rules: no such file: %s" % path)
         return 2
     try:
-        counts = check(path)
+        counts, seen = check(path)
     except Exception as error:
         print("rules: cannot read %s: %s" % (path, error))
         return 2
 
     print("rules: %s" % path)
+    # what the rules looked at, so that a clean result on an empty layer shows as such
+    print("checked: " + ", ".join("%s %d" % item for item in seen.items()))
     for rule, count in counts.items():
         print("%-7s = %d" % (rule, count))
     total = sum(counts.values())
-    print("violations = %d" % total)
+    print("rules: %d violations" % total if total else "rules: clean")
     return 1 if total else 0
 
 
