@@ -281,8 +281,13 @@ for index, stage in enumerate(ORDER):
             part.mim(name, top_net, bottom_net, x + 0.6, 5.0 + level * 30.0)
         own = {}
     elif stage is None:
-        # dummy slice: the same devices, every terminal on the device's own supply
+        # dummy slice: the same devices and MIMs, every terminal on VSS or, in the well, VRING
         draw_rows(part, STAGE_ROWS, lambda kind, net: "VSS" if kind == "nmos" else "VRING")
+        for name, top_net, bottom_net, x in STAGE_MIMS:
+            part.mim(name, top_net, bottom_net, x, 5.0)
+        for net in ("N", "U", "T"):
+            via1(part.riser(net), 0.4)
+            part.land(net, 0.4)
         own = {}
     else:
         draw_rows(part, STAGE_ROWS, None)
