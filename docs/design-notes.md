@@ -91,6 +91,27 @@ benches run with `signoff sim` at the corner named.
   rising edge of X. Skewing the NAND (4u pull-downs, 1u pull-ups) moved the low trip point onto
   that edge, and the duty cycle at the divider input is 48.8% ring-alone at tt.
 
+## layout
+
+- **Gate contacts off the poly.** The ring's first draw ended each poly gate bar at the outer
+  fingers' edges, so the end contacts of the 0.13 and 0.25 um devices stuck out of the poly
+  (Cnt.g, Cnt.d), and a Metal1 gate bar stopped 0.13 um past its via (V1.c1). The bar now runs
+  at least 0.15 um past the outer finger centres and 0.2 um past the via (`signoff run
+  signoff/ring.toml --only drc`).
+- **PMOS rows out of reach of the well tie.** With one well tie at the top, the inverter and
+  dummy PMOS were 24 um from it (LU.a). A second tie row now runs at the bottom of the well.
+- **Stage nodes at 87 fF of wire.** Every node first ran on a full-width Metal4 track (150 um)
+  beside the next node's track, and its risers climbed the whole slice beside the input riser.
+  The extracted ring ran band 0 at 397 MHz against 939 MHz on the schematic (`ring_band0`,
+  100 uA, tt), with 31 fF between neighbouring nodes. The loop now visits the slice positions
+  1-3-5-4-2 and each node's track is only as long as the longest hop (two slices), the tracks
+  sit at mid-height 1.2 um apart, the node risers are 2 um apart, and the inverters sit beside
+  them. Each node now carries 18 to 19 fF of wire, and band 0 runs 830 MHz at tt.
+- **Level shifter at 2 GHz at ss_cold.** OUT stopped toggling on the extracted level shifter,
+  and the divider flip-flop stopped on the schematic (`lshift_band0`, ss_cold). Band 0 tops out
+  near 1 GHz there, so the bench's input frequency is now set by corner: 2 GHz at tt and
+  ff_cold, 1.5 GHz at ss_cold.
+
 ## Benches
 
 - **Tune steps too short.** With 110 ns a control step, band 3 at 0.15 V did not fit 16
