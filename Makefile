@@ -28,7 +28,7 @@ check: test rules signoff
 
 # LAYOUT
 # KLayout scripts on the kit's PCells; the GDS stays in build/
-export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BLOCKS := lshift ring
 GDS := $(BLOCKS:%=build/layout/%.gds)
 
@@ -36,9 +36,9 @@ layout: $(GDS)
 
 build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
-	klayout -zz -r $< -rd gds=$@
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r $< -rd gds=$@
 
-# LU.b and the wide-line spacing, which the kit's deck leaves out
+# LU.b and the wide-line spacing, by the project's own script on every GDS
 rules: layout
 	set -e; for gds in $(GDS); do klayout -b -r layout/rules.py -rd gds=$$gds; done
 

@@ -51,7 +51,9 @@ BIAS_RISERS = {"VSS": 1.0, "ICTL": 1.6, "VSS2": 2.2, "VRING": 4.0, "VBP": 4.6, "
 # folded: the loop visits slice positions 1-3-5-4-2, so no hop spans more than two slices,
 # and every node's track is drawn to the same length
 ORDER = [None, 1, 5, 2, 4, 3, None, "bias"]
-SLICE = 18.0
+# a slice holds the band bank and the widest device row, about 1 um from the next slice
+SLICE = max([18.0] + [PLACE.get(row[0], 0.4) + SIZES[row[0]][3] // SIZES[row[0]][4] * (SIZES[row[0]][2] + 0.38)
+                      + 1.2 for row in STAGE_ROWS if row != "WELL"])
 BIAS_WIDTH = 27.0
 TRACKS = ["B0", "B1", "VSS", "ICTL", "VSS", "VRING", "VBP", "VRING"]
 TRACK = 0.6
@@ -146,6 +148,7 @@ class Slice:
 
     def mos(self, name, gate, source, drain, y0):
         kind, width, length, fingers, rows = SIZES[name]
+        assert fingers % rows == 0, name
         finger = width / fingers
         cell = pcell(kind, w="%gu" % (width / rows), l="%gu" % length, ng="%d" % (fingers // rows))
         metal1 = layout.layer(*METAL1)
