@@ -75,6 +75,7 @@ def latchup(layout, seen):
 def wide_space(layout, metal, width, run, space, seen):
     um = 1.0 / layout.dbu
     lines = flat(layout, METAL[metal])
+    seen["%s wider than %g" % (metal, width)] = 0
     if lines.is_empty():
         return db.EdgePairs()
 
