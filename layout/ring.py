@@ -51,9 +51,15 @@ BIAS_RISERS = {"VSS": 1.0, "ICTL": 1.6, "VSS2": 2.2, "VRING": 4.0, "VBP": 4.6, "
 # folded: the loop visits slice positions 1-3-5-4-2, so no hop spans more than two slices,
 # and every node's track is drawn to the same length
 ORDER = [None, 1, 5, 2, 4, 3, None, "bias"]
+
+
+def row_width(name):
+    kind, width, length, fingers, rows = SIZES[name]
+    return fingers // rows * (length + 0.38) + 0.3
+
+
 # a slice holds the band bank and the widest device row, about 1 um from the next slice
-SLICE = max([18.0] + [PLACE.get(row[0], 0.4) + SIZES[row[0]][3] // SIZES[row[0]][4] * (SIZES[row[0]][2] + 0.38)
-                      + 1.2 for row in STAGE_ROWS if row != "WELL"])
+SLICE = max([18.0] + [PLACE.get(row[0], 0.4) + row_width(row[0]) + 0.9 for row in STAGE_ROWS if row != "WELL"])
 BIAS_WIDTH = 27.0
 TRACKS = ["B0", "B1", "VSS", "ICTL", "VSS", "VRING", "VBP", "VRING"]
 TRACK = 0.6
@@ -140,7 +146,7 @@ class Slice:
         self.reach[net] = (min(low, y), max(high, y))
 
     def land(self, net, y):
-        # Metal2 at (riser, y) down to the net's riser
+        # Metal2 pad at (riser, y), up to the net's Metal3 riser
         x = self.riser(net)
         via2(x, y)
         self.touch(net, y)
@@ -152,10 +158,10 @@ class Slice:
         finger = width / fingers
         cell = pcell(kind, w="%gu" % (width / rows), l="%gu" % length, ng="%d" % (fingers // rows))
         metal1 = layout.layer(*METAL1)
-        strips = sorted((box.center().x * layout.dbu for box in
-                         (shape.bbox() for shape in cell.shapes(metal1).each())
-                         if box.height() * layout.dbu > finger - 0.01), key=float)
-        strips = sorted(set(round(x, 3) for x in strips))
+        # source and drain strips as the PCell drew them
+        boxes = [shape.bbox() for shape in cell.shapes(metal1).each()]
+        strips = sorted(set(round(box.center().x * layout.dbu, 3) for box in boxes
+                            if box.height() * layout.dbu > finger - 0.01))
         left = self.x0 + PLACE.get(name, 0.4)
         for row in range(rows):
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(left), um(y0))))
