@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches' Python (measure/) runs as python3 from the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical check test signoff slowramp crossings
+.PHONY: typical check test signoff slowramp crossings layout rules
 .DEFAULT_GOAL := typical
 
 $(PYTHON):
@@ -23,10 +23,26 @@ typical: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# every check: the tests, then the whole sign-off run
-check: test signoff
+# every check: the tests, the layouts and their own rules, then the whole sign-off run
+check: test rules signoff
 
-signoff: $(PYTHON)
+# LAYOUT
+# KLayout scripts on the kit's PCells; the GDS stays in build/
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+BLOCKS := lshift ring
+GDS := $(BLOCKS:%=build/layout/%.gds)
+
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r $< -rd gds=$@
+
+# LU.b and the wide-line spacing, by the project's own script on every GDS
+rules: layout
+	set -e; for gds in $(GDS); do klayout -b -r layout/rules.py -rd gds=$$gds; done
+
+signoff: $(PYTHON) layout
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@echo "-------------------------"
@@ -39,7 +55,7 @@ slowramp: $(PYTHON)
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES := vtoi_dc reg_dc ring_tune lshift_pass
+CROSSING_BENCHES := vtoi_dc reg_dc ring_tune lshift_band0
 crossings: $(PYTHON)
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
