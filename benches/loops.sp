@@ -26,17 +26,19 @@ xdiv1 q1 qn1 out1 qn1 vdd vdd 0 sg13g2_dfrbp_1
 
 * REGULATOR LOOP
 * Tian probe between the OTA output (a) and the pass gate (b). The ring runs on its own
-* source here, since its DC point (all stages at mid-rail) draws neither the running mean
-* current nor one that follows control. The rail carries instead one starver-sized and one
-* diode-sized NMOS on the ring's bias: the mean ring current I_S and the VBP leg's ICTL.
+* 1.0 V source here, since its DC point (all stages at mid-rail) draws neither the running
+* mean current nor one that follows control. The rail carries instead two NMOS on the ring's
+* bias that draw the mean starver current I_S (4 ICTL) and the VBP leg (ICTL). Their drains sit
+* 0.65 V above the diode's, which adds about 40% at 0.45 V control, so each is that much
+* narrower than 4 and 1 diodes.
 xreg2 vdd 0 vref2 vring2 ibias2 va2 vb2 ringreg_core
 vpv2 vb2 va2 dc 0 ac {vac}
 ipv2 0 va2 dc 0 ac {iac}
 xvtoi2 vdd 0 en vctrl2 ibias2 ictl2 vtoi
-vringhold vhold 0 0.8
+vringhold vhold 0 1.0
 xring2 vhold 0 ictl2 b b ro2 ring
-xmean vring2 ictl2 0 0 sg13_lv_nmos w=80u l=0.5u ng=8 ad=27.2p as=27.2p pd=161u ps=161u
-xmleg vring2 ictl2 0 0 sg13_lv_nmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=41u ps=41u
+xmean vring2 ictl2 0 0 sg13_lv_nmos w=115u l=0.5u ng=23 ad=20.4p as=20.4p pd=128.16u ps=128.16u
+xmleg vring2 ictl2 0 0 sg13_lv_nmos w=30u l=0.5u ng=6 ad=5.1p as=6.8p pd=32.04u ps=42.72u
 
 .control
 set wr_singlescale

@@ -5,11 +5,18 @@ vctl vctrl_src 0 {vctl}
 
 .control
 save out xdut.vring
-foreach control 0.15 0.45
+* Each run ends once 16 ring periods have followed the step's settling (about 100 ns); the
+* slower control needs the longer tail.
+set controls = ( 0.15 0.45 )
+set stops = ( 430n 380n )
+let k = 1
+foreach control $controls
+  set stop = $stops[$&k]
   alterparam vctl=$control
   reset
-  tran 10p 450n
+  tran 10p $stop
   wrdata loopstep_{$control}.txt v(out) v(xdut.vring)
+  let k = k + 1
 end
 .endc
 .end

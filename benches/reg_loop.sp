@@ -12,12 +12,12 @@ VI loopin loopout dc 0 ac 1
 II 0 loopin dc 0 ac 0
 
 * ring load: starver-sized NMOS mirrored from an ideal current
-ILOAD vdd vbn 0.2m
-XDIODE vbn vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XLOAD vring vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+ILOAD vdd vbn 0.25m
+XDIODE vbn vbn 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
+XLOAD vring vbn 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
 
 * vtoi's PMOS diode on IBIAS
-XPDIODE ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPDIODE ibias ibias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
 
 * known loop for the sign convention: T = 500/((1+s/p1)(1+s/p2)), p1 159.2 kHz, p2 31.83 MHz
 VCI cin cout dc 0 ac 1
@@ -33,7 +33,7 @@ CCA cin 0 0.5p
 
 .control
 save loopin loopout i(VI) cin cout i(VCI) vring
-set loads = ( 0 0.2m 0.6m )
+set loads = ( 0 0.25m 0.9m )
 set names = ( off lo hi )
 let k = 1
 foreach load $loads

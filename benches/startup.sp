@@ -8,7 +8,8 @@ save xdut.vring vref
 tran 10p 2u
 meas tran rail avg v(xdut.vring) from=1.95u to=2u
 meas tran ref avg v(vref) from=1.95u to=2u
-let rail_err = 100 * abs(rail - ref) / ref
+let target = 1.25 * ref
+let rail_err = 100 * abs(rail - target) / target
 echo "rail_err_pct = $&rail_err"
 echo "rail_v = $&rail"
 .endc

@@ -12,7 +12,8 @@ save xdut.vring vref
 tran 1n 1u
 meas tran rail avg v(xdut.vring) from=0.95u to=1u
 meas tran ref avg v(vref) from=0.95u to=1u
-let rail_err = 100 * abs(rail - ref) / ref
+let target = 1.25 * ref
+let rail_err = 100 * abs(rail - target) / target
 echo "rail_err_pct = $&rail_err"
 echo "rail_v = $&rail"
 .endc

@@ -58,6 +58,33 @@ benches run with `signoff sim` at the corner named.
   internal nodes at 0 V, and the zero state then started itself with no start-up. The zero-state
   benches use `.ic` without `uic`: the nodes are held through the operating point and released
   at t = 0.
+- **Rail 1.5% high with EN low.** On the 1.0 V rail with the first OTA (10u/1u loads), the
+  loads' source-gate voltage (0.52 V) sat 0.21 V above the pass device's with EN low (0.31 V),
+  and with the OTA's gain of about 18 the rail stood 1.5% above 1.25·V(VREF) and moved 3.3 mV
+  over the supply range (`reg_dc`, ss_hot). Wider loads (40u/1u, 0.41 to 0.46 V) sit between
+  the pass device's source-gate voltages with EN low and at full load.
+- **Wide input pair lost gain at full load.** A 40u/4u pair in weak inversion raised the tail
+  node, so at full load the output-side input device had under 0.2 V across it, the OTA's gain
+  fell from 23 to 17 dB and the line regulation at full load rose to 3.3 mV (`reg_loop` and
+  `reg_dc`, ss_hot). Its gate capacitance also put a pole at the divider's tap (4 kohm), and the
+  margin with EN low fell to 30 degrees at ff_cold. The pair stays 4u/2u.
+- **Slow recovery at 80 mV dropout.** With 80 mV across it the pass device's gm/gds is only 3
+  at full load and 85 C, so the Miller capacitor barely splits the poles. A 1000u/0.2u pass
+  device with a 1 pF Miller capacitor and a 2 x I_B tail crossed over at 3.4 MHz at ss_hot and
+  full load, and the rail took 187 ns to come within 1 mV after a 0.9 mA step (`reg_ripple`,
+  ss_hot). A 4 x I_B tail reached only 4.8 MHz there, and cost margin with EN low (57 degrees
+  at ff_cold) and 20 uA of standby current. The pass device is now at minimum length (a third
+  of the gate capacitance), the Miller capacitor 0.5 pF, and the tail 1 x I_B plus four times
+  the current of a 1/300 replica of the pass device: 8.7 MHz and 78 ns at ss_hot, with 60 to
+  70 degrees with EN low. A 1/150 replica gave 10.7 MHz and 61 ns, but 58 degrees with EN low
+  at ff_cold and twice the extra current at full load (62 uA).
+- **More decoupling, no less droop.** Raising the rail capacitor from 5 to 10 pF took the margin
+  with EN low at ff_cold from 60 to 49 degrees, and the droop when the ring starts grew,
+  because the rail pole falls with the loop that must catch the step (`reg_loop`, `reg_ripple`).
+  The rail keeps 5 pF.
+- **IBIAS 33% high.** The IBIAS mirror's drain sits about 0.6 V above the bias diode's, and at
+  L = 1 um that gave 13.4 uA for 10.3 uA in the diode at tt (`reg_dc`). The mirror device is
+  now 0.8 times the diode's width.
 
 ## ring
 
