@@ -14,7 +14,7 @@ foreach control $controls
   set stop = $stops[$&k]
   alterparam vctl=$control
   reset
-  tran 10p $stop
+  tran 20p $stop
   wrdata loopstep_{$control}.txt v(out) v(xdut.vring)
   let k = k + 1
 end

@@ -5,7 +5,7 @@ vctl vctrl_src 0 0.15
 
 .control
 save xdut.vring vref
-tran 10p 2u
+tran 20p 2u
 meas tran rail avg v(xdut.vring) from=1.95u to=2u
 meas tran ref avg v(vref) from=1.95u to=2u
 let target = 1.25 * ref
