@@ -163,4 +163,13 @@ benches run with `signoff sim` at the corner named.
   frequency within 0.2% of the 10 ps run of the whole `signoff run` at 9bd5630 (band 0 at 0.45 V
   711.4 against 712.8 MHz, the largest difference, from the 20 ps step) and every linearity within
   0.07 points, in 6.0 CPU-minutes instead of 14.5.
+- **Other benches' cost.** supply (6 x 350 ns, 16 periods from 200 ns after EN), settle (2 x 620 ns)
+  and the 2 us start-up took most of a corner's time. supply now averages 8 periods from 150 ns after
+  EN over 270 ns runs, settle runs 480 ns with its final value at least 150 ns after the 200 ns
+  point, and supply, settle, startup and loopstep cap the step at 20 ps. On the 1.0 V regulator with
+  the first ring at tt (`signoff sim ... --corner tt`, each bench before and after the change on the
+  same cells): dfs_b0 0.147 and 0.166%, dfs_b3 0.074 and 0.110%, settle_low 0.005 and 0.001%,
+  settle_high 0.128 and 0.112%, startup 0.189 and 0.190%, regulator overshoot 0.036 and 0.020%
+  (low) and 0.090 and 0.003% (high). Each moved by less than 0.05 points of a 1% row and 0.1
+  points of the 20% overshoot row. The four benches took 17.4 CPU-minutes before and 11.8 after.
 
