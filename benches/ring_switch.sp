@@ -2,23 +2,23 @@ band switch on-resistance, unit capacitance and the stage node's load
 * copies of the unit switch and unit capacitor of the ring's band bank
 VG g 0 {vdd}
 VD d 0 10m
-XSW d g 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=1.52p pd=8.76u ps=8.76u
+XSW d g 0 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
 VC c 0 DC 0 AC 1
-XCU c 0 cap_cmim w=4u l=4u
+XCU c 0 cap_cmim w=6u l=6u
 
 * RING HELD AT MID-RAIL
-* every stage node held at 0.4 V; the AC current of VN2 is the whole load of N2, band 0
-VRR vrr 0 0.8
+* every stage node held at 0.5 V; the AC current of VN2 is the whole load of N2, band 0
+VRR vrr 0 1.0
 VLS vrr vrr_ls 0
 ICT 0 ictl 80u
 Xr vrr 0 ictl 0 0 ro ring
 Xls vdd vrr_ls 0 vdd ro out lshift
 VDD vdd 0 {vdd}
-VN1 xr.n1 0 0.4
-VN2 xr.n2 0 DC 0.4 AC 1
-VN3 xr.n3 0 0.4
-VN4 xr.n4 0 0.4
-VN5 ro 0 0.4
+VN1 xr.n1 0 0.5
+VN2 xr.n2 0 DC 0.5 AC 1
+VN3 xr.n3 0 0.5
+VN4 xr.n4 0 0.5
+VN5 ro 0 0.5
 
 .control
 op

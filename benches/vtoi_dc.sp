@@ -6,12 +6,13 @@ RCS vctrl_source vctrl 1k
 IBIAS ibias 0 10u
 Xdut vdd 0 en vctrl ibias ictl vtoi
 VMEAS ictl ring_diode 0
-XMD ring_diode ring_diode 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* copy of the ring's VBN diode
+XMD ring_diode ring_diode 0 0 sg13_lv_nmos w=20u l=0.3u ng=4 ad=4.25p as=4.25p pd=26.7u ps=26.7u
 
 * copy of R_V (same w and l as XRV in the cell) at the sense voltage
 ECOPY copy 0 xdut.xcore.sense 0 1
 VCOPY copy copy_r 0
-XRCOPY copy_r 0 0 rppd w=2u l=28.8u
+XRCOPY copy_r 0 0 rppd w=2u l=26.1u
 
 .control
 foreach label 015 030 045

@@ -7,7 +7,8 @@ IBIAS ibias 0 10u
 Xdut vdd 0 en vctrl ibias ictl loopout loopin vtoi_core
 * unpowered vtoi: only a named cell brings in its file, which holds vtoi_core
 Xunpowered 0 0 0 0 0 0 vtoi
-XMD ictl ictl 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* copy of the ring's VBN diode
+XMD ictl ictl 0 0 sg13_lv_nmos w=20u l=0.3u ng=4 ad=4.25p as=4.25p pd=26.7u ps=26.7u
 
 * PROBE
 VINJ loopin loopout dc 0 ac 1

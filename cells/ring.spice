@@ -1,80 +1,99 @@
 .subckt ring VRING VSS ICTL B0 B1 RO
 
 * BIAS
-* diode and leg: 5 um fingers, L = 0.5 um, about 0.35 V at 120 uA (tt) to leave vtoi headroom
-XMBN ICTL ICTL VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.65p as=7.65p pd=48.06u ps=48.06u
-XMLEG VBP ICTL VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.65p as=7.65p pd=48.06u ps=48.06u
-* wide and short so VBP stays near 0.3 V and the leg stays saturated
-XMBP VBP VBP VRING VRING sg13_lv_pmos w=60u l=0.3u ng=12 ad=11.05p as=11.05p pd=69.42u ps=69.42u
-* starver gates already add about 4 pF to each bias node
+* VBN about 0.47 V at 120 uA, ss_cold, inside vtoi's output range
+XMBN ICTL ICTL VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4 ad=4.25p as=4.25p pd=26.7u ps=26.7u
+* half leg: the VBP diode runs at ICTL/2 to save supply current
+XMLEG VBP ICTL VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2 ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XMBP VBP VBP VRING VRING sg13_lv_pmos w=30u l=0.3u ng=6 ad=5.95p as=5.95p pd=37.38u ps=37.38u
 XCBN ICTL VSS cap_cmim w=24u l=24u
 XCBP VRING VBP cap_cmim w=24u l=24u
 
 * STAGE 1
-* starvers 4:1 to MBP and MBN, finger for finger
-XMPS1 P1 VBP VRING VRING sg13_lv_pmos w=240u l=0.3u ng=48 ad=41.65p as=41.65p pd=261.7u ps=261.7u
-* inverter PMOS at minimum length: most current per fF at ss_cold
-XMPI1 N1 RO P1 VRING sg13_lv_pmos w=15u l=0.13u ng=3 ad=3.4p as=3.4p pd=21.36u ps=21.36u
-* inverter NMOS at 0.25 um: lower Vtn than at 0.13 um
-XMNI1 N1 RO S1 VSS sg13_lv_nmos w=8u l=0.25u ng=2 ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XMNS1 S1 ICTL VSS VSS sg13_lv_nmos w=160u l=0.5u ng=32 ad=28.05p as=28.05p pd=176.2u ps=176.2u
-* band bank: Cu 25 fF, 2Cu 50 fF; switches keep Ron*Cu under 3 ps at ss_cold
-XC01 N1 VSS cap_cmim w=2u l=2u
-XCU1 N1 U1 cap_cmim w=4u l=4u
-XMSU1 U1 B0 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XC2U1 N1 T1 cap_cmim w=5.7u l=5.7u
-XMS2U1 T1 B1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
+* PMOS starvers 16:1 to MBP, which carries ICTL/2; NMOS starvers 8:1 to MBN.
+* Both give I_S = 8*ICTL; L = 0.3 um keeps DIBL off the ratios.
+XMPS1 P1 VBP VRING VRING sg13_lv_pmos w=480u l=0.3u ng=96 ad=82.45p as=82.45p pd=517.98u ps=517.98u
+* inverter PMOS at minimum length: the rising edge limits band 0's top at ss
+XMPI1 N1 RO P1 VRING sg13_lv_pmos w=24u l=0.13u ng=5 ad=4.896p as=4.896p pd=30.84u ps=30.84u
+* wide NMOS at 0.18 um: its on-resistance sets most of the fixed part of the period
+XMNI1 N1 RO S1 VSS sg13_lv_nmos w=20u l=0.18u ng=4 ad=4.25p as=4.25p pd=26.7u ps=26.7u
+XMNS1 S1 ICTL VSS VSS sg13_lv_nmos w=160u l=0.3u ng=32 ad=28.05p as=28.05p pd=176.22u ps=176.22u
+* band bank: Cu 54 fF, 2Cu 108 fF; no fixed MIM, the devices are C0
+XCU1 N1 U1 cap_cmim w=6u l=6u
+* switches at minimum length: R_on*Cu 2.8 ps at ss_cold, off drains counted in C0
+XMSU1 U1 B0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
+XC2U1 N1 T1 cap_cmim w=8.5u l=8.5u
+XMS2U1 T1 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
 * copy of the lshift input inverter, so every stage sees the load of RO
 XMDP1 D1 N1 VRING VRING sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDN1 D1 N1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* wire loads
+XW1 N1 VSS cparasitic c=3f
+XWP1 P1 VSS cparasitic c=2f
+XWS1 S1 VSS cparasitic c=2f
 
 * STAGE 2
-XMPS2 P2 VBP VRING VRING sg13_lv_pmos w=240u l=0.3u ng=48 ad=41.65p as=41.65p pd=261.7u ps=261.7u
-XMPI2 N2 N1 P2 VRING sg13_lv_pmos w=15u l=0.13u ng=3 ad=3.4p as=3.4p pd=21.36u ps=21.36u
-XMNI2 N2 N1 S2 VSS sg13_lv_nmos w=8u l=0.25u ng=2 ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XMNS2 S2 ICTL VSS VSS sg13_lv_nmos w=160u l=0.5u ng=32 ad=28.05p as=28.05p pd=176.2u ps=176.2u
-XC02 N2 VSS cap_cmim w=2u l=2u
-XCU2 N2 U2 cap_cmim w=4u l=4u
-XMSU2 U2 B0 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XC2U2 N2 T2 cap_cmim w=5.7u l=5.7u
-XMS2U2 T2 B1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
+XMPS2 P2 VBP VRING VRING sg13_lv_pmos w=480u l=0.3u ng=96 ad=82.45p as=82.45p pd=517.98u ps=517.98u
+XMPI2 N2 N1 P2 VRING sg13_lv_pmos w=24u l=0.13u ng=5 ad=4.896p as=4.896p pd=30.84u ps=30.84u
+XMNI2 N2 N1 S2 VSS sg13_lv_nmos w=20u l=0.18u ng=4 ad=4.25p as=4.25p pd=26.7u ps=26.7u
+XMNS2 S2 ICTL VSS VSS sg13_lv_nmos w=160u l=0.3u ng=32 ad=28.05p as=28.05p pd=176.22u ps=176.22u
+XCU2 N2 U2 cap_cmim w=6u l=6u
+XMSU2 U2 B0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
+XC2U2 N2 T2 cap_cmim w=8.5u l=8.5u
+XMS2U2 T2 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
 XMDP2 D2 N2 VRING VRING sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDN2 D2 N2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW2 N2 VSS cparasitic c=3f
+XWP2 P2 VSS cparasitic c=2f
+XWS2 S2 VSS cparasitic c=2f
 
 * STAGE 3
-XMPS3 P3 VBP VRING VRING sg13_lv_pmos w=240u l=0.3u ng=48 ad=41.65p as=41.65p pd=261.7u ps=261.7u
-XMPI3 N3 N2 P3 VRING sg13_lv_pmos w=15u l=0.13u ng=3 ad=3.4p as=3.4p pd=21.36u ps=21.36u
-XMNI3 N3 N2 S3 VSS sg13_lv_nmos w=8u l=0.25u ng=2 ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XMNS3 S3 ICTL VSS VSS sg13_lv_nmos w=160u l=0.5u ng=32 ad=28.05p as=28.05p pd=176.2u ps=176.2u
-XC03 N3 VSS cap_cmim w=2u l=2u
-XCU3 N3 U3 cap_cmim w=4u l=4u
-XMSU3 U3 B0 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XC2U3 N3 T3 cap_cmim w=5.7u l=5.7u
-XMS2U3 T3 B1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
+XMPS3 P3 VBP VRING VRING sg13_lv_pmos w=480u l=0.3u ng=96 ad=82.45p as=82.45p pd=517.98u ps=517.98u
+XMPI3 N3 N2 P3 VRING sg13_lv_pmos w=24u l=0.13u ng=5 ad=4.896p as=4.896p pd=30.84u ps=30.84u
+XMNI3 N3 N2 S3 VSS sg13_lv_nmos w=20u l=0.18u ng=4 ad=4.25p as=4.25p pd=26.7u ps=26.7u
+XMNS3 S3 ICTL VSS VSS sg13_lv_nmos w=160u l=0.3u ng=32 ad=28.05p as=28.05p pd=176.22u ps=176.22u
+XCU3 N3 U3 cap_cmim w=6u l=6u
+XMSU3 U3 B0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
+XC2U3 N3 T3 cap_cmim w=8.5u l=8.5u
+XMS2U3 T3 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
 XMDP3 D3 N3 VRING VRING sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDN3 D3 N3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW3 N3 VSS cparasitic c=3f
+XWP3 P3 VSS cparasitic c=2f
+XWS3 S3 VSS cparasitic c=2f
 
 * STAGE 4
-XMPS4 P4 VBP VRING VRING sg13_lv_pmos w=240u l=0.3u ng=48 ad=41.65p as=41.65p pd=261.7u ps=261.7u
-XMPI4 N4 N3 P4 VRING sg13_lv_pmos w=15u l=0.13u ng=3 ad=3.4p as=3.4p pd=21.36u ps=21.36u
-XMNI4 N4 N3 S4 VSS sg13_lv_nmos w=8u l=0.25u ng=2 ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XMNS4 S4 ICTL VSS VSS sg13_lv_nmos w=160u l=0.5u ng=32 ad=28.05p as=28.05p pd=176.2u ps=176.2u
-XC04 N4 VSS cap_cmim w=2u l=2u
-XCU4 N4 U4 cap_cmim w=4u l=4u
-XMSU4 U4 B0 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XC2U4 N4 T4 cap_cmim w=5.7u l=5.7u
-XMS2U4 T4 B1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
+XMPS4 P4 VBP VRING VRING sg13_lv_pmos w=480u l=0.3u ng=96 ad=82.45p as=82.45p pd=517.98u ps=517.98u
+XMPI4 N4 N3 P4 VRING sg13_lv_pmos w=24u l=0.13u ng=5 ad=4.896p as=4.896p pd=30.84u ps=30.84u
+XMNI4 N4 N3 S4 VSS sg13_lv_nmos w=20u l=0.18u ng=4 ad=4.25p as=4.25p pd=26.7u ps=26.7u
+XMNS4 S4 ICTL VSS VSS sg13_lv_nmos w=160u l=0.3u ng=32 ad=28.05p as=28.05p pd=176.22u ps=176.22u
+XCU4 N4 U4 cap_cmim w=6u l=6u
+XMSU4 U4 B0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
+XC2U4 N4 T4 cap_cmim w=8.5u l=8.5u
+XMS2U4 T4 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
 XMDP4 D4 N4 VRING VRING sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDN4 D4 N4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW4 N4 VSS cparasitic c=3f
+XWP4 P4 VSS cparasitic c=2f
+XWS4 S4 VSS cparasitic c=2f
 
 * STAGE 5
-XMPS5 P5 VBP VRING VRING sg13_lv_pmos w=240u l=0.3u ng=48 ad=41.65p as=41.65p pd=261.7u ps=261.7u
-XMPI5 RO N4 P5 VRING sg13_lv_pmos w=15u l=0.13u ng=3 ad=3.4p as=3.4p pd=21.36u ps=21.36u
-XMNI5 RO N4 S5 VSS sg13_lv_nmos w=8u l=0.25u ng=2 ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XMNS5 S5 ICTL VSS VSS sg13_lv_nmos w=160u l=0.5u ng=32 ad=28.05p as=28.05p pd=176.2u ps=176.2u
-XC05 RO VSS cap_cmim w=2u l=2u
-XCU5 RO U5 cap_cmim w=4u l=4u
-XMSU5 U5 B0 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XC2U5 RO T5 cap_cmim w=5.7u l=5.7u
-XMS2U5 T5 B1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
+XMPS5 P5 VBP VRING VRING sg13_lv_pmos w=480u l=0.3u ng=96 ad=82.45p as=82.45p pd=517.98u ps=517.98u
+XMPI5 RO N4 P5 VRING sg13_lv_pmos w=24u l=0.13u ng=5 ad=4.896p as=4.896p pd=30.84u ps=30.84u
+XMNI5 RO N4 S5 VSS sg13_lv_nmos w=20u l=0.18u ng=4 ad=4.25p as=4.25p pd=26.7u ps=26.7u
+XMNS5 S5 ICTL VSS VSS sg13_lv_nmos w=160u l=0.3u ng=32 ad=28.05p as=28.05p pd=176.22u ps=176.22u
+XCU5 RO U5 cap_cmim w=6u l=6u
+XMSU5 U5 B0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
+XC2U5 RO T5 cap_cmim w=8.5u l=8.5u
+XMS2U5 T5 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
+XW5 RO VSS cparasitic c=3f
+XWP5 P5 VSS cparasitic c=2f
+XWS5 S5 VSS cparasitic c=2f
+
+* BIAS LINE WIRES
+* Estimate from the folded plan: slices 1-3-5-4-2 at about 15 um pitch, so every hop is two
+* pitches of Metal2 at 0.1 fF/um (3 fF); starver drains stay inside their slice (2 fF); VBN
+* and VBP run the row between shields (5 fF). The extracted ring replaces all of these.
+XWBN ICTL VSS cparasitic c=5f
+XWBP VBP VSS cparasitic c=5f
 .ends ring

@@ -18,8 +18,9 @@ XMB1 NBIAS IBIAS VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=40.68
 * below every operating point, because the OTA slews up while the mirror gate falls
 XMB2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMB3 CASCODE NBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* narrow diode: cascode gate low enough for the mirror's Vdsat at 120 uA, ss_cold
-XMB4 CASCODE CASCODE VDD VDD sg13_lv_pmos w=1u l=1.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* narrow, long diode: cascode gate low enough for the degeneration and the mirror's Vdsat
+* at 120 uA, ss_cold
+XMB4 CASCODE CASCODE VDD VDD sg13_lv_pmos w=1u l=2.7u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * OTA
 XMTS TAILSUPPLY ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -43,15 +44,19 @@ XMS FOOT EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=20.68u ps
 
 * MIRROR
 * Vov 0.17 V at 120 uA; the cascodes at 0.1 V leave ICTL room up to 0.75 V at 1.08 V
+* 0.8 kohm degeneration, about 0.1 V at 120 uA, lowers the mirror's noise and mismatch
 XMU MIRROR EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMM0 MIRRORMID MIRROR VDD VDD sg13_lv_pmos w=60u l=0.5u ng=6 ad=20.4p as=20.4p pd=120.68u ps=120.68u
+XRD0 VDD DEGEN0 VSS rppd w=2u l=6.2u
+XMM0 MIRRORMID MIRROR DEGEN0 VDD sg13_lv_pmos w=60u l=0.5u ng=6 ad=20.4p as=20.4p pd=120.68u ps=120.68u
 XMC0 MIRROR CASCODE MIRRORMID VDD sg13_lv_pmos w=80u l=0.4u ng=8 ad=27.2p as=27.2p pd=160.68u ps=160.68u
-XMM1 SENSEMID MIRROR VDD VDD sg13_lv_pmos w=60u l=0.5u ng=6 ad=20.4p as=20.4p pd=120.68u ps=120.68u
+XRD1 VDD DEGEN1 VSS rppd w=2u l=6.2u
+XMM1 SENSEMID MIRROR DEGEN1 VDD sg13_lv_pmos w=60u l=0.5u ng=6 ad=20.4p as=20.4p pd=120.68u ps=120.68u
 XMC1 SENSE CASCODE SENSEMID VDD sg13_lv_pmos w=80u l=0.4u ng=8 ad=27.2p as=27.2p pd=160.68u ps=160.68u
-XMM2 OUTMID MIRROR VDD VDD sg13_lv_pmos w=60u l=0.5u ng=6 ad=20.4p as=20.4p pd=120.68u ps=120.68u
+XRD2 VDD DEGEN2 VSS rppd w=2u l=6.2u
+XMM2 OUTMID MIRROR DEGEN2 VDD sg13_lv_pmos w=60u l=0.5u ng=6 ad=20.4p as=20.4p pd=120.68u ps=120.68u
 XMC2 ICTL CASCODE OUTMID VDD sg13_lv_pmos w=80u l=0.4u ng=8 ad=27.2p as=27.2p pd=160.68u ps=160.68u
 
 * SENSE RESISTOR
-* 3.75 kohm: 120 uA at 0.45 V control, typical
-XRV SENSE VSS VSS rppd w=2u l=28.8u
+* 3.4 kohm: ICTL still reaches 120 uA at 0.45 V where rppd is 10% high (ss_cold, ss_hot)
+XRV SENSE VSS VSS rppd w=2u l=26.1u
 .ends

@@ -25,6 +25,16 @@ benches run with `signoff sim` at the corner named.
 - **EN off differs from the plan.** The cascode gates are not cut with EN low: cutting them would
   make the gate fall 0.7 V on 5 uA at every enable. The tail, the gain device's source and the
   mirror gates are switched instead, and ICTL is 0.2 nA at tt with EN low.
+- **R_V for the slow corners.** With R_V at 3.75 kohm, ICTL at 0.45 V was 108 uA at ss_cold,
+  where rppd sits 10% high, so a ring planned for 120 uA ran about 10% slow there. R_V is now
+  3.4 kohm (2u x 26.1u): ICTL at 0.45 V is 119.4 uA at ss_cold, 117.2 uA at ss_hot, 130.4 uA at
+  tt and 145.7 uA at ff_cold (`vtoi_dc`).
+- **Mirror device at its edge.** After the R_V change the mirror devices kept only 26 mV above
+  their Vdsat at 0.45 V, ss_cold (`vtoi_dc`). Each mirror device now has 0.8 kohm of rppd in its
+  source (about 0.1 V at 120 uA, for noise and matching), and the cascode diode is longer
+  (1u/2.7u) so that the cascode gate moves down with it. The mirror then keeps 138 mV and the
+  cascode 168 mV at ss_cold. At ss_hot the cascode keeps 100 mV, and ICTL moves 2.3% as its
+  node goes from 0.3 to 0.75 V (0.9% before); the ring holds that node at 0.39 to 0.47 V.
 
 ## ringreg
 
@@ -81,9 +91,65 @@ benches run with `signoff sim` at the corner named.
   2. The ring alone on a 0.9 V and a 1.0 V rail at ss_cold, band 0: 690 MHz (linearity 5.7%)
      and 826 MHz (4.1%). A higher rail is an architecture change, and at 1.08 V supply it
      would leave the pass device 80 mV. It is not adopted.
+- **Ring on the 1.0 V rail: starvers do not set the current.** With the first circuit's
+  sizes on 1.0 V, the stage-3 PMOS starver (240u/0.3u) peaked at 360 uA against an I_S of
+  484 uA at ss_cold: its drain dipped only 90 mV, and the 15u inverter PMOS, with 0.43 V across
+  it and its gate still 0.1 V above ground at mid-edge, set the current. The ring draws 1.6
+  times I_S at the bottom of the band and the band spans 1.8:1 instead of 3:1. Attempts on
+  coverage and linearity on the 1.0 V rail, each with the corner's own ICTL from R_V = 3.4 kohm
+  (ring alone with the level shifter and the divider, band 0, ring_tune's load and wires):
+  3. Starvers with headroom (L = 1 um, 4:1, 40u and 80u), first circuit's inverters, ss_cold:
+     365 to 688 MHz, linearity 8.0%, b 0.78 ns; drain dip 145 mV (P) and rise 260 mV (S).
+  4. First circuit's sizes, ss_cold: 444 to 807 MHz, 4.2%, b 0.76 ns; with 5:1 starvers 531 to
+     893 MHz, 5.1%, b 0.75 ns. The 0.50 ns that the 1.0 V plan took for this ring is not what
+     the fit gives on these points.
+  5. Band bank, C0 and wire loads removed, 5:1: b = 0.60 ns at ss_cold (top 1224 MHz, 5.1%).
+     The fixed part is the stacked inverters' own delay at 1.0 V and ss, so no band plan brings
+     b to 0.45 ns at ss_cold or ss_hot.
+  6. Inverters 0.7 to 2 times the first circuit's with 5:1 to 7:1 starvers, ss_hot: linearity
+     7.8% down to 4.4%, b 0.70 to 0.78 ns. Larger inverters straighten the line and cost
+     current per MHz.
+  7. rppd (0.5 and 1 kohm) in the bias diodes' sources, to expand I_S with control: 8.6 and
+     9.3% at ss_hot. The starvers in weak inversion gained as much current at the bottom of the
+     band as at the top. Rejected.
+  8. Starvers twice as wide at the same ratio: 1.8 to 3.4% at ss_hot, but each band spans only
+     1.2 to 1.4:1 because the inverters, not the starvers, then set the current. Rejected.
+  9. Starvers in strong inversion (L = 0.5 um, 10u and 20u diodes), inverters 1.6 times: dip
+     200 mV and rise 300 mV, span 2:1, but band 0 at ss_hot tops out at 682 to 800 MHz on
+     633 to 725 uA, 4.0 to 5.2%.
+  10. Inverter PMOS 24u/0.13u, NMOS 12u/0.18u, 7:1 starvers at 0.3 um, bank 50 and 101 fF
+     (`ring_tune`, signoff sim): ss_hot band 0 top 989 MHz, linearity 4.77, 4.45, 4.21 and
+     4.05% in bands 0 to 3; tt 4.31, 4.11, 3.84 and 3.68%.
+  11. Adopted: inverter NMOS 20u/0.18u (the falling edge's on-resistance was the larger part of
+     b), 8:1 starvers, the VBP leg at ICTL/2, bank 54 and 108 fF. Figures in the table below.
 - **Bias ripple.** With 24 x 24 um MIM on VBN and VBP the bias nodes still move 0.5 to 0.9% of
   their value each period, against the plan's 0.2%. The frequency error that follows is inside
   the settling and supply rows at tt, so the decoupling was left as it is.
+- **Adopted ring on 1.0 V** (attempt 11; `ring_tune`, signoff sim, each corner's own ICTL of
+  40 to 146 uA). Band 0's top and band 3's bottom are the coverage edges; b is the fit's fixed
+  part in band 0.
+
+  | corner | band 0 top (MHz) | band 3 bottom (MHz) | linearity, bands 0 to 3 (%) | b (ns) | least overlap (%) |
+  |---|---|---|---|---|---|
+  | tt | 1172 | 272 | 3.82, 3.67, 3.48, 3.36 | 0.48 | 57 |
+  | ss_cold | 911 | 188 | 3.33, 3.13, 3.00, 2.90 | 0.54 | 59 |
+  | ss_hot | 973 | 219 | 4.15, 3.94, 3.77, 3.66 | 0.59 | 51 |
+  | ff_cold | 1417 | 344 | 3.73, 3.64, 3.43, 3.29 | 0.39 | 62 |
+
+  Band 0 at ss_hot misses the 4% target by 0.15%, and b misses 0.45 ns at both slow corners
+  (attempt 5). The ring draws 1.11 uA per MHz in band 1 at 800 MHz, tt, well above the plan's
+  0.54, because the 1.0 V rail needs inverters sized for the slow corners.
+- **Bias ripple on 1.0 V.** VBN moves 0.5 to 1.1% and VBP 0.4 to 0.9% each period (band 0 to
+  band 3, every corner), against 0.2%. The kick is the starvers' gate-drain charge on each
+  edge; a 40 x 40 um MIM on VBN (in a ring-alone run at tt) took band 3's VBN ripple only from
+  0.99 to 0.67%, and 0.2% would need about 15 pF a line, more MIM than the ring's area budget
+  holds. Not met.
+- **Starver headroom on 1.0 V.** In `ring_tune` the stage-3 PMOS starver's drain dips 81 to
+  164 mV below the rail and the NMOS starver's drain rises to 192 to 338 mV (band 0 at the top
+  of the control to band 3 at the bottom, all corners), against 80 and 120 mV in the first
+  circuit. The NMOS side gained the most; the PMOS starver is still near triode at the top of
+  band 0, because a starver sized for more headroom (attempts 3 and 9) left band 0 short of
+  880 MHz at ss.
 
 ## lshift
 
@@ -105,3 +171,10 @@ benches run with `signoff sim` at the corner named.
   unpowered `ringreg` as `vtoi_loop` holds an unpowered `vtoi`.
 - **Fit label.** `ring_tune` printed the slope of 1/f against 1/I a million times too small for
   its unit (ns·uA); the abscissa is now 1/I in 1/uA.
+- **Ring benches on 0.8 V.** `ring_tune` held a 0.8 V rail, divided by 0.8 V for C_eff and the
+  VBP ripple, and drove the ring from an ideal 40 to 120 uA staircase, which overstated band 0
+  at the slow corners by about 10%. It now runs on 1.0 V, divides by the rail it reads, and
+  makes each corner's ICTL from a copy of R_V (same rppd, so its corner and temperature)
+  driven by the 0.15 to 0.45 V staircase, times the ICTL*R_V/VCTRL ratio that `vtoi_dc`
+  prints at that corner, held as a .param table and picked by supply and temperature.
+  `ring_switch` holds the stage nodes at mid-rail of 1.0 V.
