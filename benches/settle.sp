@@ -9,13 +9,13 @@ alterparam b0=1
 alterparam b1=1
 alterparam vctl=0.15
 reset
-tran 20p 480n
+tran 20p 500n
 wrdata settle_lo.txt v(out)
 alterparam b0=0
 alterparam b1=0
 alterparam vctl=0.45
 reset
-tran 20p 480n
+tran 20p 500n
 wrdata settle_hi.txt v(out)
 .endc
 .end

@@ -16,20 +16,22 @@ from .spiceout import SimulationError, figures, read_table
 CONTROL = (0.15, 0.225, 0.30, 0.375, 0.45)
 BANDS = 4
 EN_AT = 10e-9
-EN_SETTLE = 150e-9    # the first point is measured from 150 ns after EN
+EN_SETTLE = 200e-9    # the first point is measured from 200 ns after EN
 STEP_SETTLE = 80e-9   # each later point settles at least 80 ns after its control step
+CHAR_SETTLE = 30e-9   # the ring alone on its ideal sources settles faster
 PERIODS = 8           # periods averaged for one point
 EDGE = 1e-9           # control steps, through the 1 kohm source
 
-# Slowest frequency, at 0.15 V, that each band's windows must hold (MHz). Each window is sized to
-# its band's floor, so a corner or sample below it makes the bench fail, never read short.
-FLOOR_MHZ = (236.0, 185.0, 150.0, 127.0)
+# Slowest frequency, at 0.15 V, that each band's windows must hold (MHz): 0.8 times the slowest
+# corner's (ss_cold) on the schematic, room for the extracted ring. Each window is sized to its
+# band's floor, so a corner or sample below it makes the bench fail, never read short.
+FLOOR_MHZ = (358.0, 246.0, 186.0, 150.0)
 
 
-def dwell(band):
+def dwell(band, settle=STEP_SETTLE):
     """Length of one control point of a band: its settling, then PERIODS periods and one spare."""
     period = 1e-6 / FLOOR_MHZ[band]
-    return max(STEP_SETTLE, edges.SETTLE_PERIODS * period) + (PERIODS + 1) * period
+    return max(settle, edges.SETTLE_PERIODS * period) + (PERIODS + 1) * period
 
 
 def schedule(band, count=len(CONTROL)):
@@ -88,7 +90,7 @@ def fixed_part_ns(mhz, current):
 # The ring alone, loaded as the top loads it, at two bias currents a band: the period's slope
 # against 1/I, its fixed part, the stage's charged capacitance and the swing it is charged through.
 STAGES = 5
-STARVER_RATIO = 4             # starving current over ICTL, as the ring's starvers are drawn
+STARVER_RATIO = 8             # starving current over ICTL, as the ring's starvers are drawn
 CHAR_CURRENT = (45e-6, 140e-6)
 RING_RAIL = 1.0               # 1.25 x 0.8 V
 TOP = Path("cells/hagvco.spice")
@@ -102,14 +104,19 @@ def ring_wire(top=TOP):
     return f"{found.group(1)} ro 0 {found.group(2)}"
 
 
+def char_dwell(band):
+    """Length of one characterisation point: its settling, then PERIODS periods and one spare."""
+    return dwell(band, CHAR_SETTLE)
+
+
 def char_source(band):
     """ICTL's staircase over the two characterisation currents, stepping at the band's dwell."""
     low, high = CHAR_CURRENT
-    step = dwell(band)
+    step = char_dwell(band)
     return f"ICHAR 0 ictl pwl(0 {low:.4g} {step:.4g} {low:.4g} {step + EDGE:.4g} {high:.4g})"
 
 
-def characterise(mhz, ring_current, bias=CHAR_CURRENT, rail=RING_RAIL):
+def characterise(mhz, ring_current, bias=CHAR_CURRENT, rail=RING_RAIL, ratio=STARVER_RATIO):
     """Band figures from two (frequency, mean ring current) points at two bias currents.
 
     The period is T = a/I + T0; the ring's current is N*C_eff*V*f plus a leg proportional to I,
@@ -127,16 +134,16 @@ def characterise(mhz, ring_current, bias=CHAR_CURRENT, rail=RING_RAIL):
     if ceff <= 0:
         raise SimulationError("the ring's current does not grow with its frequency")
     return {"a_fc": slope * 1e15, "t0_ns": fixed * 1e9, "ceff_ff": ceff * 1e15,
-            "veff_v": STARVER_RATIO * slope / (STAGES * ceff), "leg": leg}
+            "veff_v": ratio * slope / (STAGES * ceff), "leg": leg}
 
 
 def char_figures(time, out, rail_current, shifter_current, vsup, band):
     """Characterisation figures of one band's run, named for the band."""
     rises = edges.crossings(time, out, 0.5 * vsup)
-    step = dwell(band)
+    step = char_dwell(band)
     mhz, current = [], []
     for start in (0.0, step):
-        window = edges.settled_window(rises, start, start + step, periods=PERIODS, settle=STEP_SETTLE)
+        window = edges.settled_window(rises, start, start + step, periods=PERIODS, settle=CHAR_SETTLE)
         mhz.append(edges.frequency(window) / 1e6)
         current.append(-edges.mean(time, rail_current - shifter_current, window[0], window[-1]))
     return {band_name(name, band): value for name, value in characterise(mhz, current).items()}
@@ -183,7 +190,7 @@ def main():
                                         [params, staircase(band)], body))
         if not characterising:
             continue
-        params = f".param b0={band & 1} b1={band >> 1} tstop={2 * dwell(band):.4g}"
+        params = f".param b0={band & 1} b1={band >> 1} tstop={2 * char_dwell(band):.4g}"
         char_decks.append(ngspice.write_deck(folder / f"ring{band}", f"hagvco ring characterisation, band {band}",
                                              header, netlist, [params, wire, char_source(band)], char_body))
     ngspice.run(decks + char_decks)

@@ -211,7 +211,7 @@ RING_CASE = ([275.229, 729.167], [182.615e-6, 504.583e-6])
 
 
 def test_characterise_known_ring():
-    found = tune.characterise(*RING_CASE)
+    found = tune.characterise(*RING_CASE, ratio=4)
     assert found["a_fc"] == pytest.approx(150, rel=1e-3)
     assert found["t0_ns"] == pytest.approx(0.3, rel=1e-3)
     assert found["ceff_ff"] == pytest.approx(100, rel=1e-3)
@@ -221,8 +221,8 @@ def test_characterise_known_ring():
 
 def test_characterise_points_in_either_order():
     (f1, f2), (i1, i2) = RING_CASE
-    swapped = tune.characterise([f2, f1], [i2, i1], bias=tune.CHAR_CURRENT[::-1])
-    assert swapped == pytest.approx(tune.characterise(*RING_CASE), rel=1e-9)
+    swapped = tune.characterise([f2, f1], [i2, i1], bias=tune.CHAR_CURRENT[::-1], ratio=4)
+    assert swapped == pytest.approx(tune.characterise(*RING_CASE, ratio=4), rel=1e-9)
 
 
 def test_characterise_refuses_a_ring_that_slows_with_current():

@@ -245,3 +245,15 @@ benches run with `signoff sim` at the corner named.
   driven by the 0.15 to 0.45 V staircase, times the ICTL*R_V/VCTRL ratio that `vtoi_dc`
   prints at that corner, held as a .param table and picked by supply and temperature.
   `ring_switch` holds the stage nodes at mid-rail of 1.0 V.
+- **First point read low.** On the 1.0 V rail the VCO takes longer to settle after EN at 0.15 V
+  control: at ss_cold band 0 was still 1.5% low 150 ns after EN and band 3 3.1% low, so the first
+  point of every band read up to 1% low with the tune windows above. The first point now starts
+  200 ns after EN, where both were within 0.1%, as the settling row asks of the VCO.
+- **Band 0 remembers how it started.** In band 0 the band switches are off and the MIMs' lower
+  plates float; they keep the charge of the moment the ring starts. Starting the ring from a held
+  node with EN already high, instead of from EN with every stage at mid-rail, gave band 0 0.6 to
+  0.8% faster at ss_cold, band 1 0.3%, band 3 the same (`tune` at ss_cold, both starts). The
+  benches start from EN, as the VCO is used; the plates' level is otherwise set only by the off
+  switches' leakage over microseconds, which no bench reaches. Not mended: a defined level for the
+  off plates (a pull-up to the rail when off) is a change to the band bank.
+
