@@ -4,19 +4,19 @@ import klayout.db as db
 # SIZES, as in cells/ring.spice
 # name: kind, w (um), l (um), ng, PCell rows that share it (parallel copies, each w/rows and ng/rows)
 SIZES = {
-    "MBN": ("nmos", 40, 0.5, 8, 1),
-    "MLEG": ("nmos", 40, 0.5, 8, 1),
-    "MBP": ("pmos", 60, 0.3, 12, 1),
-    "MPS": ("pmos", 240, 0.3, 48, 2),
-    "MPI": ("pmos", 15, 0.13, 3, 1),
-    "MNI": ("nmos", 8, 0.25, 2, 1),
-    "MNS": ("nmos", 160, 0.5, 32, 2),
-    "MSU": ("nmos", 8, 0.13, 2, 1),
-    "MS2U": ("nmos", 16, 0.13, 4, 1),
+    "MBN": ("nmos", 20, 0.3, 4, 1),
+    "MLEG": ("nmos", 10, 0.3, 2, 1),
+    "MBP": ("pmos", 30, 0.3, 6, 1),
+    "MPS": ("pmos", 480, 0.3, 96, 4),
+    "MPI": ("pmos", 24, 0.13, 5, 1),
+    "MNI": ("nmos", 20, 0.18, 4, 1),
+    "MNS": ("nmos", 160, 0.3, 32, 2),
+    "MSU": ("nmos", 16, 0.13, 4, 1),
+    "MS2U": ("nmos", 32, 0.13, 8, 1),
     "MDP": ("pmos", 2, 0.13, 1, 1),
     "MDN": ("nmos", 1, 0.13, 1, 1),
 }
-MIMS = {"C0": (2, 2), "CU": (4, 4), "C2U": (5.7, 5.7), "CBN": (24, 24), "CBP": (24, 24)}
+MIMS = {"CU": (6, 6), "C2U": (8.5, 8.5), "CBN": (24, 24), "CBP": (24, 24)}
 
 # STAGE SLICE
 # rows from the bottom: device, gate, source, drain; P, S, U, T, D are the slice's own nodes
@@ -29,7 +29,9 @@ STAGE_ROWS = [
     "WELL",
     ("MDP", "N", "VRING", "D"),
     ("MPI", "IN", "P", "N"),
-    ("MPS", "VBP", "VRING", "P"),
+    ("MPS", "VBP", "VRING", "P", 2),
+    "TIE",
+    ("MPS", "VBP", "VRING", "P", 2),
 ]
 BIAS_ROWS = [
     ("MBN", "ICTL", "VSS", "ICTL"),
@@ -43,7 +45,7 @@ RISERS = {"VSS": 1.0, "ICTL": 1.6, "VSS2": 2.2, "VRING": 4.0, "VBP": 4.6, "VRING
 # inverter and load devices sit beside the node risers, the rest at the slice's left edge
 PLACE = {"MNI": 12.0, "MPI": 12.0, "MDN": 12.0, "MDP": 12.0}
 # band bank over the starvers: MIM, top plate, bottom plate, x in the slice
-STAGE_MIMS = [("C0", "N", "VSS", 0.8), ("CU", "N", "U", 4.4), ("C2U", "N", "T", 10.0)]
+STAGE_MIMS = [("CU", "N", "U", 1.2), ("C2U", "N", "T", 8.7)]
 BIAS_MIMS = [("CBN", "ICTL", "VSS", 0.8, 0), ("CBP", "VRING", "VBP", 0.8, 1)]
 BIAS_RISERS = {"VSS": 1.0, "ICTL": 1.6, "VSS2": 2.2, "VRING": 4.0, "VBP": 4.6, "VRING2": 5.2}
 
@@ -59,11 +61,11 @@ def row_width(name):
 
 
 # a slice holds the band bank and the widest device row, about 1 um from the next slice
-SLICE = max([18.0] + [PLACE.get(row[0], 0.4) + row_width(row[0]) + 0.9 for row in STAGE_ROWS if row != "WELL"])
+SLICE = max([18.0] + [PLACE.get(row[0], 0.4) + row_width(row[0]) + 0.9 for row in STAGE_ROWS if row not in ("WELL", "TIE")])
 BIAS_WIDTH = 27.0
 TRACKS = ["B0", "B1", "VSS", "ICTL", "VSS", "VRING", "VBP", "VRING"]
 TRACK = 0.6
-NODE_TRACK = 1.2
+NODE_TRACK = 2.0
 
 # LAYERS
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -152,7 +154,7 @@ class Slice:
         self.touch(net, y)
         return x
 
-    def mos(self, name, gate, source, drain, y0):
+    def mos(self, name, gate, source, drain, y0, copies=None):
         kind, width, length, fingers, rows = SIZES[name]
         assert fingers % rows == 0, name
         finger = width / fingers
@@ -163,7 +165,7 @@ class Slice:
         strips = sorted(set(round(box.center().x * layout.dbu, 3) for box in boxes
                             if box.height() * layout.dbu > finger - 0.01))
         left = self.x0 + PLACE.get(name, 0.4)
-        for row in range(rows):
+        for row in range(copies or rows):
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(left), um(y0))))
 
             # gate: poly bar over the finger ends, contacted at every finger
@@ -222,8 +224,11 @@ def rows_height(rows):
         if row == "WELL":
             y += 4.0
             continue
+        if row == "TIE":
+            y += 1.8
+            continue
         kind, width, length, fingers, copies = SIZES[row[0]]
-        y += copies * (width / fingers + 2.0)
+        y += (row[4] if len(row) > 4 else copies) * (width / fingers + 2.0)
     return y
 
 
@@ -238,7 +243,10 @@ def draw_rows(part, rows, nets):
         if row == "WELL":
             y = WELL_BOTTOM + 2.7
             continue
-        name, gate, source, drain = row
+        if row == "TIE":
+            y = MID_TIE + 2.4
+            continue
+        name, gate, source, drain = row[:4]
         if nets is not None:
             kind = SIZES[name][0]
             gate, source, drain = nets(kind, gate), nets(kind, source), nets(kind, drain)
@@ -247,7 +255,7 @@ def draw_rows(part, rows, nets):
             kind, width, length, fingers, copies = SIZES[name]
             y += copies * (width / fingers + 2.0)
             continue
-        y = part.mos(name, gate, source, drain, y)
+        y = part.mos(name, gate, source, drain, y, row[4] if len(row) > 4 else None)
     return y
 
 
@@ -264,13 +272,15 @@ ptap(0.0)
 ptap(WELL_BOTTOM - 2.2)
 rect(NWELL, 0.0, WELL_BOTTOM, WIDTH, HEIGHT + 0.6)
 # well ties at both ends of the well, so every PMOS is within LU.a of one
-for y in (WELL_BOTTOM + 0.3, HEIGHT - 0.6):
+# and one between the PMOS starver rows, which are too tall for two
+MID_TIE = rows_height(STAGE_ROWS[:STAGE_ROWS.index("TIE")]) - 0.6
+for y in (WELL_BOTTOM + 0.3, MID_TIE, HEIGHT - 0.6):
     rect(ACTIV, 0.3, y, WIDTH - 0.3, y + 0.6)
     contacts(0.3, WIDTH - 0.3, y + 0.3)
     rect(METAL1, 0.3, y, WIDTH - 0.3, y + 0.6)
 label(METAL1, "VSS", 0.3, 0.1, 2.3, 0.7)
 label(METAL1, "VRING", 0.3, HEIGHT - 0.6, 2.3, HEIGHT)
-supply_rows = {"VSS": [0.4, WELL_BOTTOM - 1.8], "VRING": [WELL_BOTTOM + 0.6, HEIGHT - 0.3]}
+supply_rows = {"VSS": [0.4, WELL_BOTTOM - 1.8], "VRING": [WELL_BOTTOM + 0.6, MID_TIE + 0.3, HEIGHT - 0.3]}
 
 # SLICES
 track_y = {}
@@ -278,6 +288,9 @@ for index, name in enumerate(TRACKS):
     track_y.setdefault(name, []).append(Y_TRACKS + index * TRACK)
 # node tracks cross the slices at mid-height, which halves the node risers
 Y_NODES = WELL_BOTTOM - 9.0
+# band MIMs just above the inverter NMOS: the top plate's island lands on the node riser at
+# the inverter's drain, so the riser goes no lower than the inverter
+Y_MIMS = rows_height(STAGE_ROWS[:1]) + 3.6
 for stage in range(1, 6):
     track_y["N%d" % stage] = [Y_NODES + (stage - 1) * NODE_TRACK]
 for index, stage in enumerate(ORDER):
@@ -293,7 +306,7 @@ for index, stage in enumerate(ORDER):
         # dummy slice: the same devices and MIMs, every terminal on VSS or, in the well, VRING
         draw_rows(part, STAGE_ROWS, lambda kind, net: "VSS" if kind == "nmos" else "VRING")
         for name, top_net, bottom_net, x in STAGE_MIMS:
-            part.mim(name, top_net, bottom_net, x, 5.0)
+            part.mim(name, top_net, bottom_net, x, Y_MIMS)
         for net in ("N", "U", "T"):
             via1(part.riser(net), 0.4)
             part.land(net, 0.4)
@@ -301,7 +314,7 @@ for index, stage in enumerate(ORDER):
     else:
         draw_rows(part, STAGE_ROWS, None)
         for name, top_net, bottom_net, x in STAGE_MIMS:
-            part.mim(name, top_net, bottom_net, x, 5.0)
+            part.mim(name, top_net, bottom_net, x, Y_MIMS)
         previous = {1: 5, 2: 1, 3: 2, 4: 3, 5: 4}[stage]
         own = {"N": "N%d" % stage, "IN": "N%d" % previous}
 
@@ -351,3 +364,10 @@ for name, port in ports.items():
     label(METAL4, port, 0.3, y - 0.15, 1.3, y + 0.15)
 
 layout.write(gds)
+
+# LVS SCHEMATIC
+# the cell without its wire estimates, which the extraction replaces; LVS refuses cparasitic
+with open("cells/ring.spice") as cell:
+    lines = [line for line in cell if "cparasitic" not in line and line.strip() != "* wire loads"]
+with open(gds[:-len(".gds")] + ".spice", "w") as schematic:
+    schematic.writelines(lines)
