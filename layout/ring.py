@@ -20,15 +20,17 @@ MIMS = {"CU": (6, 6), "C2U": (8.5, 8.5), "CBN": (24, 24), "CBP": (24, 24)}
 
 # STAGE SLICE
 # rows from the bottom: device, gate, source, drain; P, S, U, T, D are the slice's own nodes
+# the inverter pair faces across the well edge with the load copy beside it, so the node and
+# input risers are short; the starver drains run longer, which the ring does not mind
 STAGE_ROWS = [
     ("MNS", "ICTL", "VSS", "S"),
-    ("MNI", "IN", "S", "N"),
     ("MSU", "B0", "VSS", "U"),
     ("MS2U", "B1", "VSS", "T"),
     ("MDN", "N", "VSS", "D"),
+    ("MNI", "IN", "S", "N"),
     "WELL",
-    ("MDP", "N", "VRING", "D"),
     ("MPI", "IN", "P", "N"),
+    ("MDP", "N", "VRING", "D"),
     ("MPS", "VBP", "VRING", "P", 2),
     "TIE",
     ("MPS", "VBP", "VRING", "P", 2),
@@ -72,8 +74,8 @@ ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
-PIN = {METAL1: (8, 2), METAL4: (50, 2)}
-TEXT = {METAL1: (8, 25), METAL4: (50, 25)}
+PIN = {METAL1: (8, 2), METAL4: (50, 2), METAL5: (67, 2)}
+TEXT = {METAL1: (8, 25), METAL4: (50, 25), METAL5: (67, 25)}
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -192,7 +194,7 @@ class Slice:
             y0 += finger + 2.0
         return y0
 
-    def mim(self, name, top_net, bottom_net, x, y):
+    def mim(self, name, top_net, bottom_net, x, y, above=False):
         width, length = MIMS[name]
         x += self.x0
         top.insert(db.CellInstArray(pcell("cmim", w="%gu" % width, l="%gu" % length).cell_index(),
@@ -207,6 +209,19 @@ class Slice:
 
         # top plate: TopMetal1 out to a Metal5 island over the net's riser
         riser = self.riser(top_net)
+        if above:
+            # island above the plate's top edge
+            high = y + length
+            island = high + 3.2
+            rect(TOPMETAL1, riser - 0.82, high - 1.0, riser + 0.82, island + 0.82)
+            rect(TOPMETAL1, x + 0.11, y + 0.11, x + width - 0.11, high - 0.11)
+            rect(TOPMETAL1, min(x + 0.11, riser - 0.82), high - 1.75, max(x + width - 0.11, riser + 0.82), high - 0.11)
+            rect(METAL5, riser - 0.5, island - 0.5, riser + 0.5, island + 1.2)
+            rect(TOPVIA1, riser - 0.21, island - 0.21, riser + 0.21, island + 0.21)
+            via4(riser, island + 0.85)
+            via3(riser, island + 0.85)
+            self.touch(top_net, island + 0.85)
+            return
         island = y - 3.2
         rect(TOPMETAL1, riser - 0.82, island - 0.82, riser + 0.82, y + 1.0)
         rect(TOPMETAL1, x + 0.11, y + 0.11, x + width - 0.11, y + length - 0.11)
@@ -287,10 +302,12 @@ track_y = {}
 for index, name in enumerate(TRACKS):
     track_y.setdefault(name, []).append(Y_TRACKS + index * TRACK)
 # node tracks cross the slices at mid-height, which halves the node risers
-Y_NODES = WELL_BOTTOM - 9.0
-# band MIMs just above the inverter NMOS: the top plate's island lands on the node riser at
-# the inverter's drain, so the riser goes no lower than the inverter
-Y_MIMS = rows_height(STAGE_ROWS[:1]) + 3.6
+Y_NODES = WELL_BOTTOM - 2.6
+# band MIMs under the load copy, tops aligned; their islands land on the node riser at the
+# load copy's gate, so the riser goes no lower than it
+MIM_TOP = rows_height(STAGE_ROWS[:4]) - 5.5
+# node tracks on Metal5, minimum width, above the risers and far from the substrate
+NODES = ["N%d" % stage for stage in range(1, 6)]
 for stage in range(1, 6):
     track_y["N%d" % stage] = [Y_NODES + (stage - 1) * NODE_TRACK]
 for index, stage in enumerate(ORDER):
@@ -306,7 +323,7 @@ for index, stage in enumerate(ORDER):
         # dummy slice: the same devices and MIMs, every terminal on VSS or, in the well, VRING
         draw_rows(part, STAGE_ROWS, lambda kind, net: "VSS" if kind == "nmos" else "VRING")
         for name, top_net, bottom_net, x in STAGE_MIMS:
-            part.mim(name, top_net, bottom_net, x, Y_MIMS)
+            part.mim(name, top_net, bottom_net, x, MIM_TOP - MIMS[name][1], True)
         for net in ("N", "U", "T"):
             via1(part.riser(net), 0.4)
             part.land(net, 0.4)
@@ -314,7 +331,7 @@ for index, stage in enumerate(ORDER):
     else:
         draw_rows(part, STAGE_ROWS, None)
         for name, top_net, bottom_net, x in STAGE_MIMS:
-            part.mim(name, top_net, bottom_net, x, Y_MIMS)
+            part.mim(name, top_net, bottom_net, x, MIM_TOP - MIMS[name][1], True)
         previous = {1: 5, 2: 1, 3: 2, 4: 3, 5: 4}[stage]
         own = {"N": "N%d" % stage, "IN": "N%d" % previous}
 
@@ -332,6 +349,9 @@ for index, stage in enumerate(ORDER):
         globalname = own.get(net, net.rstrip("2"))
         for y in track_y.get(globalname, []):
             via3(x, y)
+            if globalname in NODES:
+                via4(x, y)
+                rect(METAL5, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
             high = max(high, y)
         rect(METAL3, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
 
@@ -355,9 +375,9 @@ for stage, (low, high) in hops.items():
     else:
         high += pad
     y = track_y["N%d" % stage][0]
-    rect(METAL4, low - 0.2, y - 0.15, high + 0.2, y + 0.15)
+    rect(METAL5, low - 0.2, y - 0.1, high + 0.2, y + 0.1)
     if stage == 5:
-        label(METAL4, "RO", low - 0.2, y - 0.15, low + 0.8, y + 0.15)
+        label(METAL5, "RO", low - 0.2, y - 0.1, low + 0.8, y + 0.1)
 ports = {"ICTL": "ICTL", "B0": "B0", "B1": "B1"}
 for name, port in ports.items():
     y = track_y[name][0]
