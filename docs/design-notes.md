@@ -205,6 +205,31 @@ benches run with `signoff sim` at the corner named.
   near 1 GHz there, so the bench's input frequency is now set by corner: 2 GHz at tt and
   ff_cold, 1.5 GHz at ss_cold.
 
+- **Wire estimates refused by LVS.** The ring on the 1.0 V rail carries its wire estimates as
+  `cparasitic` in the cell, and LVS refuses them as ideal elements (`signoff run
+  signoff/ring.toml --only lvs`). `layout/ring.py` now also writes the cell without them to
+  `build/layout/ring.spice`, which is the ring's schematic in `signoff/ring.toml`; schematic
+  figures take `-D ring_schematic=cells/ring.spice`.
+- **PMOS starvers out of reach of the well ties.** The 480 um starver in four rows made the well
+  44 um tall, and its middle rows were more than 20 um from both tie rows (7 LU.a, drc). A third
+  tie row now runs between the second and third starver rows.
+- **Band MIM plates too close.** With Cu at 6 um and 2Cu at 8.5 um side by side, their
+  TopMetal1 plates were 1.02 um apart (TM1.b, 1.64 um); 2Cu moved 0.7 um right.
+- **Stage nodes on the new sizes.** The first draw on the new cell, with the band MIMs over the
+  NMOS starvers and the inverter pair 30 um apart across the switch and load rows, gave 22.8 to
+  23.7 fF per stage node, 67 fF on each P and 26 fF on each S (`signoff extract`), and band 0 at
+  100 uA ran 931.6 MHz at tt against 1012.3 on the schematic (`ring_band0`). Moving the MIMs up
+  to the inverter NMOS took the nodes to 22.5 fF, node tracks on Metal5 at minimum width and
+  2 um apart to 21.9 fF. The inverter NMOS now sits at the top of the NMOS rows and the
+  inverter PMOS at the bottom of the well, the load copy beside each, and the MIMs below with
+  their top-plate islands on the node riser at the load copy's gate: 18.1 to 19.9 fF. The
+  starver drains grew (68 fF on P, 26 fF on S).
+- **What the wiring costs.** The same schematic run at tt with the extracted loads added to
+  VSS one kind at a time: 22.5 fF on each stage node alone gives 873.6 MHz (-13.7% from
+  1012.3), 67 fF on each P alone 1020.9 MHz (+0.9%) and 24 fF on each S alone 1034.1 MHz (+2.2%).
+  The starver drains' capacitance does not slow the ring: it holds the drain while the inverter
+  draws its edge. Only the stage nodes' wiring costs frequency, about 0.7% a femtofarad.
+
 ## Benches
 
 - **Tune steps too short.** With 110 ns a control step, band 3 at 0.15 V did not fit 16
