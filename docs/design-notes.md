@@ -229,6 +229,18 @@ benches run with `signoff sim` at the corner named.
   1012.3), 67 fF on each P alone 1020.9 MHz (+0.9%) and 24 fF on each S alone 1034.1 MHz (+2.2%).
   The starver drains' capacitance does not slow the ring: it holds the drain while the inverter
   draws its edge. Only the stage nodes' wiring costs frequency, about 0.7% a femtofarad.
+- **Extracted ring against the schematic** (`ring_band0`, band 0, 100 uA, 1.0 V rail; the
+  schematic with its wire estimates; the final draw from `signoff run signoff/ring.toml`):
+
+  | corner | schematic (MHz) | first draw (MHz) | final draw (MHz) | final against schematic |
+  |---|---|---|---|---|
+  | tt | 1012.3 | 931.6 | 955.6 | -5.6% |
+  | ss_cold | 818.8 | 737.4 | 755.7 | -7.7% |
+  | ff_cold | 1142.6 | 1076.4 | 1105.8 | -3.2% |
+
+  Each node's track is padded to the longest hop (38 um) so the five nodes match; Metal5 costs
+  0.065 fF/um there, so unpadded tracks would save 0 to 1.2 fF a node at the cost of that
+  matching.
 
 ## Benches
 
