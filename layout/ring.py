@@ -4,32 +4,36 @@ import klayout.db as db
 # SIZES, as in cells/ring.spice
 # name: kind, w (um), l (um), ng, PCell rows that share it (parallel copies, each w/rows and ng/rows)
 SIZES = {
-    "MBN": ("nmos", 40, 0.5, 8, 1),
-    "MLEG": ("nmos", 40, 0.5, 8, 1),
-    "MBP": ("pmos", 60, 0.3, 12, 1),
-    "MPS": ("pmos", 240, 0.3, 48, 2),
-    "MPI": ("pmos", 15, 0.13, 3, 1),
-    "MNI": ("nmos", 8, 0.25, 2, 1),
-    "MNS": ("nmos", 160, 0.5, 32, 2),
-    "MSU": ("nmos", 8, 0.13, 2, 1),
-    "MS2U": ("nmos", 16, 0.13, 4, 1),
+    "MBN": ("nmos", 20, 0.3, 4, 1),
+    "MLEG": ("nmos", 10, 0.3, 2, 1),
+    "MBP": ("pmos", 30, 0.3, 6, 1),
+    "MPS": ("pmos", 480, 0.3, 96, 4),
+    "MPI": ("pmos", 24, 0.13, 5, 1),
+    "MNI": ("nmos", 20, 0.18, 4, 1),
+    "MNS": ("nmos", 160, 0.3, 32, 2),
+    "MSU": ("nmos", 16, 0.13, 4, 1),
+    "MS2U": ("nmos", 32, 0.13, 8, 1),
     "MDP": ("pmos", 2, 0.13, 1, 1),
     "MDN": ("nmos", 1, 0.13, 1, 1),
 }
-MIMS = {"C0": (2, 2), "CU": (4, 4), "C2U": (5.7, 5.7), "CBN": (24, 24), "CBP": (24, 24)}
+MIMS = {"CU": (6, 6), "C2U": (8.5, 8.5), "CBN": (24, 24), "CBP": (24, 24)}
 
 # STAGE SLICE
 # rows from the bottom: device, gate, source, drain; P, S, U, T, D are the slice's own nodes
+# the inverter pair faces across the well edge with the load copy beside it, so the node and
+# input risers are short; the starver drains run longer, which the ring does not mind
 STAGE_ROWS = [
     ("MNS", "ICTL", "VSS", "S"),
-    ("MNI", "IN", "S", "N"),
     ("MSU", "B0", "VSS", "U"),
     ("MS2U", "B1", "VSS", "T"),
     ("MDN", "N", "VSS", "D"),
+    ("MNI", "IN", "S", "N"),
     "WELL",
-    ("MDP", "N", "VRING", "D"),
     ("MPI", "IN", "P", "N"),
-    ("MPS", "VBP", "VRING", "P"),
+    ("MDP", "N", "VRING", "D"),
+    ("MPS", "VBP", "VRING", "P", 2),
+    "TIE",
+    ("MPS", "VBP", "VRING", "P", 2),
 ]
 BIAS_ROWS = [
     ("MBN", "ICTL", "VSS", "ICTL"),
@@ -43,7 +47,7 @@ RISERS = {"VSS": 1.0, "ICTL": 1.6, "VSS2": 2.2, "VRING": 4.0, "VBP": 4.6, "VRING
 # inverter and load devices sit beside the node risers, the rest at the slice's left edge
 PLACE = {"MNI": 12.0, "MPI": 12.0, "MDN": 12.0, "MDP": 12.0}
 # band bank over the starvers: MIM, top plate, bottom plate, x in the slice
-STAGE_MIMS = [("C0", "N", "VSS", 0.8), ("CU", "N", "U", 4.4), ("C2U", "N", "T", 10.0)]
+STAGE_MIMS = [("CU", "N", "U", 1.2), ("C2U", "N", "T", 8.7)]
 BIAS_MIMS = [("CBN", "ICTL", "VSS", 0.8, 0), ("CBP", "VRING", "VBP", 0.8, 1)]
 BIAS_RISERS = {"VSS": 1.0, "ICTL": 1.6, "VSS2": 2.2, "VRING": 4.0, "VBP": 4.6, "VRING2": 5.2}
 
@@ -59,19 +63,19 @@ def row_width(name):
 
 
 # a slice holds the band bank and the widest device row, about 1 um from the next slice
-SLICE = max([18.0] + [PLACE.get(row[0], 0.4) + row_width(row[0]) + 0.9 for row in STAGE_ROWS if row != "WELL"])
+SLICE = max([18.0] + [PLACE.get(row[0], 0.4) + row_width(row[0]) + 0.9 for row in STAGE_ROWS if row not in ("WELL", "TIE")])
 BIAS_WIDTH = 27.0
 TRACKS = ["B0", "B1", "VSS", "ICTL", "VSS", "VRING", "VBP", "VRING"]
 TRACK = 0.6
-NODE_TRACK = 1.2
+NODE_TRACK = 2.0
 
 # LAYERS
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
-PIN = {METAL1: (8, 2), METAL4: (50, 2)}
-TEXT = {METAL1: (8, 25), METAL4: (50, 25)}
+PIN = {METAL1: (8, 2), METAL4: (50, 2), METAL5: (67, 2)}
+TEXT = {METAL1: (8, 25), METAL4: (50, 25), METAL5: (67, 25)}
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -152,7 +156,7 @@ class Slice:
         self.touch(net, y)
         return x
 
-    def mos(self, name, gate, source, drain, y0):
+    def mos(self, name, gate, source, drain, y0, copies=None):
         kind, width, length, fingers, rows = SIZES[name]
         assert fingers % rows == 0, name
         finger = width / fingers
@@ -163,7 +167,7 @@ class Slice:
         strips = sorted(set(round(box.center().x * layout.dbu, 3) for box in boxes
                             if box.height() * layout.dbu > finger - 0.01))
         left = self.x0 + PLACE.get(name, 0.4)
-        for row in range(rows):
+        for row in range(copies or rows):
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(left), um(y0))))
 
             # gate: poly bar over the finger ends, contacted at every finger
@@ -190,7 +194,7 @@ class Slice:
             y0 += finger + 2.0
         return y0
 
-    def mim(self, name, top_net, bottom_net, x, y):
+    def mim(self, name, top_net, bottom_net, x, y, above=False):
         width, length = MIMS[name]
         x += self.x0
         top.insert(db.CellInstArray(pcell("cmim", w="%gu" % width, l="%gu" % length).cell_index(),
@@ -205,6 +209,19 @@ class Slice:
 
         # top plate: TopMetal1 out to a Metal5 island over the net's riser
         riser = self.riser(top_net)
+        if above:
+            # island above the plate's top edge
+            high = y + length
+            island = high + 3.2
+            rect(TOPMETAL1, riser - 0.82, high - 1.0, riser + 0.82, island + 0.82)
+            rect(TOPMETAL1, x + 0.11, y + 0.11, x + width - 0.11, high - 0.11)
+            rect(TOPMETAL1, min(x + 0.11, riser - 0.82), high - 1.75, max(x + width - 0.11, riser + 0.82), high - 0.11)
+            rect(METAL5, riser - 0.5, island - 0.5, riser + 0.5, island + 1.2)
+            rect(TOPVIA1, riser - 0.21, island - 0.21, riser + 0.21, island + 0.21)
+            via4(riser, island + 0.85)
+            via3(riser, island + 0.85)
+            self.touch(top_net, island + 0.85)
+            return
         island = y - 3.2
         rect(TOPMETAL1, riser - 0.82, island - 0.82, riser + 0.82, y + 1.0)
         rect(TOPMETAL1, x + 0.11, y + 0.11, x + width - 0.11, y + length - 0.11)
@@ -222,8 +239,11 @@ def rows_height(rows):
         if row == "WELL":
             y += 4.0
             continue
+        if row == "TIE":
+            y += 1.8
+            continue
         kind, width, length, fingers, copies = SIZES[row[0]]
-        y += copies * (width / fingers + 2.0)
+        y += (row[4] if len(row) > 4 else copies) * (width / fingers + 2.0)
     return y
 
 
@@ -238,7 +258,10 @@ def draw_rows(part, rows, nets):
         if row == "WELL":
             y = WELL_BOTTOM + 2.7
             continue
-        name, gate, source, drain = row
+        if row == "TIE":
+            y = MID_TIE + 2.4
+            continue
+        name, gate, source, drain = row[:4]
         if nets is not None:
             kind = SIZES[name][0]
             gate, source, drain = nets(kind, gate), nets(kind, source), nets(kind, drain)
@@ -247,7 +270,7 @@ def draw_rows(part, rows, nets):
             kind, width, length, fingers, copies = SIZES[name]
             y += copies * (width / fingers + 2.0)
             continue
-        y = part.mos(name, gate, source, drain, y)
+        y = part.mos(name, gate, source, drain, y, row[4] if len(row) > 4 else None)
     return y
 
 
@@ -264,20 +287,27 @@ ptap(0.0)
 ptap(WELL_BOTTOM - 2.2)
 rect(NWELL, 0.0, WELL_BOTTOM, WIDTH, HEIGHT + 0.6)
 # well ties at both ends of the well, so every PMOS is within LU.a of one
-for y in (WELL_BOTTOM + 0.3, HEIGHT - 0.6):
+# and one between the PMOS starver rows, which are too tall for two
+MID_TIE = rows_height(STAGE_ROWS[:STAGE_ROWS.index("TIE")]) - 0.6
+for y in (WELL_BOTTOM + 0.3, MID_TIE, HEIGHT - 0.6):
     rect(ACTIV, 0.3, y, WIDTH - 0.3, y + 0.6)
     contacts(0.3, WIDTH - 0.3, y + 0.3)
     rect(METAL1, 0.3, y, WIDTH - 0.3, y + 0.6)
 label(METAL1, "VSS", 0.3, 0.1, 2.3, 0.7)
 label(METAL1, "VRING", 0.3, HEIGHT - 0.6, 2.3, HEIGHT)
-supply_rows = {"VSS": [0.4, WELL_BOTTOM - 1.8], "VRING": [WELL_BOTTOM + 0.6, HEIGHT - 0.3]}
+supply_rows = {"VSS": [0.4, WELL_BOTTOM - 1.8], "VRING": [WELL_BOTTOM + 0.6, MID_TIE + 0.3, HEIGHT - 0.3]}
 
 # SLICES
 track_y = {}
 for index, name in enumerate(TRACKS):
     track_y.setdefault(name, []).append(Y_TRACKS + index * TRACK)
 # node tracks cross the slices at mid-height, which halves the node risers
-Y_NODES = WELL_BOTTOM - 9.0
+Y_NODES = WELL_BOTTOM - 2.6
+# band MIMs under the load copy, tops aligned; their islands land on the node riser at the
+# load copy's gate, so the riser goes no lower than it
+MIM_TOP = rows_height(STAGE_ROWS[:4]) - 5.5
+# node tracks on Metal5, minimum width, above the risers and far from the substrate
+NODES = ["N%d" % stage for stage in range(1, 6)]
 for stage in range(1, 6):
     track_y["N%d" % stage] = [Y_NODES + (stage - 1) * NODE_TRACK]
 for index, stage in enumerate(ORDER):
@@ -293,7 +323,7 @@ for index, stage in enumerate(ORDER):
         # dummy slice: the same devices and MIMs, every terminal on VSS or, in the well, VRING
         draw_rows(part, STAGE_ROWS, lambda kind, net: "VSS" if kind == "nmos" else "VRING")
         for name, top_net, bottom_net, x in STAGE_MIMS:
-            part.mim(name, top_net, bottom_net, x, 5.0)
+            part.mim(name, top_net, bottom_net, x, MIM_TOP - MIMS[name][1], True)
         for net in ("N", "U", "T"):
             via1(part.riser(net), 0.4)
             part.land(net, 0.4)
@@ -301,7 +331,7 @@ for index, stage in enumerate(ORDER):
     else:
         draw_rows(part, STAGE_ROWS, None)
         for name, top_net, bottom_net, x in STAGE_MIMS:
-            part.mim(name, top_net, bottom_net, x, 5.0)
+            part.mim(name, top_net, bottom_net, x, MIM_TOP - MIMS[name][1], True)
         previous = {1: 5, 2: 1, 3: 2, 4: 3, 5: 4}[stage]
         own = {"N": "N%d" % stage, "IN": "N%d" % previous}
 
@@ -319,6 +349,9 @@ for index, stage in enumerate(ORDER):
         globalname = own.get(net, net.rstrip("2"))
         for y in track_y.get(globalname, []):
             via3(x, y)
+            if globalname in NODES:
+                via4(x, y)
+                rect(METAL5, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
             high = max(high, y)
         rect(METAL3, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
 
@@ -342,12 +375,19 @@ for stage, (low, high) in hops.items():
     else:
         high += pad
     y = track_y["N%d" % stage][0]
-    rect(METAL4, low - 0.2, y - 0.15, high + 0.2, y + 0.15)
+    rect(METAL5, low - 0.2, y - 0.1, high + 0.2, y + 0.1)
     if stage == 5:
-        label(METAL4, "RO", low - 0.2, y - 0.15, low + 0.8, y + 0.15)
+        label(METAL5, "RO", low - 0.2, y - 0.1, low + 0.8, y + 0.1)
 ports = {"ICTL": "ICTL", "B0": "B0", "B1": "B1"}
 for name, port in ports.items():
     y = track_y[name][0]
     label(METAL4, port, 0.3, y - 0.15, 1.3, y + 0.15)
 
 layout.write(gds)
+
+# LVS SCHEMATIC
+# the cell without its wire estimates, which the extraction replaces; LVS refuses cparasitic
+with open("cells/ring.spice") as cell:
+    lines = [line for line in cell if "cparasitic" not in line and line.strip() != "* wire loads"]
+with open(gds[:-len(".gds")] + ".spice", "w") as schematic:
+    schematic.writelines(lines)
