@@ -32,7 +32,12 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BLOCKS := lshift ring
 GDS := $(BLOCKS:%=build/layout/%.gds)
 
-layout: $(GDS)
+layout: $(GDS) build/layout/ring_merged.spice
+
+# Magic's extraction of the ring with its fingers merged, which every row of the VCO simulates
+build/layout/ring_merged.spice: build/layout/ring.gds layout/merge_fingers.py cells/ring.spice
+	signoff extract signoff/ring.toml ring
+	python3 layout/merge_fingers.py build/extracted/ring.spice $@
 
 build/layout/%.gds: layout/%.py
 	mkdir -p build/layout

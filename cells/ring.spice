@@ -27,10 +27,6 @@ XMS2U1 T1 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u
 * copy of the lshift input inverter, so every stage sees the load of RO
 XMDP1 D1 N1 VRING VRING sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDN1 D1 N1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* wire loads
-XW1 N1 VSS cparasitic c=3f
-XWP1 P1 VSS cparasitic c=2f
-XWS1 S1 VSS cparasitic c=2f
 
 * STAGE 2
 XMPS2 P2 VBP VRING VRING sg13_lv_pmos w=480u l=0.3u ng=96 ad=82.45p as=82.45p pd=517.98u ps=517.98u
@@ -43,9 +39,6 @@ XC2U2 N2 T2 cap_cmim w=8.5u l=8.5u
 XMS2U2 T2 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
 XMDP2 D2 N2 VRING VRING sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDN2 D2 N2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XW2 N2 VSS cparasitic c=3f
-XWP2 P2 VSS cparasitic c=2f
-XWS2 S2 VSS cparasitic c=2f
 
 * STAGE 3
 XMPS3 P3 VBP VRING VRING sg13_lv_pmos w=480u l=0.3u ng=96 ad=82.45p as=82.45p pd=517.98u ps=517.98u
@@ -58,9 +51,6 @@ XC2U3 N3 T3 cap_cmim w=8.5u l=8.5u
 XMS2U3 T3 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
 XMDP3 D3 N3 VRING VRING sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDN3 D3 N3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XW3 N3 VSS cparasitic c=3f
-XWP3 P3 VSS cparasitic c=2f
-XWS3 S3 VSS cparasitic c=2f
 
 * STAGE 4
 XMPS4 P4 VBP VRING VRING sg13_lv_pmos w=480u l=0.3u ng=96 ad=82.45p as=82.45p pd=517.98u ps=517.98u
@@ -73,9 +63,6 @@ XC2U4 N4 T4 cap_cmim w=8.5u l=8.5u
 XMS2U4 T4 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
 XMDP4 D4 N4 VRING VRING sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDN4 D4 N4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XW4 N4 VSS cparasitic c=3f
-XWP4 P4 VSS cparasitic c=2f
-XWS4 S4 VSS cparasitic c=2f
 
 * STAGE 5
 XMPS5 P5 VBP VRING VRING sg13_lv_pmos w=480u l=0.3u ng=96 ad=82.45p as=82.45p pd=517.98u ps=517.98u
@@ -86,14 +73,4 @@ XCU5 RO U5 cap_cmim w=6u l=6u
 XMSU5 U5 B0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
 XC2U5 RO T5 cap_cmim w=8.5u l=8.5u
 XMS2U5 T5 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
-XW5 RO VSS cparasitic c=3f
-XWP5 P5 VSS cparasitic c=2f
-XWS5 S5 VSS cparasitic c=2f
-
-* BIAS LINE WIRES
-* Estimate from the folded plan: slices 1-3-5-4-2 at about 15 um pitch, so every hop is two
-* pitches of Metal2 at 0.1 fF/um (3 fF); starver drains stay inside their slice (2 fF); VBN
-* and VBP run the row between shields (5 fF). The extracted ring replaces all of these.
-XWBN ICTL VSS cparasitic c=5f
-XWBP VBP VSS cparasitic c=5f
 .ends ring

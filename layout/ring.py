@@ -384,10 +384,3 @@ for name, port in ports.items():
     label(METAL4, port, 0.3, y - 0.15, 1.3, y + 0.15)
 
 layout.write(gds)
-
-# LVS SCHEMATIC
-# the cell without its wire estimates, which the extraction replaces; LVS refuses cparasitic
-with open("cells/ring.spice") as cell:
-    lines = [line for line in cell if "cparasitic" not in line and line.strip() != "* wire loads"]
-with open(gds[:-len(".gds")] + ".spice", "w") as schematic:
-    schematic.writelines(lines)
