@@ -293,4 +293,14 @@ benches run with `signoff sim` at the corner named.
   benches start from EN, as the VCO is used; the plates' level is otherwise set only by the off
   switches' leakage over microseconds, which no bench reaches. Not mended: a defined level for the
   off plates (a pull-up to the rail when off) is a change to the band bank.
+- **Extracted ring ten times slower.** With the ring's layout key in the main configuration, tune at
+  ss_cold took 82 CPU-minutes instead of 7.6: Magic writes each of the ring's 1,040 PCell fingers
+  (dummy slices included) as a device of its own. Written with ng instead, the same ring ran 19%
+  faster than Magic's netlist (`ring_band0` at tt, 1139.6 against 955.6 MHz), because the kit's
+  model gives a multi-finger device less edge capacitance than the same fingers apart, so that form
+  would have flattered every frequency row. `layout/merge_fingers.py` now writes each group of
+  equal fingers as one finger with m, which the kit's model evaluates exactly as the separate
+  fingers and whose mismatch it scales by m; shorted dummies are dropped and every wiring
+  capacitor is kept. `ring_band0` at tt reads 955.63 MHz on it against 955.61 on Magic's netlist,
+  and tune at ss_cold band 0's top 831.2 against 831.4 MHz, in 6.8 CPU-minutes.
 
