@@ -44,7 +44,7 @@ build/layout/%.gds: layout/%.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r $< -rd gds=$@
 
 # LU.b and the wide-line spacing, by the project's own script on every GDS
-rules: layout
+rules: $(GDS)
 	set -e; for gds in $(GDS); do klayout -b -r layout/rules.py -rd gds=$$gds; done
 
 signoff: $(PYTHON) layout

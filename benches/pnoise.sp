@@ -18,6 +18,7 @@ iinject 0 xdut.xring.n1 dc 0 ac {iac}
 
 .control
 * bias nodes at two controls: their slope gives gm/I of the bias devices
+* Each op makes a new plot, so what a later step needs is kept in variables, not vectors.
 op
 let vbn = v(xdut.ictl)
 let vbp = v(xdut.vring) - v(xdut.xring.vbp)
@@ -28,15 +29,17 @@ echo "vbn = $&vbn"
 echo "vbp = $&vbp"
 echo "vring = $&vring"
 echo "vctl = $&vctl"
-alterparam vctl = $&vctl_up
+echo "vctl_up = $&vctl_up"
+set control = "$&vctl"
+set control_up = "$&vctl_up"
+alterparam vctl = $control_up
 reset
 op
 let vbn_up = v(xdut.ictl)
 let vbp_up = v(xdut.vring) - v(xdut.xring.vbp)
 echo "vbn_up = $&vbn_up"
 echo "vbp_up = $&vbp_up"
-echo "vctl_up = $&vctl_up"
-alterparam vctl = $&vctl
+alterparam vctl = $control
 reset
 
 * noise densities around 1 MHz

@@ -1,53 +1,58 @@
 # Review status
 
-The status of each finding of the design review (D1 to D10, and the second round R1 to R3; the
-cases and fixes are tabled in `docs/design_review.rst`): the run that shows it, its figure, or
-"not yet" and why. All figures are from the schematic; no layout is drawn yet.
+The status of each finding of the design review (D1 to D10, the second round R1 to R3, and A1 to A7
+for the raised rail; the cases and fixes are tabled in `docs/design_review.rst`): the run that shows
+it, its figure, or "not yet" and why. The ring and the level shifter are drawn; every row of the
+full run simulates them extracted (capacitance only). Block runs use the schematic.
 
 Runs named below:
 
-- **full run**: `signoff run signoff/hagvco.toml` at commit 9bd5630, all four corners, 8
-  mismatch samples at tt.
-- **block runs**: `signoff sim signoff/hagvco.toml BENCH --corner C --samples 0` at commit
-  95aa319 (`vtoi_dc`, `ring_switch`, `ring_tune`); the V-to-I converter and the ring did not
-  change after it.
-- **slow ramp**: `make slowramp` (the regulator alone, `reg_slowramp`, at every corner) on the
-  circuit of commit 9bd5630.
+- **full run**: `.ci/run` on a clean clone of commit 1bd59fe with an empty HOME (`make check`:
+  the tests, the kit-rule script on both GDS, then `signoff run` on `signoff/hagvco.toml`,
+  `signoff/lshift.toml` and `signoff/ring.toml`). All four corners, 8 mismatch samples at tt.
+- **regulator runs**: `signoff sim signoff/hagvco.toml BENCH --corner C --samples 0` at commit
+  c801f65 for `reg_dc`, `reg_loop`, `reg_zero`, `reg_startup`, `reg_ripple`, `reg_slowramp` at
+  every corner. The regulator did not change after it.
+- **ring runs**: the same for `ring_tune`, `ring_switch`, `vtoi_dc`, `vtoi_loop` and `vtoi_en` at
+  commit 0ac9d49, every corner. The ring then still carried its estimated wire loads (3 fF a stage
+  node); the V-to-I converter did not change after it.
+- **layout runs**: `signoff run signoff/ring.toml` and `signoff/lshift.toml` at commit 1d78850.
+- **crossings**: `make crossings` (each block's shortest bench at the four crossings of
+  `signoff/crossings/crossings.toml`) at commit b0194e8, the ring with its estimated wire loads.
 
-| finding | run | figure | status |
-|---|---|---|---|
-| D1 NMOS gain device in vtoi | block runs, `vtoi_dc` at ss_cold and ff_cold; full run, pm_vtoi rows | ICTL·R_V/VCTRL at 0.15, 0.30, 0.45 V: 0.994, 0.988, 0.987 at ss_cold and 0.998, 0.990, 0.989 at ff_cold; OTA output headroom 109, 168, 67 mV at ss_cold and 105, 164, 235 mV at ff_cold; pm_vtoi_low/high 63.9 to 78.7 deg over the corners | shown |
-| D2 V_eff at slow and cold | block runs, `ring_tune` at tt and ss_cold; full run, coverage_high | V_eff of bands 0 to 3: 1.17, 1.23, 1.27, 1.30 V at tt and 1.71, 1.80, 1.87, 1.91 V at ss_cold, against the plan's 1.05 V; the fixed part of the period (fit 1/f = a/I + b, band 0) 0.93 ns at tt and 1.25 ns at ss_cold; coverage_high 498.3 MHz at ss_cold, 38% under 800 | shown, and not closed: coverage_high is in `signoff/pending`. The tune bench does not print veff_b0_v yet; `ring_tune` prints it for the ring alone |
-| D3 start-up released on sensed bias current | full run, startup row; slow ramp | startup 0.20 to 0.43% over the corners, against 2%; slow ramp 0.11 to 0.33% (below) | shown |
-| D4 regulator on with VDD, EN gates ICTL and OUT | full run, settle rows and func | settle_low at most 0.003%, settle_high at most 0.167% (ss_hot), against 1%; standby current with EN low 98 uA at tt, 81 to 115 uA over the corners | shown |
-| D5 replica leg for the regulator's .ac | full run, pm_reg rows and loopstep | pm_reg_low/high 72.3 to 80.3 deg; overshoot on a 5 mV VREF step 0.004 to 0.074%, as a margin above 70 deg predicts | shown |
-| D6 band switches R_on·Cu | block runs, `ring_switch` at tt and ss_cold; full run, supply rows with B and EN on the swept VDD | R_on·Cu 1.95 ps at tt (79.3 ohm, 24.6 fF) and 2.54 ps at ss_cold (93.8 ohm, 27.0 fF), against 3 ps; supply_b3 at most 0.060%, supply_b0 at most 0.114% | shown; the split of the supply error into rail, ICTL and switches is not printed yet |
-| D7 supply budget | full run, supply rows | as D6 | shown with D6 |
-| D8 model's characterisation loaded as the top | none | | not yet: the real-number model is not built (`model` in `signoff/pending`) |
-| D9 phase noise with the bias chain's FM term | `pnoise` in the full run | no figure: the estimate is made at the 800 MHz point of the power search, which no band reaches at tt | not yet: waits on coverage_high; the bench prints the ISF and FM parts once it has a point |
-| D10 CI time | full run; `func` alone | 2.3 min per simulated us alone, 7.8 inside the whole run; the spec check took 1940 s; simulated time per bench in the README | shown |
-| R1 start-up from the zero-current state | full run, row startup_zero and fault `tests/faults/no_startup.patch` | startup_zero 0.54 to 1.00% (ss_hot), against 2%; the fault (start-up branch left out) makes startup_zero fail, and the faults check passed | fixed |
-| R2 closed-loop band search with the transistor VCO | none | | not yet: the band search is not built (`closed_loop_search` in `signoff/pending`) |
-| R3 settling figure hides a slow tail | full run, settle rows; `tests/test_benches.py::test_settle_slow_tail_is_not_averaged_away` | the figure is the largest single-period error from 200 ns after EN on; the settled ripple printed beside it is at most 0.0085%; on the review's case (1.5% low at 200 ns, 40 ns tail) the figure reads 1.26%, where a mean over the 8 periods from 200 ns reads 0.86% and passes | fixed |
+FULL_RUN_TABLE
+
+## Crossings
+
+Each block's shortest bench, outside CI, at the crossings that the specification's ranges allow:
+slow and cold (ss_cold), fast and hot at 1.08 V (ff_hot_low: ff, 85 C, bcs passives), slow
+transistors against the lowest R·C (ss_bcs: ss, 1.08 V, -20 C, bcs) and fast transistors against
+the highest (ff_wcs: ff, 1.32 V, -20 C, wcs). Ring figures are of the ring alone with the estimated
+wire loads, so the extracted ring runs about 8% slower.
+
+| block, figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| vtoi: ICTL·R_V/VCTRL at 0.15 / 0.45 V | 0.992 / 0.987 | 0.998 / 0.986 | 0.989 / 0.986 | 0.998 / 0.989 |
+| vtoi: OTA headroom at 0.15 / 0.45 V (mV) | 98 / 67 | 52 / 133 | 86 / 67 | 105 / 226 |
+| ringreg: rail error EN low / low load / high load (%) | 0.07 / -0.13 / -0.19 | **0.95** / 0.52 / 0.42 | 0.08 / -0.11 / -0.18 | 0.40 / 0.20 / 0.16 |
+| ringreg: line regulation at high load (mV) | 1.02 | 0.04 | 1.00 | 0.37 |
+| ringreg: current with EN low (uA) | 62 | 80 | 74 | 68 |
+| ring: band 0 top / band 3 bottom (MHz) | 911 / 188 | 1488 / 375 | 1028 / 249 | 1256 / 259 |
+| ring: worst linearity (%), band | 3.33, b0 | **4.68**, b0 | 4.05, b0 | 3.47, b0 |
+| ring: fixed part b, band 0 (ns) | 0.54 | 0.39 | 0.50 | 0.43 |
+| lshift: settled swing at OUT (%), duty (%), input | 100, 40.2, 1.5 GHz | 99.7, 42.1, 2 GHz | 100, 40.2, 1.5 GHz | 99.9, 44.7, 2 GHz |
+
+Every block works at every crossing and no row's limit is crossed. Two figures leave the plan's
+targets and are listed, not mended:
+
+- At ff_hot_low the rail sits 0.95% high with EN low and 0.4 to 0.5% high under load: at 85 C
+  the 1.5 mm pass device leaks more than the divider's 40 uA draws, and the OTA cannot turn it
+  further off. The frequency moves with the rail by the same share, which the bands absorb; no
+  row reads the rail there. A larger bleeder would cost standby current at every corner.
+- At ff_hot_low band 0 bends by 4.68%, over the 4% target and under the 5% row, and band 3's
+  bottom is 375 MHz, over the 360 MHz target and under the 400 MHz row.
 
 ## Slow ramp (D3)
 
-The regulator alone, with a 0.2 mA ring load and VDD ramped from zero over 20 us; the rail against the reference 1 us after the
-ramp, the time the rail reaches 99%, and IBIAS:
-
-| corner | rail error (%) | rail at 99% after (us) | IBIAS (uA) |
-|---|---|---|---|
-| tt | 0.25 | 14.0 | 10.1 |
-| ss_cold | 0.11 | 15.9 | 7.4 |
-| ss_hot | 0.33 | 15.7 | 8.4 |
-| ff_cold | 0.23 | 12.6 | 12.4 |
-
-The rail reaches 99% while VDD is still rising (at tt VDD passes 0.84 V at 14 us), so the start-up
-hands over to the loop with the supply, not after it.
-
-## Found by these runs
-
-The first full run (commit 95aa319) found two bench windows too short for the slow corners (tune
-and supply at ss_cold and ss_hot gave no value) and settle_high at 1.87% at ss_hot: the rail's
-recovery after the ring's start on EN. Both are fixed and described in `docs/design-notes.md`;
-the full run at 9bd5630 is the one tabled above.
+The regulator alone on a 20 us supply ramp (`make slowramp`, regulator runs), the rail against
+1.25·V(VREF) 1 us after the ramp: 0.18% at tt, 0.13% at ss_cold, 0.07% at ss_hot, 0.22% at ff_cold.
