@@ -4,10 +4,10 @@
 * to ground by a large capacitor, which opens the ring for the analysis and leaves the DC point
 * alone; the current in the capacitor on the first node is that stage's own noise at that bias.
 .include benches/vco.inc
-.param en0={vsup} cshort=1u iac=0
+.param en0={vsup} cshort=1u cself=1u iac=0
 
 * AC SHORTS ON THE STAGE NODES
-cshort1 xdut.xring.n1 sense1 {cshort}
+cshort1 xdut.xring.n1 sense1 {cself}
 vsense1 sense1 0 0
 hsense1 stage1 0 vsense1 1
 cshort2 xdut.xring.n2 0 {cshort}
@@ -15,6 +15,12 @@ cshort3 xdut.xring.n3 0 {cshort}
 cshort4 xdut.xring.n4 0 {cshort}
 cshort5 xdut.ro 0 {cshort}
 iinject 0 xdut.xring.n1 dc 0 ac {iac}
+
+* INPUT REFERENCE OF .NOISE
+* ngspice needs an input source with an AC value; this one touches nothing, so the output noise
+* is the circuit's own and the later .ac sees only iinject
+vnoisein noisein 0 dc 0 ac 1
+rnoisein noisein 0 1k
 
 .control
 * bias nodes at two controls: their slope gives gm/I of the bias devices
@@ -43,17 +49,22 @@ alterparam vctl = $control
 reset
 
 * noise densities around 1 MHz
-noise v(stage1) vctl dec 10 500k 2meg
+* Each noise run leaves its spectrum in the plot before the current one.
+noise v(stage1) vnoisein dec 10 500k 2meg
+setplot previous
 wrdata noise_stage.txt onoise_spectrum
-noise v(xdut.ictl) vctl dec 10 500k 2meg
+noise v(xdut.ictl) vnoisein dec 10 500k 2meg
+setplot previous
 wrdata noise_vbn.txt onoise_spectrum
-noise v(xdut.vring, xdut.xring.vbp) vctl dec 10 500k 2meg
+noise v(xdut.vring, xdut.xring.vbp) vnoisein dec 10 500k 2meg
+setplot previous
 wrdata noise_vbp.txt onoise_spectrum
-noise v(xdut.vring) vctl dec 10 500k 2meg
+noise v(xdut.vring) vnoisein dec 10 500k 2meg
+setplot previous
 wrdata noise_vring.txt onoise_spectrum
 
 * stage node capacitance, with its neighbours shorted
-alterparam cshort = 1e-18
+alterparam cself = 1e-18
 alterparam iac = 1
 reset
 ac lin 1 100meg 100meg
