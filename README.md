@@ -34,7 +34,7 @@ R·C and a resistor ratio, and a 2-bit band bank absorbs the spread of R·C.
 ## Results
 
 Every figure below is from the whole `signoff run signoff/hagvco.toml` inside `.ci/run` on a clean
-clone of commit RUN_COMMIT (the full run). The ring and the level shifter are drawn, and every row
+clone of commit 0468992 (the full run). The ring and the level shifter are drawn, and every row
 simulates them extracted (capacitance only, the ring's fingers merged as `layout/merge_fingers.py`
 says); vtoi, ringreg and the top's wires between blocks are the schematic with estimated wire
 loads. tt is 1.2 V and 27 C; ss_cold, ss_hot and ff_cold are the lock's corners. Mismatch is 8
@@ -58,7 +58,7 @@ samples at tt. Rows not met stand in `signoff/pending`.
 | settle_low / high: error 200 ns after EN (%) | at most 1 | 0.011 / 0.118 | 0.139 / 0.088 | 0.092 / 0.118 | 0.007 / 0.079 | met |
 | startup: rail 1 us after the ramp (%) | at most 2 | 0.157 | 0.134 | 0.049 | 0.194 | met |
 | power at 800 MHz, band 1 at 0.418 V (mW) | at most 2 | 1.867 | | | | met |
-| phase_noise at 1 MHz (dBc/Hz), stretch, estimate | at most -90 | PNOISE | | | | PNOISE_STATUS |
+| phase_noise at 1 MHz (dBc/Hz), stretch, estimate | at most -90 | -78.6 | | | | missed (ISF term -84.0, FM term -80.1) |
 | duty at the divider input (%), stretch | 47 to 53 | 48.2 | 47.4 | 47.2 | 49.0 | met |
 | logic_* (band search, its flow) | | | | | | not built |
 
@@ -141,9 +141,14 @@ by up to twenty such runs and each takes longer.
 | loopstep | 0.43 and 0.38 us | 1.9 | tt, commit 4deacfb |
 | loops | .ac only | under 1 | |
 | power (tt only) | 4 x 0.45 to 0.55 us of staircase, then one or two 0.33 us runs | 7.5 | tt, commit a018f8e |
-| pnoise (tt only) | the power search, then one .noise run | PNOISE_CPU | tt, commit PNOISE_COMMIT |
+| pnoise (tt only) | the power search, then one .noise run | 7.9 | tt, the working tree just before commit 0468992 |
 
-Mismatch adds 8 runs of tune at tt without the ring's characterisation. CI_TIME_TEXT
+Mismatch adds 8 runs of tune at tt without the ring's characterisation. The full run (`.ci/run`
+on a clean clone of commit 0468992, eight cores) took 32 min 5 s and 218.3 CPU-minutes. That is
+over the 180 CPU-minutes that a two-core machine allows within CI's 120 minutes, and it stands in
+`signoff/pending` as ci_cpu_time. Tune, at the four corners and eight samples, takes the largest
+part, and in it the 200 ns from EN to each band's first point and the 80 ns after each control
+step.
 
 ## Layout of the project
 

@@ -303,4 +303,17 @@ benches run with `signoff sim` at the corner named.
   fingers and whose mismatch it scales by m; shorted dummies are dropped and every wiring
   capacitor is kept. `ring_band0` at tt reads 955.63 MHz on it against 955.61 on Magic's netlist,
   and tune at ss_cold band 0's top 831.2 against 831.4 MHz, in 6.8 CPU-minutes.
+- **Phase-noise bench never ran.** Until a band reached 800 MHz the pnoise bench stopped at its
+  search, so three faults of its deck went unseen until the first full run on the 1.0 V rail:
+  vectors made before an `op` were gone after the next one (`&vctl_up: no such variable`), `.noise`
+  refused an input source with no AC value, and after each noise run the spectrum sits in the plot
+  before the current one. The controls now live in variables, the input reference is a source of
+  its own that touches nothing, and each `wrdata` follows `setplot previous`. Its node-capacitance
+  step also lifted every short off the ring, so the closed ring read 19.5 pF on one node; only the
+  node under test is opened now.
+- **A layout fault's build that cannot build.** The ring's MIM-slip fault rebuilt with `make
+  layout`, which now also extracts the ring for the rows; the extraction refused the faulted
+  layout and the faults check counted a failed build as no catch. The faults rebuild the GDS alone.
+- **CI's CPU time read zero.** `.ci/run` took `times` in a command substitution, a subshell with no
+  children of its own. It now writes `times` of its own shell to a file and reads that.
 
