@@ -1,5 +1,11 @@
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lshift.py -rd gds=OUT.gds
+import sys
+
 import klayout.db as db
+
+sys.path.insert(0, "layout")
+from canvas import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1,  # noqa: E402
+                    VIA2, Canvas, um)
 
 # DEVICES
 # name, kind, column, width (um), length (um), left strip net, right strip net, gate net
@@ -40,30 +46,10 @@ Y_PMOS_BOTTOM = Y_MIDDLE + len(MIDDLE_TRACKS) * TRACK + 0.7
 Y_TOP = Y_PMOS_BOTTOM + 4.0 + 0.8
 Y_RAIL = Y_TOP + len(TOP_TRACKS) * TRACK + 0.4
 
-# LAYERS
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25)}
 
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("lshift")
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.shapes(layout.layer(*layer)).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)),
-                                                    um(max(x0, x1)), um(max(y0, y1))))
-
-
-def label(layer, name, x0, y0, x1, y1):
-    rect(PIN[layer], x0, y0, x1, y1)
-    top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(name, db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2))))
+canvas = Canvas("lshift")
+layout, top = canvas.layout, canvas.top
+rect, label, contacts = canvas.rect, canvas.label, canvas.contacts
 
 
 def via1(x, y):
@@ -76,14 +62,6 @@ def via2(x, y):
     rect(METAL2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
     rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     rect(METAL3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-
-
-def contacts(x0, x1, y):
-    count = int((x1 - x0 - 0.14 + 0.18) / 0.36)
-    start = (x0 + x1) / 2 - (count - 1) * 0.18
-    for k in range(count):
-        x = start + k * 0.36
-        rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
 def track_y(tracks, first, net):

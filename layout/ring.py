@@ -1,5 +1,11 @@
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring.py -rd gds=OUT.gds
+import sys
+
 import klayout.db as db
+
+sys.path.insert(0, "layout")
+from canvas import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL,  # noqa: E402
+                    PSD, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, Canvas, um)
 
 # SIZES, as in cells/ring.spice
 # name: kind, w (um), l (um), ng, PCell rows that share it (parallel copies, each w/rows and ng/rows)
@@ -69,40 +75,10 @@ TRACKS = ["B0", "B1", "VSS", "ICTL", "VSS", "VRING", "VBP", "VRING"]
 TRACK = 0.6
 NODE_TRACK = 2.0
 
-# LAYERS
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
-TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
-PIN = {METAL1: (8, 2), METAL4: (50, 2), METAL5: (67, 2)}
-TEXT = {METAL1: (8, 25), METAL4: (50, 25), METAL5: (67, 25)}
 
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("ring")
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.shapes(layout.layer(*layer)).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)),
-                                                    um(max(x0, x1)), um(max(y0, y1))))
-
-
-def label(layer, name, x0, y0, x1, y1):
-    rect(PIN[layer], x0, y0, x1, y1)
-    top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(name, db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2))))
-
-
-def contacts(x0, x1, y):
-    count = int((x1 - x0 - 0.14 + 0.18) / 0.36)
-    start = (x0 + x1) / 2 - (count - 1) * 0.18
-    for k in range(count):
-        x = start + k * 0.36
-        rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+canvas = Canvas("ring")
+layout, top = canvas.layout, canvas.top
+rect, label, contacts = canvas.rect, canvas.label, canvas.contacts
 
 
 def via1(x, y):
