@@ -157,7 +157,7 @@ step.
 | `cells/` | one block a file (`vtoi`, `ringreg`, `ring`, `lshift`) and the top `hagvco` |
 | `benches/` | plain ngspice decks; `vco.inc` is the common bench around the top |
 | `measure/` | the Python behind the command benches and the post-processing of the decks |
-| `layout/` | the KLayout scripts of the ring and the level shifter, the kit-rule script, the finger merge of the ring's extraction, the layout plot |
+| `layout/` | the KLayout scripts of the ring and the level shifter with their shared drawing steps (`canvas.py`), the kit-rule script, the finger merge of the ring's extraction, the layout plot |
 | `signoff/` | the configurations, the copy of the locked limits, `pending`, and the crossings' configuration |
 | `tests/` | pytest, self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `docs/` | design notes, the design review and its status, layout plots |
