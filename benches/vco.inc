@@ -23,7 +23,8 @@ rb1 b1_src b1 50
 xdut vdd 0 en vref vctrl b1 b0 out hagvco
 
 * DIVIDER INPUT
-* First flip-flop of the divider, toggling, on its own supply.
-xdiv q qn out qn vddd vddd 0 sg13g2_dfrbp_1
+* The clock pin of the divider's first flip-flop, on its own supply.
+xdiv out vddd 0 divider_clock
+.include benches/divider_clock.inc
 
 .include cells/hagvco.spice

@@ -1,9 +1,10 @@
 """Power bench: the control that puts the VCO at 800 MHz in the band with the most capacitance
 that reaches it, and the supply power there (divider excluded).
 
-Every band runs a short control staircase side by side; the band is chosen from their tops, the
-control interpolated from its band's staircase and confirmed in one run, with one more
-interpolated run at most."""
+The three slower bands run at the top control side by side, and the band is chosen from their
+frequencies (band 0 runs only when none of them reaches); that band then runs the two lower
+steps of a short staircase, the control is interpolated from its three points and confirmed in
+one run, with one more interpolated run at most."""
 
 import os
 from pathlib import Path
@@ -69,20 +70,20 @@ class Runner:
         return ngspice.write_deck(self.folder / f"{name}{self.count}", f"hagvco power, band {band}",
                                   self.header, self.netlist, lines, body)
 
-    def staircases(self):
-        """Every band's frequencies at the staircase's controls, run side by side."""
+    def staircases(self, cases):
+        """Each (band, controls) case's frequencies at its controls, one staircase run a case, side
+        by side."""
         body = Path("benches/tune.sp").read_text()
-        decks = []
-        for band in range(4):
-            lines = [f".param b0={band & 1} b1={band >> 1} ten={tune.EN_AT} "
-                     f"tstop={tune.stop_time(band, len(STAIRCASE)):.4g}", tune.staircase(band, STAIRCASE)]
-            decks.append(self.deck("staircase", band, lines, body))
+        decks = [self.deck("staircase", band, [f".param b0={band & 1} b1={band >> 1} ten={tune.EN_AT} "
+                                               f"tstop={tune.stop_time(band, len(control)):.4g}",
+                                               tune.staircase(band, control)], body)
+                 for band, control in cases]
         ngspice.run(decks)
         found = []
-        for band, deck in enumerate(decks):
+        for (band, control), deck in zip(cases, decks):
             time, out, _ = read_table(deck.parent / "tune.txt", 3).T
             found.append([edges.frequency(window) / 1e6
-                          for window in tune.windows(time, out, self.vsup, band, len(STAIRCASE))])
+                          for window in tune.windows(time, out, self.vsup, band, len(control))])
         return found
 
     def point(self, band, control):
@@ -93,11 +94,22 @@ class Runner:
         return measure(deck.parent, self.vsup), deck.parent
 
 
+def choose_from_tops(runner):
+    """(band, its frequency at the top control): the slower bands' tops run side by side, band 0's
+    only when none of them reaches the target."""
+    top = STAIRCASE[-1:]
+    tops = [0.0] + [points[0] for points in runner.staircases([(band, top) for band in (1, 2, 3)])]
+    if max(tops) < TARGET_MHZ:
+        tops[0] = runner.staircases([(0, top)])[0][0]
+    band = choose_band(tops)
+    return band, tops[band]
+
+
 def search(runner):
     """(band, control, MHz, mW, folder of that run) at the target frequency."""
-    staircases = runner.staircases()
-    band = choose_band([points[-1] for points in staircases])
-    points = list(zip(STAIRCASE, staircases[band]))
+    band, top_mhz = choose_from_tops(runner)
+    lower = STAIRCASE[:-1]
+    points = list(zip(lower, runner.staircases([(band, lower)])[0])) + [(STAIRCASE[-1], top_mhz)]
     for _ in range(CONFIRMS):
         control = interpolate(points)
         (mhz, milliwatts), folder = runner.point(band, control)

@@ -53,7 +53,8 @@ def staircase(band, control=CONTROL):
 
 
 def stop_time(band, count=len(CONTROL)):
-    return schedule(band, count)[-1] + dwell(band)
+    """End of a band's run of count control points: the first point's end, then a dwell a point."""
+    return EN_AT + EN_SETTLE - STEP_SETTLE + dwell(band) * count
 
 
 def windows(time, out, vsup, band, count=len(CONTROL)):
@@ -155,23 +156,44 @@ def band_name(name, band):
     return f"{stem}_b{band}_{unit}" if unit else f"{stem}_b{band}"
 
 
-def figures_of(bands):
-    """All tune figures from the table bands[b][k] in MHz."""
+# A mismatch sample feeds only the mismatch rows: coverage and overlap, which read each band's two
+# ends, and the linearity of bands 1 and 2. So in a sample the outer bands run their ends alone.
+SAMPLE_FULL_BANDS = (1, 2)
+ENDS = (0, len(CONTROL) - 1)
+
+
+def points_of(band, sample):
+    """Indices into CONTROL of the points that a band's run measures."""
+    return ENDS if sample and band not in SAMPLE_FULL_BANDS else tuple(range(len(CONTROL)))
+
+
+def figures_of(bands, measured=None):
+    """All tune figures from the table bands[b] in MHz, at the CONTROL indices measured[b] (every
+    point when not given); linearity only for a band measured at every point."""
+    measured = measured or [tuple(range(len(CONTROL)))] * len(bands)
     result = {}
-    for band, points in enumerate(bands):
-        for k, value in enumerate(points):
+    for band, (points, indices) in enumerate(zip(bands, measured)):
+        if len(points) != len(indices):
+            raise ValueError(f"band {band}: {len(points)} frequencies for {len(indices)} control points")
+        for k, value in zip(indices, points):
             result[f"f_b{band}_v{k}_mhz"] = value
     result.update(lines.coverage(bands))
-    for band, points in enumerate(bands):
-        result[f"lin_b{band}_pct"] = lines.linearity_pct(CONTROL, points)
+    for band, (points, indices) in enumerate(zip(bands, measured)):
+        if len(indices) == len(CONTROL):
+            result[f"lin_b{band}_pct"] = lines.linearity_pct(CONTROL, points)
     return result
 
 
-def table(bands):
-    """The tuning table as text: a row a band, a column a control point, in MHz."""
+def table(bands, measured=None):
+    """The tuning table as text: a row a band, a column a control point, in MHz; a point not run
+    is a dash."""
+    measured = measured or [tuple(range(len(CONTROL)))] * len(bands)
     head = "band " + "".join(f"{volts:>9.3f} V" for volts in CONTROL)
-    rows = [head] + [f"{band:>4} " + "".join(f"{value:>9.1f}  " for value in points)
-                     for band, points in enumerate(bands)]
+    rows = [head]
+    for band, (points, indices) in enumerate(zip(bands, measured)):
+        found = dict(zip(indices, points))
+        rows.append(f"{band:>4} " + "".join(f"{found[k]:>9.1f}  " if k in found else f"{'-':>9}  "
+                                            for k in range(len(CONTROL))))
     return "\n".join(rows) + "\n"
 
 
@@ -182,12 +204,15 @@ def main():
     char_body = Path("benches/ring_char.sp").read_text()
     wire = ring_wire()
     # the characterisation feeds no mismatch row, so it runs at the corners only
-    characterising = not os.environ.get("SIGNOFF_SEED")
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    characterising = not sample
+    measured = [points_of(band, sample) for band in range(BANDS)]
     decks, char_decks = [], []
-    for band in range(BANDS):
-        params = f".param b0={band & 1} b1={band >> 1} ten={EN_AT} tstop={stop_time(band):.4g}"
+    for band, indices in enumerate(measured):
+        control = [CONTROL[k] for k in indices]
+        params = f".param b0={band & 1} b1={band >> 1} ten={EN_AT} tstop={stop_time(band, len(control)):.4g}"
         decks.append(ngspice.write_deck(folder / f"band{band}", f"hagvco tune, band {band}", header, netlist,
-                                        [params, staircase(band)], body))
+                                        [params, staircase(band, control)], body))
         if not characterising:
             continue
         params = f".param b0={band & 1} b1={band >> 1} tstop={2 * char_dwell(band):.4g}"
@@ -195,17 +220,18 @@ def main():
                                              header, netlist, [params, wire, char_source(band)], char_body))
     ngspice.run(decks + char_decks)
     bands, more = [], {}
-    for band, deck in enumerate(decks):
+    for band, (deck, indices) in enumerate(zip(decks, measured)):
         time, out, sense = read_table(deck.parent / "tune.txt", 3).T
-        found = windows(time, out, vsup, band)
+        found = windows(time, out, vsup, band, len(indices))
         bands.append([edges.frequency(window) / 1e6 for window in found])
-        drive = [edges.mean(time, sense, window[0], window[-1]) for window in found]
-        more[f"b_b{band}_ns"] = fixed_part_ns(bands[-1], drive)
+        if len(indices) == len(CONTROL):
+            drive = [edges.mean(time, sense, window[0], window[-1]) for window in found]
+            more[f"b_b{band}_ns"] = fixed_part_ns(bands[-1], drive)
     for band, deck in enumerate(char_decks):
         time, out, rail_current, shifter_current = read_table(deck.parent / "ring.txt", 4).T
         more.update(char_figures(time, out, rail_current, shifter_current, vsup, band))
-    (folder / "tune_table.txt").write_text(table(bands))
-    figures({**figures_of(bands), **more})
+    (folder / "tune_table.txt").write_text(table(bands, measured))
+    figures({**figures_of(bands, measured), **more})
 
 
 if __name__ == "__main__":

@@ -158,6 +158,42 @@ def test_tune_figures_of_known_table():
     assert found["lin_b1_pct"] == pytest.approx(0, abs=1e-9)
 
 
+def test_tune_sample_runs_the_outer_bands_at_their_ends():
+    assert tune.points_of(0, sample=True) == (0, 4) and tune.points_of(3, sample=True) == (0, 4)
+    assert tune.points_of(1, sample=True) == tune.points_of(0, sample=False) == (0, 1, 2, 3, 4)
+    measured = [tune.points_of(band, sample=True) for band in range(4)]
+    bands = [[points[k] for k in indices] for points, indices in zip(KNOWN_BANDS, measured)]
+    found = tune.figures_of(bands, measured)
+    full = tune.figures_of(KNOWN_BANDS)
+    for name in ("f_lo_mhz", "f_hi_mhz", "overlap_01_pct", "overlap_12_pct", "overlap_23_pct",
+                 "lin_b1_pct", "lin_b2_pct", "f_b0_v4_mhz", "f_b3_v0_mhz"):
+        assert found[name] == full[name]
+    assert "lin_b0_pct" not in found and "lin_b3_pct" not in found and "f_b0_v2_mhz" not in found
+    assert tune.table(bands, measured).splitlines()[1].split() == ["0", "700.0", "-", "-", "-", "1500.0"]
+    with pytest.raises(ValueError):
+        tune.figures_of(bands, [tuple(range(5))] * 4)
+
+
+@pytest.mark.parametrize("band", [0, 3])
+def test_tune_single_point_known(band):
+    want = tune.FLOOR_MHZ[band] * 1e6 * 1.7
+    stop = tune.stop_time(band, 1)
+    assert stop > tune.EN_AT + tune.EN_SETTLE + (tune.PERIODS + 1) / want
+    time, out = clock([(0, 0), (tune.EN_AT, want)], stop)
+    found = tune.windows(time, out, 1.2, band, 1)
+    assert len(found) == 1 and tune.edges.frequency(found[0]) == pytest.approx(want, rel=1e-3)
+
+
+@pytest.mark.parametrize("band", [0, 3])
+def test_tune_ends_staircase_known(band):
+    floor = tune.FLOOR_MHZ[band] * 1e6
+    want = [floor * 1.1, floor * 2.3]
+    starts = tune.schedule(band, 2)
+    time, out = clock([(0, 0), (tune.EN_AT, want[0]), (starts[1], want[1])], tune.stop_time(band, 2))
+    found = [tune.edges.frequency(window) / 1e6 for window in tune.windows(time, out, 1.2, band, 2)]
+    assert found == pytest.approx([hertz / 1e6 for hertz in want], rel=1e-3)
+
+
 def test_tune_table_rows_are_bands():
     lines = tune.table(KNOWN_BANDS).splitlines()
     assert len(lines) == 5 and "0.150 V" in lines[0] and "0.450 V" in lines[0]
@@ -194,6 +230,36 @@ def test_power_interpolation_refuses_falling_or_short_bands():
         power.interpolate([(0.30, 900), (0.375, 850), (0.45, 800)])
     with pytest.raises(SimulationError):
         power.interpolate([(0.30, 500), (0.375, 550), (0.45, 600)])
+
+
+class CurveRunner:
+    """Stands in for power.Runner: band b runs at tops[b] * control / 0.45 MHz; records each run."""
+
+    def __init__(self, tops):
+        self.tops, self.runs = tops, []
+
+    def mhz(self, band, control):
+        return self.tops[band] * control / 0.45
+
+    def staircases(self, cases):
+        self.runs += [band for band, _ in cases]
+        return [[self.mhz(band, control) for control in controls] for band, controls in cases]
+
+    def point(self, band, control):
+        self.runs.append(band)
+        return (self.mhz(band, control), 1.0), None
+
+
+def test_power_search_runs_band_0_only_when_needed():
+    runner = CurveRunner([1500, 1250, 1000, 750])
+    band, control, mhz, _, _ = power.search(runner)
+    assert band == 2 and control == pytest.approx(0.36, abs=1e-4) and mhz == pytest.approx(800, rel=1e-3)
+    assert 0 not in runner.runs
+    runner = CurveRunner([900, 790, 700, 600])
+    band, control, _, _, _ = power.search(runner)
+    assert band == 0 and control == pytest.approx(0.40, abs=1e-4) and 0 in runner.runs
+    with pytest.raises(SimulationError):
+        power.search(CurveRunner([790, 700, 600, 500]))
 
 
 def test_read_table_counts_columns(tmp_path):
