@@ -34,7 +34,7 @@ R·C and a resistor ratio, and a 2-bit band bank absorbs the spread of R·C.
 ## Results
 
 Every figure below is from the whole `signoff run signoff/hagvco.toml` inside `.ci/run` on a clean
-clone of commit 0468992 (the full run). The ring and the level shifter are drawn, and every row
+clone of commit efb710d (the full run). The ring and the level shifter are drawn, and every row
 simulates them extracted (capacitance only, the ring's fingers merged as `layout/merge_fingers.py`
 says); vtoi, ringreg and the top's wires between blocks are the schematic with estimated wire
 loads. tt is 1.2 V and 27 C; ss_cold, ss_hot and ff_cold are the lock's corners. Mismatch is 8
@@ -44,20 +44,20 @@ samples at tt. Rows not met stand in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | function_tt: frequency at 0.30 V, band 2 (MHz) | 400 to 800 | 527.0 | | | | met |
 | function: settled swing at the divider input (% of VDD) | at least 90 | 100.0 | 100.0 | 100.0 | 100.0 | met |
-| coverage_low: lowest frequency (MHz) | at most 400 | 279.4 | 189.4 | 221.3 | 358.3 | met |
-| coverage_high: highest frequency (MHz) | at least 800 | 1097 | 831.2 | 892.2 | 1355 | met |
-| overlap_01 / 12 / 23 (%) | at least 10 | 58.7 / 71.8 / 79.5 | 62.5 / 74.1 / 81.2 | 54.5 / 69.2 / 77.9 | 62.4 / 74.1 / 81.2 | met |
-| linearity_b0 / b1 / b2 / b3 (%) | at most 5 | 3.90 / 3.83 / 3.58 / 3.47 | 3.50 / 3.35 / 3.16 / 3.04 | 4.14 / 4.00 / 3.83 / 3.68 | 3.76 / 3.81 / 3.58 / 3.41 | met |
+| coverage_low: lowest frequency (MHz) | at most 400 | 279.4 | 189.5 | 221.3 | 358.3 | met |
+| coverage_high: highest frequency (MHz) | at least 800 | 1097 | 831.4 | 892.2 | 1355 | met |
+| overlap_01 / 12 / 23 (%) | at least 10 | 58.7 / 71.8 / 79.6 | 62.5 / 74.1 / 81.2 | 54.5 / 69.2 / 77.9 | 62.4 / 74.1 / 81.2 | met |
+| linearity_b0 / b1 / b2 / b3 (%) | at most 5 | 3.92 / 3.84 / 3.58 / 3.45 | 3.49 / 3.35 / 3.16 / 3.03 | 4.13 / 3.99 / 3.84 / 3.68 | 3.78 / 3.84 / 3.57 / 3.38 | met |
 | model: model against transistors (%) | at most 3 | | | | | not built |
 | mm_coverage_low / high (MHz), worst sample | 400 / 800 | 291.3 / 1075 | | | | met |
-| mm_overlap_01 / 12 / 23 (%), worst sample | at least 10 | 57.3 / 70.7 / 78.8 | | | | met |
-| mm_linearity_b1 / b2 (%), worst sample | at most 5 | 3.95 / 3.69 | | | | met |
-| supply_b0 / b3: frequency over 1.08 to 1.32 V (%) | at most 1 | 0.168 / 0.096 | 0.162 / 0.163 | 0.240 / 0.117 | 0.159 / 0.086 | met |
+| mm_overlap_01 / 12 / 23 (%), worst sample | at least 10 | 57.4 / 70.7 / 78.8 | | | | met |
+| mm_linearity_b1 / b2 (%), worst sample | at most 5 | 3.96 / 3.69 | | | | met |
+| supply_b0 / b3: frequency over 1.08 to 1.32 V (%) | at most 1 | 0.183 / 0.054 | 0.267 / 0.152 | 0.219 / 0.096 | 0.164 / 0.045 | met |
 | pm_vtoi_low / high (deg) | at least 50 | 74.0 / 71.4 | 76.6 / 71.9 | 79.2 / 76.2 | 66.8 / 65.4 | met |
 | pm_reg_low / high (deg) | at least 50 | 76.7 / 77.2 | 77.4 / 77.6 | 79.4 / 79.6 | 75.2 / 75.6 | met |
-| settle_low / high: error 200 ns after EN (%) | at most 1 | 0.011 / 0.118 | 0.139 / 0.088 | 0.092 / 0.118 | 0.007 / 0.079 | met |
-| startup: rail 1 us after the ramp (%) | at most 2 | 0.157 | 0.134 | 0.049 | 0.194 | met |
-| power at 800 MHz, band 1 at 0.418 V (mW) | at most 2 | 1.867 | | | | met |
+| settle_low / high: error 200 ns after EN (%) | at most 1 | 0.012 / 0.064 | 0.137 / 0.113 | 0.092 / 0.089 | 0.008 / 0.061 | met |
+| startup: rail 1 us after the ramp (%) | at most 2 | 0.157 | 0.134 | 0.049 | 0.193 | met |
+| power at 800 MHz, band 1 at 0.418 V (mW) | at most 2 | 1.868 | | | | met |
 | phase_noise at 1 MHz (dBc/Hz), stretch, estimate | at most -90 | -78.6 | | | | missed (ISF term -84.0, FM term -80.1) |
 | duty at the divider input (%), stretch | 47 to 53 | 48.2 | 47.4 | 47.2 | 49.0 | met |
 | logic_* (band search, its flow) | | | | | | not built |
@@ -67,7 +67,7 @@ The project's own rows, from the same run:
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | startup_zero: rail 1 us after release from the zero-current state (%) | at most 2 | 0.43 | 0.07 | 0.40 | 0.41 |
-| reg_overshoot_low / high: rail after a 5 mV VREF step (%), stretch | at most 20 | 0.02 / 0.30 | 0.01 / 0.08 | 0.05 / 0.25 | 0.05 / 0.30 |
+| reg_overshoot_low / high: rail after a 5 mV VREF step (%), stretch | at most 20 | 0.00 / 0.00 | 0.00 / 0.06 | 0.05 / 0.08 | 0.03 / 0.07 |
 | ring alone, band 0 at 100 uA (`signoff/ring.toml`, MHz) | within 25% of the schematic | 955.6 | 755.7 | | 1105.8 |
 | level shifter alone at band 0's top (`signoff/lshift.toml`, settled swing %) | at least 90 | 99.99 | 99.96 | | 99.89 |
 
@@ -75,16 +75,16 @@ Tuning table at tt (MHz, same run, extracted ring):
 
 ```
 band     0.150 V    0.225 V    0.300 V    0.375 V    0.450 V
-   0     597.4      752.6      884.4      998.8     1097.4
-   1     431.6      555.9      661.5      752.7      833.3
-   2     337.7      439.3      526.7      603.4      670.4
-   3     279.4      366.0      440.7      506.4      564.5
+   0     597.3      752.7      884.5      998.8     1097.4
+   1     431.6      555.9      661.6      752.9      833.2
+   2     337.7      439.3      526.8      603.4      670.4
+   3     279.4      365.9      440.7      506.5      564.5
 ```
 
 The fixed part of the period (the fit 1/f = a/I + b over each band's five points) is 0.54 ns in
 band 0 at tt, 0.62 ns at ss_cold and 0.68 ns at ss_hot, over the plan's 0.45 ns target; the ring's
 own delay on the 1.0 V rail sets it (`docs/design-notes.md`, ring attempts). Over the supply range
-the rail moves 0.35 to 0.92 mV and the control current 0.18 to 0.24%, most of each supply row.
+the rail moves 0.34 to 0.92 mV and the control current 0.18 to 0.24%, most of each supply row.
 Standby current with EN low is 91 uA at tt (77 to 107 uA over the corners). The drawn ring is
 13,831 um2 and the level shifter 503 um2.
 
@@ -126,29 +126,28 @@ TopMetal2 lines, on both GDS.
 ## Simulation time
 
 Each corner of the full run simulates the benches below, each a single-thread ngspice run.
-CPU-minutes are from `signoff sim signoff/hagvco.toml BENCH --corner C --samples 0` with the
-machine otherwise lightly loaded, at the commit named; inside the full run eight cores are shared
-by up to twenty such runs and each takes longer.
+CPU-minutes are user and system time of `signoff sim signoff/hagvco.toml BENCH --corner C
+--samples 0` at commit efb710d, with up to four such commands side by side on eight cores; inside
+the full run the eight cores are shared by up to thirty runs.
 
 | bench | simulated time per corner | CPU-minutes | measured at |
 |---|---|---|---|
-| func | 0.33 us | 1.1 | tt, commit a827f07 |
-| tune | 2.97 us of the whole VCO (one run a band) and 0.66 us of the ring alone (its characterisation, corners only) | 6.8 | ss_cold, commit a018f8e |
-| supply | 6 x 0.27 us | 4.2 | tt, commit 4deacfb |
-| settle | 2 x 0.5 us | 2.3 | ss_hot, commit a018f8e |
-| startup | 2 us | 3.1 | tt, commit 4deacfb |
+| func | 0.33 us | 0.9 | ff_cold |
+| tune | 2.97 us of the whole VCO (one run a band) and 0.66 us of the ring alone (its characterisation, corners only) | 6.8 at tt, 5.8 at ss_cold | tt, ss_cold |
+| tune, a mismatch sample | 2.24 us (bands 0 and 3 at their ends alone) | 4.6 | tt, `--samples 2` |
+| supply | 6 x 0.27 us | 2.6 | ss_hot |
+| settle | 2 x 0.5 us | 1.8 | ss_cold |
+| startup | 2 us | 2.3 | tt |
 | startup_zero | 1 us, with EN low so the ring does not run | under 1 | |
-| loopstep | 0.43 and 0.38 us | 1.9 | tt, commit 4deacfb |
+| loopstep | 0.43 and 0.38 us | 1.2 | ss_cold |
 | loops | .ac only | under 1 | |
-| power (tt only) | 4 x 0.45 to 0.55 us of staircase, then one or two 0.33 us runs | 7.5 | tt, commit a018f8e |
-| pnoise (tt only) | the power search, then one .noise run | 7.9 | tt, the working tree just before commit 0468992 |
+| power (tt only) | 0.25 to 0.27 us at the top control in each of three bands, a 0.36 us two-point staircase of the chosen band, then one or two 0.33 us runs | 3.3 | tt |
+| pnoise (tt only) | the power search, then one .noise run | 3.3 | tt |
 
-Mismatch adds 8 runs of tune at tt without the ring's characterisation. The full run (`.ci/run`
-on a clean clone of commit 0468992, eight cores) took 32 min 5 s and 218.3 CPU-minutes. That is
-over the 180 CPU-minutes that a two-core machine allows within CI's 120 minutes, and it stands in
-`signoff/pending` as ci_cpu_time. Tune, at the four corners and eight samples, takes the largest
-part, and in it the 200 ns from EN to each band's first point and the 80 ns after each control
-step.
+The full run (`.ci/run` on a clean clone of commit efb710d, eight cores) took 19 min 28 s and
+125.4 CPU-minutes, under the 180 CPU-minutes that a two-core machine allows within CI's 120
+minutes (the aim is 120). Tune at the four corners and eight samples takes the largest part, and in
+it the 200 ns from EN to each band's first point and the 80 ns after each control step.
 
 ## Layout of the project
 

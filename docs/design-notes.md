@@ -317,3 +317,36 @@ benches run with `signoff sim` at the corner named.
 - **CI's CPU time read zero.** `.ci/run` took `times` in a command substitution, a subshell with no
   children of its own. It now writes `times` of its own shell to a file and reads that.
 
+- **CI over its CPU budget.** The full run of 0468992 took 218.3 CPU-minutes against 180. Three
+  changes, each compared before and after with `signoff sim` on the same cells (commit efb710d
+  against the full run of 0468992):
+  - The divider's first flip-flop, toggling, was a quarter of the transistors that every step of
+    every run evaluates, and only its first clock inverter loads OUT. `benches/divider_clock.inc`
+    now holds the cell's clock pin as OUT sees it: its two clock inverters and the gates of the
+    eight pass devices that they drive. Band 0 at tt alone ran 99 s instead of 122 s. Tune at tt:
+    every frequency within 0.02% (the largest move band 1 at 0.45 V, 833.15 against 833.28 MHz),
+    every linearity within 0.02 points, b and the ring's t0, C_eff and V_eff within 0.1%; at
+    ss_cold every frequency within 0.02% and linearity within 0.01 points (5.8 CPU-minutes).
+    func at ff_cold 674.31 against 674.26 MHz, duty 48.97 against 48.97%; supply at ss_hot 0.219
+    and 0.096% against 0.240 and 0.117%; settle at ss_cold 0.137 and 0.113% against 0.139 and
+    0.088%. Settle and supply figures are single periods or differences of runs and move by up
+    to 0.03 points from one numerical path to another; each stayed within 0.05 points of a 1% row.
+  - A mismatch sample feeds only the mismatch rows, which read the ends of bands 0 and 3 and the
+    linearity of bands 1 and 2; a sample now runs bands 0 and 3 at 0.15 and 0.45 V alone, 2.24
+    us of simulated time instead of 2.97, and 4.6 CPU-minutes a sample at tt (`tune --corner tt
+    --samples 2`, less the nominal run). A test checks that coverage and overlap read the same
+    from the ends as from the full table.
+  - power and pnoise each ran a three-point staircase of every band before interpolating. They
+    now run the three slower bands at 0.45 V side by side, choose the band from those, run that
+    band's two lower points, interpolate and confirm: power at tt 3.3 CPU-minutes instead of 5.2
+    (on the new load), 1.8677 against 1.8675 mW at 800.4 MHz in band 1; pnoise -78.60 dBc/Hz as
+    before, 3.3 CPU-minutes.
+  The full run of efb710d then took 125.4 CPU-minutes (19 min 28 s on eight cores). In it
+  supply_b0 at ss_cold read 0.267% against 0.162% at 0468992. Run again on the whole flip-flop
+  (`signoff sim ... supply --corner ss_cold`), band 3 agreed within 0.02% at each supply, but band
+  0 at 1.32 V differed by 0.07%: band 0's lower plates float (below, "Band 0 remembers how it
+  started"), so any change to the start transient moves its frequency by that much.
+  Tried and left: `method=trap` ran tune at ss_cold 19% faster but moved frequencies by up to 0.13%
+  and linearity by 0.08 points against gear's 0.02%; `reltol=1e-3` ran 35 to 48% faster but read
+  band 0's top 0.39% low; a cap on the step (20, 35, 50 ps or none) changed nothing, since the
+  ring's own edges set the step (about 14 ps on average at tt).

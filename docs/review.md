@@ -1,13 +1,13 @@
 # Review status
 
-The status of each finding of the design review (D1 to D10, the second round R1 to R3, and A1 to A7
+The status of each finding of the design review (D1 to D10, the second round R1 to R3, and A1 to A8
 for the raised rail; the cases and fixes are tabled in `docs/design_review.rst`): the run that shows
 it, its figure, or "not yet" and why. The ring and the level shifter are drawn; every row of the
 full run simulates them extracted (capacitance only). Block runs use the schematic.
 
 Runs named below:
 
-- **full run**: `.ci/run` on a clean clone of commit 0468992 with an empty HOME (`make check`:
+- **full run**: `.ci/run` on a clean clone of commit efb710d with an empty HOME (`make check`:
   the tests, the kit-rule script on both GDS, then `signoff run` on `signoff/hagvco.toml`,
   `signoff/lshift.toml` and `signoff/ring.toml`). All four corners, 8 mismatch samples at tt.
 - **regulator runs**: `signoff sim signoff/hagvco.toml BENCH --corner C --samples 0` at commit
@@ -23,25 +23,26 @@ Runs named below:
 | finding | run | figure | status |
 |---|---|---|---|
 | D1 NMOS gain device in vtoi | ring runs, `vtoi_dc`; full run, pm_vtoi rows | ICTL·R_V/VCTRL at 0.15, 0.30, 0.45 V: 0.992, 0.987, 0.987 at ss_cold and 0.996, 0.988, 0.988 at ff_cold; OTA headroom at 0.45 V 67 mV at ss_cold and 208 mV at ff_cold; pm_vtoi_low/high 65.4 to 79.2 deg over the corners | shown |
-| D2 the swing the ring charges | full run, tune at every corner | fixed part b of band 0 0.54 ns at tt, 0.62 at ss_cold, 0.68 at ss_hot, 0.44 at ff_cold (target 0.45 at the slow corners, missed); V_eff of band 0 (8·a/(5·C_eff), the slope's share alone) 0.43, 0.64, 0.48, 0.36 V; coverage_high 831.2 MHz at ss_cold, 3.9% over 800 | shown; b over its target, the row met |
+| D2 the swing the ring charges | full run, tune at every corner | fixed part b of band 0 0.54 ns at tt, 0.62 at ss_cold, 0.68 at ss_hot, 0.44 at ff_cold (target 0.45 at the slow corners, missed); V_eff of band 0 (8·a/(5·C_eff), the slope's share alone) 0.43, 0.64, 0.48, 0.36 V; coverage_high 831.4 MHz at ss_cold, 3.9% over 800 | shown; b over its target, the row met |
 | D3 start-up released on sensed bias current | full run, startup row; regulator runs, slow ramp | startup 0.05 to 0.19% over the corners, against 2%; slow ramp 0.07 to 0.22% | shown |
-| D4 regulator on with VDD, EN gates ICTL and OUT | full run, settle rows and func | settle_low at most 0.139% (ss_cold), settle_high at most 0.118% (tt), against 1%; standby current with EN low 91 uA at tt, 77 to 107 uA over the corners (plan: under 80) | shown; standby over the plan's figure at tt and ff_cold |
-| D5 replica leg for the regulator's .ac | full run, pm_reg rows and loopstep | pm_reg_low/high 75.2 to 79.6 deg; overshoot on a 5 mV VREF step 0.01 to 0.30%, as a margin above 75 deg predicts | shown |
-| D6 band switches R_on·Cu | ring runs, `ring_switch`; full run, supply rows with B and EN on the swept VDD | R_on·Cu 2.18 ps at tt, 2.83 ps at ss_cold (target 3), 3.32 ps at ss_hot; supply_b3 at most 0.163%; split of the move from 1.08 to 1.32 V: rail -0.03 to -0.09%, ICTL +0.18 to +0.24%, the rest (switches, inverters) -0.06 to +0.08% | shown |
+| D4 regulator on with VDD, EN gates ICTL and OUT | full run, settle rows and func | settle_low at most 0.137% (ss_cold), settle_high at most 0.113% (ss_cold), against 1%; standby current with EN low 91 uA at tt, 77 to 107 uA over the corners (plan: under 80) | shown; standby over the plan's figure at tt and ff_cold |
+| D5 replica leg for the regulator's .ac | full run, pm_reg rows and loopstep | pm_reg_low/high 75.2 to 79.6 deg; overshoot on a 5 mV VREF step at most 0.085%, as a margin above 75 deg predicts | shown |
+| D6 band switches R_on·Cu | ring runs, `ring_switch`; full run, supply rows with B and EN on the swept VDD | R_on·Cu 2.18 ps at tt, 2.83 ps at ss_cold (target 3), 3.32 ps at ss_hot; supply_b3 at most 0.152%; split of the move from 1.08 to 1.32 V: rail -0.03 to -0.09%, ICTL +0.18 to +0.24%, the rest (switches, inverters) -0.11 to +0.18% (+0.18% in band 0 at ss_cold, whose floating plates move with the start, design notes) | shown |
 | D7 supply budget | full run, supply rows | as D6: ICTL takes the largest share, 0.18 to 0.24% against its 0.4% budget | shown with D6 |
-| D8 model's characterisation loaded as the top | full run, tune | the ring is characterised at two currents a band with the level shifter, the divider flip-flop and the top's RO wire on RO (t0, C_eff, V_eff printed at every corner) | not yet: the model that uses it is not built (`model` in `signoff/pending`) |
+| D8 model's characterisation loaded as the top | full run, tune | the ring is characterised at two currents a band with the level shifter, the divider's clock pin and the top's RO wire on RO (t0, C_eff, V_eff printed at every corner) | not yet: the model that uses it is not built (`model` in `signoff/pending`) |
 | D9 phase noise with the bias chain's FM term | full run, pnoise | -78.6 dBc/Hz at 800.4 MHz, an estimate: the ring's own noise through its impulse sensitivity -84.0, the FM term of ICTL, VBN, VBP and VRING noise -80.1 | shown; the stretch row (-90) is missed, by the control path as D9 foresaw |
-| D10 CI time | full run | 32 min 5 s and 218.3 CPU-minutes on eight cores; simulated time and CPU-minutes of each bench in the README | not met: over the 180 CPU-minutes of a two-core machine, in `signoff/pending` |
+| D10 CI time | full run | 19 min 28 s and 125.4 CPU-minutes on eight cores (218.3 at 0468992, before the bench changes in the design notes); simulated time and CPU-minutes of each bench in the README | met: under the 180 CPU-minutes of a two-core machine; 5 over the 120 aimed at |
 | R1 start-up from the zero-current state | full run, row startup_zero and fault `tests/faults/no_startup.patch` | startup_zero 0.07 to 0.43%, against 2%; the fault makes startup_zero fail, and the faults check passed | fixed |
 | R2 closed-loop band search with the transistor VCO | none | | not yet: the band search is not built (`closed_loop_search` in `signoff/pending`) |
 | R3 settling figure hides a slow tail | full run, settle rows; `tests/test_benches.py::test_settle_slow_tail_is_not_averaged_away` | the figure is the largest single-period error from 200 ns after EN on; the settled ripple printed beside it is at most 0.03% | fixed |
-| A1 each corner's own ICTL | ring runs, `ring_tune` driven with 0.15 to 0.45 V over the corner's own R_V; full run, tune | ring alone (estimated wire loads): band 0 top 911 MHz at ss_cold and 973 at ss_hot, b 0.54 and 0.59 ns; whole VCO with the drawn ring: 831.2 and 892.2 MHz, b 0.62 and 0.68 ns; band 3's bottom at ff_cold 358.3 MHz (target 360) | shown; the 880 MHz target missed, the 800 MHz row met |
-| A2 CI time once a band reaches 800 MHz | full run | tune 6.8 CPU-minutes at ss_cold; power 7.5 CPU-minutes with its staircase and one confirming run; the whole run 218.3 CPU-minutes | not met: in `signoff/pending` as ci_cpu_time |
+| A1 each corner's own ICTL | ring runs, `ring_tune` driven with 0.15 to 0.45 V over the corner's own R_V; full run, tune | ring alone (estimated wire loads): band 0 top 911 MHz at ss_cold and 973 at ss_hot, b 0.54 and 0.59 ns; whole VCO with the drawn ring: 831.4 and 892.2 MHz, b 0.62 and 0.68 ns; band 3's bottom at ff_cold 358.3 MHz (target 360) | shown; the 880 MHz target missed, the 800 MHz row met |
+| A2 CI time once a band reaches 800 MHz | full run; `signoff sim` of tune and power at commit efb710d | tune 5.8 CPU-minutes at ss_cold and 6.75 at tt; power 3.3 CPU-minutes (the slower bands' tops, two staircase points of one band, one confirming run); the whole run 125.4 CPU-minutes | shown |
 | A3 rail against 1.25·V(VREF) | full run, startup rows and faults | startup 0.05 to 0.19% and startup_zero 0.07 to 0.43% against 1.25·V(VREF); `tests/faults/divider_slip.patch` (lower leg one unit short, the tap still at VREF) made startup_zero read 6.6 to 7.1% at every corner, and the faults check passed | shown |
-| A4 pass device at 80 mV and 85 C | regulator runs, `reg_dc`, `reg_loop`; full run, supply and settle | line regulation at full load 0.43 mV at tt, 1.02 at ss_cold, 0.71 at ss_hot, 0.35 at ff_cold; the rail moves 0.35 to 0.92 mV over the supply range in the supply bench; loop crossover at ss_hot 7.6 to 8.8 MHz (full run); settle_high 0.118% at ss_hot | shown |
-| A5 power with every leg | full run, power | 1.867 mW at 800.4 MHz in band 1 (control 0.418 V); the split, from block benches of the schematic at the same point (ring runs): ring with its VBP leg 946 uA, vtoi 373 uA, level shifter 105 uA, regulator about 77 uA | shown; the whole VCO has one supply, so the split is from block benches |
+| A4 pass device at 80 mV and 85 C | regulator runs, `reg_dc`, `reg_loop`; full run, supply and settle | line regulation at full load 0.43 mV at tt, 1.02 at ss_cold, 0.71 at ss_hot, 0.35 at ff_cold; the rail moves 0.35 to 0.92 mV over the supply range in the supply bench; loop crossover at ss_hot 7.6 to 8.8 MHz (full run); settle_high 0.089% at ss_hot | shown |
+| A5 power with every leg | full run, power | 1.868 mW at 800.4 MHz in band 1 (control 0.418 V); the split, from block benches of the schematic at the same point (ring runs): ring with its VBP leg 946 uA, vtoi 373 uA, level shifter 105 uA, regulator about 77 uA | shown; the whole VCO has one supply, so the split is from block benches |
 | A6 adaptive OTA tail | regulator runs, `reg_loop` | phase margin with EN low 60.6 to 69.9 deg over the corners, loaded 74.3 to 79.7 deg | shown |
 | A7 extracted ring's run time | `ring_band0` at tt on Magic's netlist and on the merged one; tests of `layout/merge_fingers.py` | 955.61 and 955.63 MHz; tune at ss_cold band 0's top 831.4 and 831.2 MHz, in 82 and 6.8 CPU-minutes | shown |
+| A8 divider load by its clock pin | `signoff sim` of tune (tt, ss_cold), func (ff_cold), supply (ss_hot), settle (ss_cold) on both loads, commit efb710d against the full run of 0468992 | tune: every frequency within 0.02%, linearity within 0.02 points; func 674.31 against 674.26 MHz, duty 48.97% both; supply at ss_hot and settle at ss_cold within 0.03 points; band 0's supply figure at ss_cold moved 0.1 points in the full run, which band 0's floating plates explain (design notes) | shown |
 
 ## Crossings
 
