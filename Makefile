@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches' Python (measure/) runs as python3 from the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical check test signoff slowramp crossings layout rules
+.PHONY: typical check test signoff slowramp crossings layout rules sweep corners
 .DEFAULT_GOAL := typical
 
 $(PYTHON):
@@ -57,6 +57,15 @@ signoff: $(PYTHON) layout
 CORNERS := tt ss_cold ss_hot ff_cold
 slowramp: $(PYTHON)
 	for corner in $(CORNERS); do signoff sim $(CONFIG) reg_slowramp --corner $$corner --samples 0 || exit 1; done
+
+# outside CI: the model over 61 control points a band at each corner, from the model files of the
+# last tune runs (signoff run or signoff sim), a CSV a corner in build/sweep/
+sweep: $(PYTHON)
+	python3 -m measure.sweep
+
+# outside CI: those model files into model/corners/, for the band search's bench
+corners: $(PYTHON)
+	python3 -m measure.corners
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs

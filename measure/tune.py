@@ -1,7 +1,9 @@
 """Tune bench: four bands, five control points each, one ngspice run a band side by side.
 
 Prints each frequency, the coverage and overlap figures, each band's linearity, and each band's
-fixed part of the period from the fit 1/f = a/I + b.
+fixed part of the period from the fit 1/f = a/I + b. At a corner it also characterises vtoi and the
+ring alone, writes the real-number model's file from them, and prints the model's error against
+the twenty points.
 """
 
 import os
@@ -10,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import edges, lines, ngspice
+from . import edges, lines, model, ngspice
 from .spiceout import SimulationError, figures, read_table
 
 CONTROL = (0.15, 0.225, 0.30, 0.375, 0.45)
@@ -90,10 +92,12 @@ def fixed_part_ns(mhz, current):
 # RING CHARACTERISATION
 # The ring alone, loaded as the top loads it, at two bias currents a band: the period's slope
 # against 1/I, its fixed part, the stage's charged capacitance and the swing it is charged through.
+# The two currents sit inside the corner's control current range, from vtoi's DC run
+# (model.char_currents).
 STAGES = 5
 STARVER_RATIO = 8             # starving current over ICTL, as the ring's starvers are drawn
-CHAR_CURRENT = (45e-6, 140e-6)
 RING_RAIL = 1.0               # 1.25 x 0.8 V
+MODEL_FILE = "hagvco_model.txt"
 TOP = Path("cells/hagvco.spice")
 
 
@@ -110,14 +114,14 @@ def char_dwell(band):
     return dwell(band, CHAR_SETTLE)
 
 
-def char_source(band):
+def char_source(band, currents):
     """ICTL's staircase over the two characterisation currents, stepping at the band's dwell."""
-    low, high = CHAR_CURRENT
+    low, high = currents
     step = char_dwell(band)
     return f"ICHAR 0 ictl pwl(0 {low:.4g} {step:.4g} {low:.4g} {step + EDGE:.4g} {high:.4g})"
 
 
-def characterise(mhz, ring_current, bias=CHAR_CURRENT, rail=RING_RAIL, ratio=STARVER_RATIO):
+def characterise(mhz, ring_current, bias, rail=RING_RAIL, ratio=STARVER_RATIO):
     """Band figures from two (frequency, mean ring current) points at two bias currents.
 
     The period is T = a/I + T0; the ring's current is N*C_eff*V*f plus a leg proportional to I,
@@ -138,7 +142,7 @@ def characterise(mhz, ring_current, bias=CHAR_CURRENT, rail=RING_RAIL, ratio=STA
             "veff_v": ratio * slope / (STAGES * ceff), "leg": leg}
 
 
-def char_figures(time, out, rail_current, shifter_current, vsup, band):
+def char_figures(time, out, rail_current, shifter_current, vsup, band, currents):
     """Characterisation figures of one band's run, named for the band."""
     rises = edges.crossings(time, out, 0.5 * vsup)
     step = char_dwell(band)
@@ -147,7 +151,7 @@ def char_figures(time, out, rail_current, shifter_current, vsup, band):
         window = edges.settled_window(rises, start, start + step, periods=PERIODS, settle=CHAR_SETTLE)
         mhz.append(edges.frequency(window) / 1e6)
         current.append(-edges.mean(time, rail_current - shifter_current, window[0], window[-1]))
-    return {band_name(name, band): value for name, value in characterise(mhz, current).items()}
+    return characterise(mhz, current, currents)
 
 
 def band_name(name, band):
@@ -197,6 +201,26 @@ def table(bands, measured=None):
     return "\n".join(rows) + "\n"
 
 
+def vtoi_line(header, netlist, folder):
+    """G (uA/V) and I0 (uA) of the corner's vtoi, from its DC run over the control range."""
+    deck = ngspice.write_deck(folder / "vtoi", "hagvco vtoi characterisation", header, netlist, [],
+                              Path("benches/vtoi_char.sp").read_text())
+    ngspice.run([deck])
+    return model.vtoi_fit(*model.read_vtoi(deck.parent / "vtoi.txt"), CONTROL[0], CONTROL[-1])
+
+
+def model_figures(bands, g_ua_per_v, i0_ua, char, folder, note):
+    """Writes the model's file, runs the model at the control points, and returns its figures:
+    V-to-I line, characterisation currents and the error against the transistor points."""
+    params = folder / MODEL_FILE
+    params.write_text(model.params_text(g_ua_per_v, i0_ua, char, note))
+    predicted = model.run_model(params, folder / "model", CONTROL[0], CONTROL[-1], len(CONTROL))
+    (folder / "model_table.txt").write_text(table(predicted))
+    error, band, point = model.model_error(predicted, bands)
+    return {"g_ua_per_v": g_ua_per_v, "i0_ua": i0_ua, "model_err_pct": error,
+            "model_worst_band": band, "model_worst_v": CONTROL[point]}
+
+
 def main():
     header, netlist, folder = ngspice.environment()
     vsup = float(os.environ["SIGNOFF_VDD"])
@@ -206,6 +230,10 @@ def main():
     # the characterisation feeds no mismatch row, so it runs at the corners only
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     characterising = not sample
+    if characterising:
+        g_ua_per_v, i0_ua = vtoi_line(header, netlist, folder)
+        currents = model.char_currents(1e-6 * (i0_ua + g_ua_per_v * CONTROL[0]),
+                                       1e-6 * (i0_ua + g_ua_per_v * CONTROL[-1]))
     measured = [points_of(band, sample) for band in range(BANDS)]
     decks, char_decks = [], []
     for band, indices in enumerate(measured):
@@ -217,7 +245,7 @@ def main():
             continue
         params = f".param b0={band & 1} b1={band >> 1} tstop={2 * char_dwell(band):.4g}"
         char_decks.append(ngspice.write_deck(folder / f"ring{band}", f"hagvco ring characterisation, band {band}",
-                                             header, netlist, [params, wire, char_source(band)], char_body))
+                                             header, netlist, [params, wire, char_source(band, currents)], char_body))
     ngspice.run(decks + char_decks)
     bands, more = [], {}
     for band, (deck, indices) in enumerate(zip(decks, measured)):
@@ -227,10 +255,16 @@ def main():
         if len(indices) == len(CONTROL):
             drive = [edges.mean(time, sense, window[0], window[-1]) for window in found]
             more[f"b_b{band}_ns"] = fixed_part_ns(bands[-1], drive)
-    for band, deck in enumerate(char_decks):
-        time, out, rail_current, shifter_current = read_table(deck.parent / "ring.txt", 4).T
-        more.update(char_figures(time, out, rail_current, shifter_current, vsup, band))
     (folder / "tune_table.txt").write_text(table(bands, measured))
+    if characterising:
+        char = []
+        for band, deck in enumerate(char_decks):
+            time, out, rail_current, shifter_current = read_table(deck.parent / "ring.txt", 4).T
+            char.append(char_figures(time, out, rail_current, shifter_current, vsup, band, currents))
+            more.update({band_name(name, band): value for name, value in char[-1].items()})
+        more.update({"ichar_lo_ua": 1e6 * currents[0], "ichar_hi_ua": 1e6 * currents[1]})
+        note = f"tune bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, {model.commit_note()}"
+        more.update(model_figures(bands, g_ua_per_v, i0_ua, char, folder, note))
     figures({**figures_of(bands, measured), **more})
 
 

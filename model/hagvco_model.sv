@@ -31,8 +31,12 @@ module hagvco_model (
   endfunction
 
   // PARAMETER FILE
+  // "name = value" lines; a line that starts with # is a comment, a blank line is skipped.
   task automatic load();
-    reg [8*64-1:0] path, name;
+    string path;
+    reg [8*64-1:0] name, rest;
+    reg [8*256-1:0] line;
+    reg [7:0] lead;
     real value;
     integer fd, found;
     reg [13:0] seen;
@@ -40,11 +44,14 @@ module hagvco_model (
     if (!$value$plusargs("hagvco_params=%s", path)) $fatal(1, "hagvco_model: no +hagvco_params=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "hagvco_model: cannot open %0s", path);
-    while (!$feof(fd)) begin
-      found = $fscanf(fd, "%s = %f\n", name, value);
+    while ($fgets(line, fd)) begin
+      lead = 0;
+      found = $sscanf(line, "%c", lead);
+      if (lead == "#") continue;
+      found = $sscanf(line, "%s = %f %s", name, value, rest);
       if (found != 2) begin
-        if (!$feof(fd)) $fatal(1, "hagvco_model: %0s: unreadable line", path);
-        break;
+        if ($sscanf(line, "%s", name) == 1) $fatal(1, "hagvco_model: %0s: unreadable line: %0s", path, line);
+        continue;
       end
       case (name)
         "g_ua_per_v": begin g = value * 1e-6;          seen[0] = 1; end

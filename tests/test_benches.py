@@ -274,10 +274,11 @@ def test_read_table_counts_columns(tmp_path):
 # a = 5 x 100 fF x 1.2 V / 4 = 150 fC; at 45 uA T = 3.6333 ns (275.23 MHz), at 140 uA T = 1.3714 ns
 # (729.17 MHz); the ring draws 5 x 100 fF x 1 V x f plus the leg: 182.6 and 504.6 uA
 RING_CASE = ([275.229, 729.167], [182.615e-6, 504.583e-6])
+RING_BIAS = (45e-6, 140e-6)
 
 
 def test_characterise_known_ring():
-    found = tune.characterise(*RING_CASE, ratio=4)
+    found = tune.characterise(*RING_CASE, RING_BIAS, ratio=4)
     assert found["a_fc"] == pytest.approx(150, rel=1e-3)
     assert found["t0_ns"] == pytest.approx(0.3, rel=1e-3)
     assert found["ceff_ff"] == pytest.approx(100, rel=1e-3)
@@ -287,16 +288,16 @@ def test_characterise_known_ring():
 
 def test_characterise_points_in_either_order():
     (f1, f2), (i1, i2) = RING_CASE
-    swapped = tune.characterise([f2, f1], [i2, i1], bias=tune.CHAR_CURRENT[::-1], ratio=4)
-    assert swapped == pytest.approx(tune.characterise(*RING_CASE, ratio=4), rel=1e-9)
+    swapped = tune.characterise([f2, f1], [i2, i1], bias=RING_BIAS[::-1], ratio=4)
+    assert swapped == pytest.approx(tune.characterise(*RING_CASE, RING_BIAS, ratio=4), rel=1e-9)
 
 
 def test_characterise_refuses_a_ring_that_slows_with_current():
     (f1, f2), currents = RING_CASE
     with pytest.raises(SimulationError):
-        tune.characterise([f2, f1], currents)
+        tune.characterise([f2, f1], currents, RING_BIAS)
     with pytest.raises(SimulationError):
-        tune.characterise([f1, f2], [-1e-6, 5e-4])
+        tune.characterise([f1, f2], [-1e-6, 5e-4], RING_BIAS)
 
 
 def test_band_names():
