@@ -59,13 +59,15 @@ slowramp: $(PYTHON)
 	for corner in $(CORNERS); do signoff sim $(CONFIG) reg_slowramp --corner $$corner --samples 0 || exit 1; done
 
 # outside CI: the model over 61 control points a band at each corner, from the model files of the
-# last tune runs (signoff run or signoff sim), a CSV a corner in build/sweep/
+# last tune runs, a CSV a corner in build/sweep/. A signoff run leaves every corner's file; a
+# signoff sim run only its own, so after one run: make sweep MODEL_CORNERS=tt (and corners)
+MODEL_CORNERS := $(CORNERS)
 sweep: $(PYTHON)
-	python3 -m measure.sweep
+	python3 -m measure.sweep $(MODEL_CORNERS)
 
 # outside CI: those model files into model/corners/, for the band search's bench
 corners: $(PYTHON)
-	python3 -m measure.corners
+	python3 -m measure.corners $(MODEL_CORNERS)
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs

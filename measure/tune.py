@@ -231,6 +231,8 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     characterising = not sample
     if characterising:
+        # the tree as the run starts
+        note = f"tune bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, {model.commit_note()}"
         g_ua_per_v, i0_ua = vtoi_line(header, netlist, folder)
         currents = model.char_currents(1e-6 * (i0_ua + g_ua_per_v * CONTROL[0]),
                                        1e-6 * (i0_ua + g_ua_per_v * CONTROL[-1]))
@@ -263,7 +265,6 @@ def main():
             char.append(char_figures(time, out, rail_current, shifter_current, vsup, band, currents))
             more.update({band_name(name, band): value for name, value in char[-1].items()})
         more.update({"ichar_lo_ua": 1e6 * currents[0], "ichar_hi_ua": 1e6 * currents[1]})
-        note = f"tune bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, {model.commit_note()}"
         more.update(model_figures(bands, g_ua_per_v, i0_ua, char, folder, note))
     figures({**figures_of(bands, measured), **more})
 
