@@ -77,10 +77,12 @@ def params_text(g_ua_per_v, i0_ua, bands, note):
 
 
 def commit_note():
-    """The commit that the run is made at, and whether the tree differs from it."""
+    """The commit that the run is made at, and whether the tree differs from it; the copies of
+    earlier runs' model files in model/corners are outputs and do not count."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, timeout=30)
-        status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, timeout=30)
+        status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!model/corners"],
+                                capture_output=True, text=True, timeout=30)
     except (FileNotFoundError, subprocess.TimeoutExpired):
         return "commit unknown"
     if head.returncode != 0 or status.returncode != 0:
