@@ -80,10 +80,14 @@ def commit_note():
     """The commit that the run is made at, and whether the tree differs from it; the copies of
     earlier runs' model files in model/corners are outputs and do not count."""
     try:
+        top = subprocess.run(["git", "rev-parse", "--show-toplevel"], capture_output=True, text=True, timeout=30)
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, timeout=30)
         status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!model/corners"],
                                 capture_output=True, text=True, timeout=30)
     except (FileNotFoundError, subprocess.TimeoutExpired):
+        return "commit unknown"
+    # a copy inside another tree (a patched copy under build/) is not that tree's commit
+    if top.returncode != 0 or Path(top.stdout.strip()).resolve() != Path.cwd().resolve():
         return "commit unknown"
     if head.returncode != 0 or status.returncode != 0:
         return "commit unknown"

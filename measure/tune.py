@@ -143,7 +143,7 @@ def characterise(mhz, ring_current, bias, rail=RING_RAIL, ratio=STARVER_RATIO):
 
 
 def char_figures(time, out, rail_current, shifter_current, vsup, band, currents):
-    """Characterisation figures of one band's run, named for the band."""
+    """Characterisation figures of one band's run at the two bias currents."""
     rises = edges.crossings(time, out, 0.5 * vsup)
     step = char_dwell(band)
     mhz, current = [], []
@@ -211,7 +211,7 @@ def vtoi_line(header, netlist, folder):
 
 def model_figures(bands, g_ua_per_v, i0_ua, char, folder, note):
     """Writes the model's file, runs the model at the control points, and returns its figures:
-    V-to-I line, characterisation currents and the error against the transistor points."""
+    the V-to-I line, the error against the transistor points and where it is largest."""
     params = folder / MODEL_FILE
     params.write_text(model.params_text(g_ua_per_v, i0_ua, char, note))
     predicted = model.run_model(params, folder / "model", CONTROL[0], CONTROL[-1], len(CONTROL))

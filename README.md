@@ -48,7 +48,7 @@ samples at tt. Rows not met stand in `signoff/pending`.
 | coverage_high: highest frequency (MHz) | at least 800 | 1097 | 831.4 | 892.2 | 1355 | met |
 | overlap_01 / 12 / 23 (%) | at least 10 | 58.7 / 71.8 / 79.6 | 62.5 / 74.1 / 81.2 | 54.5 / 69.2 / 77.9 | 62.4 / 74.1 / 81.2 | met |
 | linearity_b0 / b1 / b2 / b3 (%) | at most 5 | 3.92 / 3.84 / 3.58 / 3.45 | 3.49 / 3.35 / 3.16 / 3.03 | 4.13 / 3.99 / 3.84 / 3.68 | 3.78 / 3.84 / 3.57 / 3.38 | met |
-| model: model against transistors (%) | at most 3 | | | | | not built |
+| model: model against transistors (%) | at most 3 | 1.42 | 1.64 | 1.42 | 1.48 | met in `signoff sim` at b5cbf8a, not yet in a full run |
 | mm_coverage_low / high (MHz), worst sample | 400 / 800 | 291.3 / 1075 | | | | met |
 | mm_overlap_01 / 12 / 23 (%), worst sample | at least 10 | 57.4 / 70.7 / 78.8 | | | | met |
 | mm_linearity_b1 / b2 (%), worst sample | at most 5 | 3.96 / 3.69 | | | | met |
@@ -88,6 +88,31 @@ the rail moves 0.34 to 0.92 mV and the control current 0.18 to 0.24%, most of ea
 Standby current with EN low is 91 uA at tt (77 to 107 uA over the corners). The drawn ring is
 13,831 um2 and the level shifter 503 um2.
 
+## Model
+
+`model/hagvco_model.sv` is the VCO in real-number SystemVerilog: band b's period is
+T = N·C_b·V_eff,b/I + T0_b with I = K·(I0 + G·Vctrl), N = 5 and K = 8. Its figures come from a file
+of `name = value` lines (`+hagvco_params=FILE`; a line starting with # is a comment) that the tune
+bench writes at each corner as `hagvco_model.txt`, from two runs of its own beside the staircase: a
+DC sweep of vtoi with its bias from the regulator and its output into a copy of the ring's diode
+(G and I0, the least-squares line over 0.15 to 0.45 V), and the ring alone, loaded as in the top,
+at two currents inside that corner's control current range (C_eff, V_eff and T0 per band). The same
+bench then runs the model in Icarus at the twenty control points and prints `model_err_pct`, the
+largest error against its own transistor points. `model/corners/{corner}.txt` holds each corner's
+figures, copied by `make corners`; their first line names the run and its commit.
+
+| corner | G (uA/V) | I0 (uA) | T0 band 0 / 3 (ns) | model_err_pct, worst point |
+|---|---|---|---|---|
+| tt | 288.4 | 0.49 | 0.532 / 0.869 | 1.42, band 0 at 0.15 V |
+| ss_cold | 264.8 | 0.09 | 0.610 / 1.035 | 1.64, band 0 at 0.225 V |
+| ss_hot | 259.2 | 0.42 | 0.666 / 1.156 | 1.42, band 0 at 0.225 V |
+| ff_cold | 322.4 | 0.61 | 0.428 / 0.652 | 1.48, band 0 at 0.45 V |
+
+From `signoff sim signoff/hagvco.toml tune --corner C --samples 0` at b5cbf8a, one corner at a time.
+The planted fault `tests/faults/vtoi_rv_width.patch` draws R_V 1 um wide instead of 2 um: G halves
+(g_ua_per_v 162.9 against 322.4 at ff_cold) and function_tt reads 339.7 MHz at tt, outside 400 to
+800 MHz.
+
 ## Using it
 
 Two commands, from the project's root:
@@ -97,8 +122,8 @@ Two commands, from the project's root:
 | `make` | runs the whole VCO at typical (function, then the tuning staircase of all four bands) and prints its tuning table in MHz |
 | `make check` | runs the pytest tests, draws both layouts and runs the project's kit-rule script on them, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 
-The project needs `signoff`, the sign-off tool, on the PATH, with ngspice, KLayout, Magic and
-netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only
+The project needs `signoff`, the sign-off tool, on the PATH, with ngspice, KLayout, Magic,
+netgen and Icarus Verilog (`iverilog`, `vvp`) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only
 its last line `SIGNOFF PASS` means signed off. Until every row is met, CI ends in `SIGNOFF OPEN`:
 everything that fails stands in `signoff/pending`, a line each with its figure and reason. On first
 use `make` builds a Python venv in `build/venv` with NumPy and pytest; `.ci/run` installs make and
@@ -109,7 +134,11 @@ While designing, one bench at one corner is run as
 `reg_dc`, `ring_tune` and the others at the end of `signoff/hagvco.toml`) are run this way; no row
 reads them. Outside CI, `make slowramp` runs the regulator alone on a 20 us supply ramp at every
 corner, and `make crossings` each block's shortest bench at the crossings of the specification's
-ranges (`signoff/crossings/crossings.toml`, results in `docs/review.md`).
+ranges (`signoff/crossings/crossings.toml`, results in `docs/review.md`). `make sweep` runs the
+model over 61 control points a band from each corner's model file of the last tune runs into
+`build/sweep/{corner}.csv`, and `make corners` copies those files into `model/corners/`; after a
+`signoff sim` of tune at one corner, which leaves only that corner's file, both take
+`MODEL_CORNERS=tt`.
 
 ## Layout
 
@@ -133,7 +162,7 @@ the full run the eight cores are shared by up to thirty runs.
 | bench | simulated time per corner | CPU-minutes | measured at |
 |---|---|---|---|
 | func | 0.33 us | 0.9 | ff_cold |
-| tune | 2.97 us of the whole VCO (one run a band) and 0.66 us of the ring alone (its characterisation, corners only) | 6.8 at tt, 5.8 at ss_cold | tt, ss_cold |
+| tune | 2.97 us of the whole VCO (one run a band) and 0.66 us of the ring alone (its characterisation, corners only), a DC sweep of vtoi and the model's Icarus run (corners only) | 6.8 at tt, 5.8 at ss_cold; 7.2 to 7.8 at tt and 5.3 to 5.95 at ss_cold at b5cbf8a (design notes, Model) | tt, ss_cold |
 | tune, a mismatch sample | 2.24 us (bands 0 and 3 at their ends alone) | 4.6 | tt, `--samples 2` |
 | supply | 6 x 0.27 us | 2.6 | ss_hot |
 | settle | 2 x 0.5 us | 1.8 | ss_cold |
@@ -155,7 +184,8 @@ it the 200 ns from EN to each band's first point and the 80 ns after each contro
 |---|---|
 | `cells/` | one block a file (`vtoi`, `ringreg`, `ring`, `lshift`) and the top `hagvco` |
 | `benches/` | plain ngspice decks; `vco.inc` is the common bench around the top |
-| `measure/` | the Python behind the command benches and the post-processing of the decks |
+| `measure/` | the Python behind the command benches and the post-processing of the decks; `model.py` the model's fit, its Icarus run and error; `sweep.py`, `corners.py` behind `make sweep` and `make corners` |
+| `model/` | the real-number model `hagvco_model.sv`, its sweep bench `hagvco_sweep.sv`, and each corner's figures in `corners/` |
 | `layout/` | the KLayout scripts of the ring and the level shifter with their shared drawing steps (`canvas.py`), the kit-rule script, the finger merge of the ring's extraction, the layout plot |
 | `signoff/` | the configurations, the copy of the locked limits, `pending`, and the crossings' configuration |
 | `tests/` | pytest, self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -350,3 +350,73 @@ benches run with `signoff sim` at the corner named.
   and linearity by 0.08 points against gear's 0.02%; `reltol=1e-3` ran 35 to 48% faster but read
   band 0's top 0.39% low; a cap on the step (20, 35, 50 ps or none) changed nothing, since the
   ring's own edges set the step (about 14 ps on average at tt).
+
+## Model
+
+The tune command, at each corner (never in a mismatch sample), runs `benches/vtoi_char.sp` (vtoi
+with its bias from the regulator, its output into a copy of the ring's VBN diode, VCTRL swept 0.15
+to 0.45 V in 25 mV steps) and fits ICTL against VCTRL with a least-squares line into G and I0. From
+that line's currents at 0.15 and 0.45 V it picks the ring's two characterisation currents, runs the
+ring alone beside the four bands, writes `hagvco_model.txt` in its folder, runs the model in Icarus
+(`model/hagvco_sweep.sv`, 16 periods from the model's edges a point) at the twenty control points,
+and prints `model_err_pct` against the twenty transistor points of the same run.
+
+- **Characterisation at the ends of the range.** The ring was characterised at 45 and 140 uA, about
+  the ends of tt's control current range (44 to 130 uA). The period against 1/I bends, so a line
+  through its ends puts the whole error in the middle. With the figures of `signoff sim
+  signoff/hagvco.toml tune --corner tt` at 71b6c08 (45 and 140 uA) and vtoi's line from the DC run
+  of e6d65db at tt (G = 288.4 uA/V, I0 = 0.49 uA), the model read band 0 -0.39, +2.51, +2.54, +1.52
+  and +0.31% from 0.15 to 0.45 V (bands 1 to 3 up to 1.98%); with G = 1/3.4 kohm and I0 = 0 in
+  place of the fitted line, +3.29% at 0.30 V, over the 3% row. Fix: each corner's two currents
+  come from its own control current range, as the pair that makes the relative error of a line
+  through a bend (constant in x = 1/I) equal and opposite at the ends and at the middle:
+  xa·xb = x1·x2 and xa + xb = (√x1 + √x2)²/2, half the largest error of the two ends
+  (`model.char_currents`, with a test of the equal ripple). At tt they are 51.2 and 111.3 uA, and
+  band 0 reads -1.42, +1.22, +1.09, -0.04, -1.33%: ends and middle now err equally with opposite
+  signs, as the rule expects if the bend is even in 1/I. The choice reads no transistor point of
+  the staircase; the only inputs of the model are the vtoi DC run and the ring's two runs.
+- **Model file path cut short.** The model read its `+hagvco_params` path into a 64-character
+  register, and a test's longer temporary path reached `$fopen` cut, "cannot open". The path is a
+  string now.
+- **A figure with words after it was read.** `t0_b3_ns = 0.8 ns late` read as 0.8 ns. The reader now
+  fails on any word after the value, on any other unreadable line, and on a missing figure; a line
+  that starts with # is a comment (the first line of every model file names its run).
+- **A corner's model file lasts one sim run.** `signoff sim` empties the bench's folder at each run,
+  so after four `signoff sim ... tune` runs only the last corner's model file is left. The corner
+  copies are made after each run (`make corners MODEL_CORNERS=tt`), and `make sweep` takes the same
+  variable; with no variable it needs all four corners' files, as a `signoff run` leaves them, and
+  fails naming the first one missing.
+- **Runs read as uncommitted.** The model file's first line names the commit; it was read at the
+  end of a run, after other files had changed, and then the first copy into `model/corners`
+  itself made the later runs' trees differ. The note is now read as the run starts, and the copies
+  in `model/corners` do not count.
+- **Figures at b5cbf8a.** `signoff sim signoff/hagvco.toml tune --corner C --samples 0` at each
+  corner, one at a time (the files in `model/corners/`):
+
+  | corner | G (uA/V) | I0 (uA) | currents (uA) | model_err_pct | worst point | T0 band 0 / 3 (ns) |
+  |---|---|---|---|---|---|---|
+  | tt | 288.4 | 0.49 | 51.2, 111.3 | 1.42 | band 0, 0.15 V, low | 0.532 / 0.869 |
+  | ss_cold | 264.8 | 0.09 | 46.6, 101.8 | 1.64 | band 0, 0.225 V, high | 0.610 / 1.035 |
+  | ss_hot | 259.2 | 0.42 | 46.0, 100.0 | 1.42 | band 0, 0.225 V, high | 0.666 / 1.156 |
+  | ff_cold | 322.4 | 0.61 | 57.3, 124.5 | 1.48 | band 0, 0.45 V, low | 0.428 / 0.652 |
+
+  Every corner errs as at tt: the ends low, 0.225 and 0.30 V high, band 0 the most.
+- **Cost.** The vtoi DC run is 0.2 s of ngspice and the model's Icarus run under 0.1 s; the ring's two
+  points keep their windows, so tune's cost is unchanged within the spread of a shared machine.
+  Measured with `/usr/bin/time signoff sim ... tune --corner C --samples 0`: tt 7.0 CPU-minutes at
+  71b6c08 (before) and 7.2 to 7.8 in four runs after (e6d65db to b5cbf8a); ss_cold 5.65
+  before and 5.95, 5.3 and 5.5 after. ss_hot took 5.4 and ff_cold 9.7 after; ff_cold was not
+  measured before (its bands run fastest, so the most steps a window).
+- **A patched copy named the tree's commit.** The fault's tune run worked in a copy under `build/`,
+  inside the worktree, where git answered for the worktree, and the copy's model file named its
+  commit as clean. The note now says "commit unknown" unless the run's folder is the repository's
+  own top.
+- **The model fault.** `tests/faults/vtoi_rv_width.patch` draws R_V 1 um wide instead of 2 um (the
+  width of the degeneration resistor beside it). On patched copies (cells as at b5cbf8a): `signoff
+  sim signoff/hagvco.toml func --corner tt --samples 0` read 339.7 MHz, and function_tt (400 to 800
+  MHz) missed; `vtoi_dc` at tt read ICTL 44.2 uA at 0.30 V (86.95 unpatched) and ICTL·R_copy/VCTRL
+  0.502 (0.988 unpatched), so R_V is about twice the 2 um copy's; `tune --corner ff_cold` read g_ua_per_v 162.9
+  against 322.4 unpatched (-49.5%), and the model, characterised at that copy's own 29.2 and 63.2
+  uA, still tracked its transistors within 2.04% (band 0 at 0.45 V). Tune was not run on the
+  patched copy at tt: band 0 at 0.15 V would run near 356 MHz, under that band's 358 MHz window
+  floor, and the bench fails there by design.

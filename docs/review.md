@@ -29,7 +29,7 @@ Runs named below:
 | D5 replica leg for the regulator's .ac | full run, pm_reg rows and loopstep | pm_reg_low/high 75.2 to 79.6 deg; overshoot on a 5 mV VREF step at most 0.085%, as a margin above 75 deg predicts | shown |
 | D6 band switches R_on·Cu | ring runs, `ring_switch`; full run, supply rows with B and EN on the swept VDD | R_on·Cu 2.18 ps at tt, 2.83 ps at ss_cold (target 3), 3.32 ps at ss_hot; supply_b3 at most 0.152%; split of the move from 1.08 to 1.32 V: rail -0.03 to -0.09%, ICTL +0.18 to +0.24%, the rest (switches, inverters) -0.11 to +0.18% (+0.18% in band 0 at ss_cold, whose floating plates move with the start, design notes) | shown |
 | D7 supply budget | full run, supply rows | as D6: ICTL takes the largest share, 0.18 to 0.24% against its 0.4% budget | shown with D6 |
-| D8 model's characterisation loaded as the top | full run, tune | the ring is characterised at two currents a band with the level shifter, the divider's clock pin and the top's RO wire on RO (t0, C_eff, V_eff printed at every corner) | not yet: the model that uses it is not built (`model` in `signoff/pending`) |
+| D8 model's characterisation loaded as the top | full run, tune | the ring is characterised at two currents a band with the level shifter, the divider's clock pin and the top's RO wire on RO (t0, C_eff, V_eff printed at every corner); `signoff sim ... tune` at b5cbf8a, each corner: the model against the twenty transistor points at most 1.42 (tt), 1.64 (ss_cold), 1.42 (ss_hot), 1.48% (ff_cold) | shown in `signoff sim` runs; not yet in a full run |
 | D9 phase noise with the bias chain's FM term | full run, pnoise | -78.6 dBc/Hz at 800.4 MHz, an estimate: the ring's own noise through its impulse sensitivity -84.0, the FM term of ICTL, VBN, VBP and VRING noise -80.1 | shown; the stretch row (-90) is missed, by the control path as D9 foresaw |
 | D10 CI time | full run | 19 min 28 s and 125.4 CPU-minutes on eight cores (218.3 at 0468992, before the bench changes in the design notes); simulated time and CPU-minutes of each bench in the README | met: under the 180 CPU-minutes of a two-core machine; 5 over the 120 aimed at |
 | R1 start-up from the zero-current state | full run, row startup_zero and fault `tests/faults/no_startup.patch` | startup_zero 0.07 to 0.43%, against 2%; the fault makes startup_zero fail, and the faults check passed | fixed |
