@@ -162,7 +162,7 @@ the full run the eight cores are shared by up to thirty runs.
 | bench | simulated time per corner | CPU-minutes | measured at |
 |---|---|---|---|
 | func | 0.33 us | 0.9 | ff_cold |
-| tune | 2.97 us of the whole VCO (one run a band) and 0.66 us of the ring alone (its characterisation, corners only), a DC sweep of vtoi and the model's Icarus run (corners only) | 6.8 at tt, 5.8 at ss_cold; 7.2 to 7.8 at tt and 5.3 to 5.95 at ss_cold at b5cbf8a (design notes, Model) | tt, ss_cold |
+| tune | 2.97 us of the whole VCO (one run a band) and 0.66 us of the ring alone (its characterisation, corners only), a DC sweep of vtoi and the model's Icarus run (corners only) | 6.8 at tt, 5.8 at ss_cold; with the model 7.2 to 7.8 at tt, 5.3 to 5.95 at ss_cold, 9.5 at ff_cold (9.37 before) (design notes, Model) | tt, ss_cold, ff_cold |
 | tune, a mismatch sample | 2.24 us (bands 0 and 3 at their ends alone) | 4.6 | tt, `--samples 2` |
 | supply | 6 x 0.27 us | 2.6 | ss_hot |
 | settle | 2 x 0.5 us | 1.8 | ss_cold |

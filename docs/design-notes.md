@@ -405,8 +405,9 @@ and prints `model_err_pct` against the twenty transistor points of the same run.
   points keep their windows, so tune's cost is unchanged within the spread of a shared machine.
   Measured with `/usr/bin/time signoff sim ... tune --corner C --samples 0`: tt 7.0 CPU-minutes at
   71b6c08 (before) and 7.2 to 7.8 in four runs after (e6d65db to b5cbf8a); ss_cold 5.65
-  before and 5.95, 5.3 and 5.5 after. ss_hot took 5.4 and ff_cold 9.7 after; ff_cold was not
-  measured before (its bands run fastest, so the most steps a window).
+  before and 5.95, 5.3 and 5.5 after. ff_cold, back to back on the same load: 9.37 at 71b6c08 and
+  9.50 at 8292545; its bands run fastest, so the most steps a window, and it was over the 6
+  CPU-minute budget before the model. ss_hot took 5.4 after.
 - **A patched copy named the tree's commit.** The fault's tune run worked in a copy under `build/`,
   inside the worktree, where git answered for the worktree, and the copy's model file named its
   commit as clean. The note now says "commit unknown" unless the run's folder is the repository's
