@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches' Python (measure/) runs as python3 from the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical check test signoff slowramp crossings layout rules
+.PHONY: typical check test signoff slowramp crossings layout rules logic flow corners
 .DEFAULT_GOAL := typical
 
 $(PYTHON):
@@ -65,3 +65,21 @@ crossings: $(PYTHON)
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
 
+
+# BAND SEARCH
+# Icarus benches around the model, on the model's figures of each corner (hand-written test
+# figures until model/corners is generated)
+LOGIC_FIGURES ?= tests/cases/search
+logic:
+	benches/logic_sim.sh $(LOGIC_FIGURES)
+
+# the stock OpenROAD flow to a routed layout in build/flow, then slack at slow and fast
+flow:
+	flow/run.sh
+
+# the model's figure files, from the tune bench of each corner
+corners: $(PYTHON)
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) tune --corner $$corner --samples 0 || exit 1; \
+	  $(PYTHON) -m measure.model_figures model/corners/$$corner.txt \
+	    build/signoff/hagvco.sim.tune/spec/tune/$$corner/command.log || exit 1; done

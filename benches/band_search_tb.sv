@@ -6,7 +6,7 @@ module band_search_tb;
   localparam real T_REF_PS = 1e12 / F_REF;
   localparam real V_MID = 0.30;       // control while the search holds it
   localparam real V_FREE = 0.42;      // control otherwise, so a window opened unheld reads wrong
-  localparam int  SETTLE = 8;
+  localparam int  SETTLE = 8;         // 200 ns, the settle rows' time from enable, a larger step than a band change
   localparam int  MAX_WINDOWS = 3;
   localparam int  MAX_TARGETS = 96;
 
@@ -172,6 +172,8 @@ module band_search_tb;
                corner, goal, got, mid_count[got], nearest, mid_count[nearest]);
     end else if (got != nearest) begin
       ties++;
+      $display("tie %0s target %0d: code %0d (count %.1f), nearest %0d (count %.1f)",
+               corner, goal, got, mid_count[got], nearest, mid_count[nearest]);
     end
   endtask
 

@@ -24,5 +24,5 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # FILL
-# The platform's list holds decaps, which the router does not clear.
+# no decaps among the fillers
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

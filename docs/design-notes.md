@@ -350,3 +350,38 @@ benches run with `signoff sim` at the corner named.
   and linearity by 0.08 points against gear's 0.02%; `reltol=1e-3` ran 35 to 48% faster but read
   band 0's top 0.39% low; a cap on the step (20, 35, 50 ps or none) changed nothing, since the
   ring's own edges set the step (about 14 ps on average at tt).
+
+## band search
+
+Figures from `signoff sim signoff/hagvco.toml logic_sim --corner tt --samples 0` and the same
+for `logic_flow`, at commit 7be9e76 and after, on the hand-written model figures in
+`tests/cases/search`.
+
+- **Plain two-step search not nearest.** A search that keeps B1 when band 2 counts above the
+  target, then B0 the same way, ends on the slowest band still above the target. Run in the
+  bench as a patched copy, it missed the nearest band for 18 of 69 targets at tt and 20 to 22 at
+  the other corners. The search now keeps band 2's count and the second window's count and
+  picks the nearer neighbour of the crossing; only when bands 2 and 1 both count at or below the
+  target does it spend a third window on band 0. 168 windows for 69 targets at tt.
+- **Every count zero in the first bench.** The bench held reset low from time 0. Icarus sees no
+  edge there, so the prescaler's asynchronous reset never fired, stages 1 to 3 stayed unknown and
+  the prescaled domain never ran; every search ended on band 0 after three windows. The bench
+  now starts reset unknown and pulls it low after 1 ps. The reset test does the same and also
+  checks outputs with the VCO stopped, where the search must end on zero counts.
+- **Toggle loops untimed.** The first constraints put a plain clock on each prescaler stage's
+  output. The output then is a clock source and launches no data, so the report had no path
+  from OUT's clock at all (`No paths found`) while every slack read positive. The report now
+  makes each stage a generated clock, so each toggle loop is a clock used as data against the
+  stage before.
+- **Tree builder crash.** With those generated clocks in the flow's own constraints, CTS stopped
+  with signal 11 in the path reporter (4_1_cts). The flow now builds the prescaled tree from a
+  plain clock on the last stage, stages 0 to 2 are no clocks during the flow (so no tree sits in
+  their loops), and only the slack report on the routed design reads the generated clocks
+  (`STAGE_CLOCKS = 1`).
+- **Slack read zero.** `sta::worst_slack_cmd` returns seconds; printed in ns it read 0.000 for
+  every slack. The report converts with `sta::time_sta_ui`.
+- **First flop at the slow corner.** At 1.08 V and 125 C the first flop's loop (clock to Q, one
+  inverter, setup) needs 0.513 ns with the 5% derate, so it would miss 2 GHz by 13 ps. The VCO
+  reaches at most 892 MHz at the slow corners (coverage_high at ss_hot, full run of efb710d), so
+  the report times OUT at 1 GHz there and at 2 GHz at the fast corner, where the loop has
+  0.289 ns of slack.
