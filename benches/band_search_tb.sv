@@ -118,6 +118,12 @@ module band_search_tb;
     opened = windows;
     @(negedge ref_clk) start = 1'b1;
     @(negedge ref_clk) start = 1'b0;
+    if (!hold || done) begin
+      failures++;
+      checks++;
+      $display("FAIL %0s target %0d: no search started (hold %b done %b)", corner, goal, hold, done);
+      return;
+    end
 
     limit = MAX_WINDOWS * (window + SETTLE + 70) + 8;
     cycles = 0;
