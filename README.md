@@ -60,7 +60,10 @@ samples at tt. Rows not met stand in `signoff/pending`.
 | power at 800 MHz, band 1 at 0.418 V (mW) | at most 2 | 1.868 | | | | met |
 | phase_noise at 1 MHz (dBc/Hz), stretch, estimate | at most -90 | -78.6 | | | | missed (ISF term -84.0, FM term -80.1) |
 | duty at the divider input (%), stretch | 47 to 53 | 48.2 | 47.4 | 47.2 | 49.0 | met |
-| logic_* (band search, its flow) | | | | | | not built |
+| logic_bench: failed checks of the band search's bench, model figures hand-written (see Band search) | 0 | 0 | | | | met (not in the full run) |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | | met (not in the full run) |
+| logic_route: router DRC markers and antenna violations | 0 | 0 | | | | met (not in the full run) |
+| logic_setup / hold, slow and fast corners, 5% derate (ns) | at least 0 | 0.487 / 0.275 slow, 0.289 / 0.116 fast | | | | met (not in the full run) |
 
 The project's own rows, from the same run:
 
@@ -90,15 +93,18 @@ Standby current with EN low is 91 uA at tt (77 to 107 uA over the corners). The 
 
 ## Using it
 
-Two commands, from the project's root:
+The commands, from the project's root:
 
 | command | what it does |
 |---|---|
 | `make` | runs the whole VCO at typical (function, then the tuning staircase of all four bands) and prints its tuning table in MHz |
 | `make check` | runs the pytest tests, draws both layouts and runs the project's kit-rule script on them, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/`; this is what CI runs (`.ci/run`) |
+| `make logic` | runs the band search's Icarus benches (the search around the VCO model at each corner's figures, then the reset test) and prints `failures` and `reset_unknowns` |
+| `make flow` | runs the band search through the kit's stock OpenROAD flow into `build/flow` and prints the router's violations and the slack at the slow and fast corners |
 
 The project needs `signoff`, the sign-off tool, on the PATH, with ngspice, KLayout, Magic and
-netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only
+netgen and the IHP SG13G2 kit under `$PDK_ROOT`; the band search needs Icarus Verilog, Yosys,
+OpenROAD and the stock OpenROAD flow under `$FLOW_HOME`. `signoff run` ends in one verdict line, and only
 its last line `SIGNOFF PASS` means signed off. Until every row is met, CI ends in `SIGNOFF OPEN`:
 everything that fails stands in `signoff/pending`, a line each with its figure and reason. On first
 use `make` builds a Python venv in `build/venv` with NumPy and pytest; `.ci/run` installs make and
@@ -110,6 +116,79 @@ While designing, one bench at one corner is run as
 reads them. Outside CI, `make slowramp` runs the regulator alone on a 20 us supply ramp at every
 corner, and `make crossings` each block's shortest bench at the crossings of the specification's
 ranges (`signoff/crossings/crossings.toml`, results in `docs/review.md`).
+
+## Band search
+
+The band search (`rtl/`, top `band_search`) picks the band code B1 B0 for the PLL before it locks.
+While it runs, `hold` asks the loop to hold VCTRL at 0.30 V. OUT clocks a four-flop ripple
+prescaler (divide by 16), and a counter in the prescaled domain counts its edges over a window
+of W cycles of the 40 MHz reference, so a band counts f·W/(16·40 MHz). The window crosses into
+the prescaled domain through a two-flop synchroniser, the counter's view of it comes back through
+another, and the count is read only once that synchronised done has fallen. Before each window
+the band switches and the control settle for `settle_cycles` reference cycles.
+
+The search measures band 2, keeps B1 when the count is above the target (too fast, so a slower
+band), then measures band 3 or 1. It keeps both counts and ends on the nearer neighbour of the
+crossing. Only when bands 2 and 1 both count at or below the target does it spend a third
+window on band 0. A target above band 0's count ends on band 0 and one below band 3's on band 3,
+the nearest bands. A stopped VCO reads zero counts and ends on band 0. One search takes two
+windows, or three, each with its settling.
+
+| port | direction | meaning |
+|---|---|---|
+| `ref_clk` | in | 40 MHz reference |
+| `rst_n` | in | reset, asynchronous assert, released per domain through a synchroniser |
+| `start` | in | a rising edge, synchronous to `ref_clk`, starts a search |
+| `vco_clk` | in | OUT of the VCO, up to 2 GHz |
+| `window_cycles[9:0]` | in | W; 256 in use, 32 in the closed-loop ngspice run; 0 reads 1024 |
+| `settle_cycles[7:0]` | in | reference cycles from a band change to its window |
+| `target[15:0]` | in | count of the wanted frequency, f·W/(16·40 MHz) |
+| `b1`, `b0` | out | band code; 0 after reset |
+| `hold` | out | high from start to the end of the search |
+| `done` | out | high from the end of a search to the next start |
+| `count[15:0]` | out | the last window's count |
+
+`benches/logic_sim.sh` (the `logic_sim` bench) runs `benches/band_search_tb.sv` around the VCO
+model once for each corner's figure file. A second model, driven by the bench alone at 0.30 V,
+gives each band's expected count. The targets are 69 for each corner: 0 and 65535, one beyond
+each end of the tuning range, each band's count at 0.30 V and one either side, each band's
+count at 0.15 and 0.45 V, seven across each crossing between neighbours, and 24 spread from
+half band 3's count to 1.5 times band 0's. Each search must end within three windows with done
+high and hold low, hold must stay high until done, the last count must lie within one count of
+the model's, and the code must be the band nearest the target. Each count is whole edges, within
+one of its exact value, so a band within two counts of the nearest also passes; the bench prints
+each such tie. `benches/band_search_reset_tb.sv` checks the five outputs at 324 points: under
+reset with no clock and every input unknown, under reset with clocks, after release, after a
+reset in mid-search, and through a search with the VCO stopped.
+
+At commit 1345975 on the hand-written figures, `signoff sim signoff/hagvco.toml logic_sim --corner
+tt --samples 0` gives failures = 0 and reset_unknowns = 0, with 2, 2, 1 and 1 ties at tt,
+ss_cold, ss_hot and ff_cold, in 0.19 CPU-minutes. Two planted faults are entries of the
+configuration; the faults group was not run, but on a patched copy of b52112a
+(`patch -p1`, then `benches/logic_sim.sh tests/cases/search`) the bench printed:
+
+| fault | what it does | failures |
+|---|---|---|
+| `tests/faults/search_early_read.patch` | reads the count one reference cycle after the window closes, before the synchronised done | 97 |
+| `tests/faults/search_plain_sar.patch` | a plain two-step search, no comparison of the crossing's neighbours | 80 (18, 20, 20 and 22 wrong codes at tt, ss_cold, ss_hot and ff_cold) |
+
+The model figures are not yet the tune bench's. `tests/cases/search/` holds a hand-written test
+case for each corner: tt fitted by hand to the tuning table above (bands at 0.15 and 0.45 V, R_V
+3.4 kohm), the other corners scaled by hand from it. `make corners` writes `model/corners/` from
+the tune bench at each corner through `measure/model_figures.py`, which fails while the tune
+bench does not print the V-to-I figures g_ua_per_v and i0_ua.
+
+`flow/run.sh` (the `logic_flow` bench) runs the stock flow with `flow/config.mk` and
+`flow/band_search.sdc` on two cores, then reads the routed design once for each corner with that
+corner's Liberty alone (`flow/report.tcl`). The first prescaler flop is timed at 2 GHz at the
+fast corner and at 1 GHz at the slow one, where the VCO stays under 892 MHz. At commit 5049793
+(the same flow and RTL as b52112a):
+no router DRC marker and no antenna violation; setup and hold slack 0.487 and 0.275 ns at the
+slow corner, 0.289 and 0.116 ns at the fast corner, with a 5% derate; 15,431 um2 of cells at 38%
+utilisation; 4.1 CPU-minutes and 2 min 55 s (`/usr/bin/time signoff sim signoff/hagvco.toml
+logic_flow --corner tt --samples 0`).
+
+![band search layout](docs/layout_band_search.png)
 
 ## Layout
 
@@ -148,13 +227,19 @@ The full run (`.ci/run` on a clean clone of commit efb710d, eight cores) took 19
 125.4 CPU-minutes, under the 180 CPU-minutes that a two-core machine allows within CI's 120
 minutes (the aim is 120). Tune at the four corners and eight samples takes the largest part, and in
 it the 200 ns from EN to each band's first point and the 80 ns after each control step.
+The band search's two command benches, added since, run once a run: logic_sim in 0.19 and
+logic_flow in 4.1 CPU-minutes (Band search, above), and its two faults rerun logic_sim, about
+4.7 CPU-minutes on top, not yet measured in a full run.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `cells/` | one block a file (`vtoi`, `ringreg`, `ring`, `lshift`) and the top `hagvco` |
-| `benches/` | plain ngspice decks; `vco.inc` is the common bench around the top |
+| `benches/` | plain ngspice decks; `vco.inc` is the common bench around the top; the band search's Icarus benches and their script |
+| `rtl/` | the band search, one SystemVerilog module a file |
+| `flow/` | the band search's configuration of the stock OpenROAD flow, its constraints and its slack report |
+| `model/` | the VCO's real-number model |
 | `measure/` | the Python behind the command benches and the post-processing of the decks |
 | `layout/` | the KLayout scripts of the ring and the level shifter with their shared drawing steps (`canvas.py`), the kit-rule script, the finger merge of the ring's extraction, the layout plot |
 | `signoff/` | the configurations, the copy of the locked limits, `pending`, and the crossings' configuration |
