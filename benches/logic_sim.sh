@@ -31,6 +31,11 @@ for corner in tt ss_cold ss_hot ff_cold; do
   failures=$((failures + $(figure corner_failures "$build/search_$corner.log")))
 done
 
+# the closed-loop ngspice run's short window, typical figures
+vvp -n "$build/search.vvp" "+hagvco_params=$figures/tt.txt" +corner=tt_w32 +window=32 > "$build/search_tt_w32.log"
+grep -v 'finish called' "$build/search_tt_w32.log" | sed 's/ = /: /'
+failures=$((failures + $(figure corner_failures "$build/search_tt_w32.log")))
+
 # RESET
 vvp -n "$build/reset.vvp" > "$build/reset.log"
 grep -v "finish called" "$build/reset.log" | sed 's/ = /: /'
