@@ -149,7 +149,8 @@ windows, or three, each with its settling.
 | `count[15:0]` | out | the last window's count |
 
 `benches/logic_sim.sh` (the `logic_sim` bench) runs `benches/band_search_tb.sv` around the VCO
-model once for each corner's figure file. A second model, driven by the bench alone at 0.30 V,
+model once for each corner's figure file at W = 256, and once more on the typical figures at
+W = 32, the closed-loop run's window. A second model, driven by the bench alone at 0.30 V,
 gives each band's expected count. The targets are 69 for each corner: 0 and 65535, one beyond
 each end of the tuning range, each band's count at 0.30 V and one either side, each band's
 count at 0.15 and 0.45 V, seven across each crossing between neighbours, and 24 spread from
@@ -161,9 +162,9 @@ each such tie. `benches/band_search_reset_tb.sv` checks the five outputs at 324 
 reset with no clock and every input unknown, under reset with clocks, after release, after a
 reset in mid-search, and through a search with the VCO stopped.
 
-At commit 1345975 on the hand-written figures, `signoff sim signoff/hagvco.toml logic_sim --corner
+At commit 34d1d5c on the hand-written figures, `signoff sim signoff/hagvco.toml logic_sim --corner
 tt --samples 0` gives failures = 0 and reset_unknowns = 0, with 2, 2, 1 and 1 ties at tt,
-ss_cold, ss_hot and ff_cold, in 0.19 CPU-minutes. Two planted faults are entries of the
+ss_cold, ss_hot and ff_cold and none at W = 32, in 0.19 CPU-minutes. Two planted faults are entries of the
 configuration; the faults group was not run, but on a patched copy of b52112a
 (`patch -p1`, then `benches/logic_sim.sh tests/cases/search`) the bench printed:
 

@@ -354,7 +354,7 @@ benches run with `signoff sim` at the corner named.
 ## band search
 
 Figures from `signoff sim signoff/hagvco.toml logic_sim --corner tt --samples 0` and the same
-for `logic_flow`, at commits 92db812 to b52112a, on the hand-written model figures in
+for `logic_flow`, at commits 92db812 to 34d1d5c, on the hand-written model figures in
 `tests/cases/search`.
 
 - **Plain two-step search not nearest.** A search that keeps B1 when band 2 counts above the
