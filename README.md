@@ -165,13 +165,13 @@ reset in mid-search, and through a search with the VCO stopped.
 At commit 34d1d5c on the hand-written figures, `signoff sim signoff/hagvco.toml logic_sim --corner
 tt --samples 0` gives failures = 0 and reset_unknowns = 0, with 2, 2, 1 and 1 ties at tt,
 ss_cold, ss_hot and ff_cold and none at W = 32, in 0.19 CPU-minutes. Two planted faults are entries of the
-configuration; the faults group was not run, but on a patched copy of b52112a
+configuration; the faults group was not run, but on a patched copy of f09ea29
 (`patch -p1`, then `benches/logic_sim.sh tests/cases/search`) the bench printed:
 
-| fault | what it does | failures |
+| fault | what it does | failures (tt, ss_cold, ss_hot, ff_cold, tt at W = 32) |
 |---|---|---|
-| `tests/faults/search_early_read.patch` | reads the count one reference cycle after the window closes, before the synchronised done | 97 |
-| `tests/faults/search_plain_sar.patch` | a plain two-step search, no comparison of the crossing's neighbours | 80 (18, 20, 20 and 22 wrong codes at tt, ss_cold, ss_hot and ff_cold) |
+| `tests/faults/search_early_read.patch` | reads the count one reference cycle after the window closes, before the synchronised done | 119 (21, 30, 36, 10, 22) |
+| `tests/faults/search_plain_sar.patch` | a plain two-step search, no comparison of the crossing's neighbours | 98 (18, 20, 20, 22, 18) |
 
 The model figures are not yet the tune bench's. `tests/cases/search/` holds a hand-written test
 case for each corner: tt fitted by hand to the tuning table above (bands at 0.15 and 0.45 V, R_V
