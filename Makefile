@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches' Python (measure/) runs as python3 from the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical check test signoff slowramp crossings layout rules sweep corners
+.PHONY: typical check test signoff slowramp crossings layout rules sweep corners logic flow plots
 .DEFAULT_GOAL := typical
 
 $(PYTHON):
@@ -75,4 +75,15 @@ CROSSING_BENCHES := vtoi_dc reg_dc ring_tune lshift_band0
 crossings: $(PYTHON)
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+
+# BAND SEARCH
+# Icarus benches around the model, on the model's figures of each corner (model/corners)
+LOGIC_FIGURES ?= model/corners
+logic:
+	benches/logic_sim.sh $(LOGIC_FIGURES)
+
+# the stock OpenROAD flow to a routed layout in build/flow, then slack at slow and fast
+flow:
+	flow/run.sh
 
