@@ -60,7 +60,7 @@ samples at tt. Rows not met stand in `signoff/pending`.
 | power at 800 MHz, band 1 at 0.418 V (mW) | at most 2 | 1.868 | | | | met |
 | phase_noise at 1 MHz (dBc/Hz), stretch, estimate | at most -90 | -78.6 | | | | missed (ISF term -84.0, FM term -80.1) |
 | duty at the divider input (%), stretch | 47 to 53 | 48.2 | 47.4 | 47.2 | 49.0 | met |
-| logic_bench: failed checks of the band search's bench, model figures hand-written (see Band search) | 0 | 0 | | | | met (not in the full run) |
+| logic_bench: failed checks of the band search's bench (see Band search) | 0 | 0 | | | | met (not in the full run) |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | | met (not in the full run) |
 | logic_route: router DRC markers and antenna violations | 0 | 0 | | | | met (not in the full run) |
 | logic_setup / hold, slow and fast corners, 5% derate (ns) | at least 0 | 0.487 / 0.275 slow, 0.289 / 0.116 fast | | | | met (not in the full run) |
@@ -191,22 +191,17 @@ each such tie. `benches/band_search_reset_tb.sv` checks the five outputs at 324 
 reset with no clock and every input unknown, under reset with clocks, after release, after a
 reset in mid-search, and through a search with the VCO stopped.
 
-At commit 34d1d5c on the hand-written figures, `signoff sim signoff/hagvco.toml logic_sim --corner
-tt --samples 0` gives failures = 0 and reset_unknowns = 0, with 2, 2, 1 and 1 ties at tt,
-ss_cold, ss_hot and ff_cold and none at W = 32, in 0.19 CPU-minutes. Two planted faults are entries of the
-configuration; the faults group was not run, but on a patched copy of f09ea29
-(`patch -p1`, then `benches/logic_sim.sh tests/cases/search`) the bench printed:
+On the tune bench's model figures of each corner (`model/corners/`, from `signoff sim` runs of
+tune at commit b5cbf8a), `signoff sim signoff/hagvco.toml logic_sim --corner tt --samples 0` at
+commit 60ad934 gives failures = 0 and reset_unknowns = 0, with 0, 1, 1 and 2 ties at tt,
+ss_cold, ss_hot and ff_cold and none at W = 32, in 0.16 CPU-minutes. Two planted faults are
+entries of the configuration; on a patched copy of 60ad934 (`patch -p1`, then
+`benches/logic_sim.sh model/corners`) the bench printed:
 
 | fault | what it does | failures (tt, ss_cold, ss_hot, ff_cold, tt at W = 32) |
 |---|---|---|
-| `tests/faults/search_early_read.patch` | reads the count one reference cycle after the window closes, before the synchronised done | 119 (21, 30, 36, 10, 22) |
-| `tests/faults/search_plain_sar.patch` | a plain two-step search, no comparison of the crossing's neighbours | 98 (18, 20, 20, 22, 18) |
-
-The model figures are not yet the tune bench's. `tests/cases/search/` holds a hand-written test
-case for each corner: tt fitted by hand to the tuning table above (bands at 0.15 and 0.45 V, R_V
-3.4 kohm), the other corners scaled by hand from it. `make corners` writes `model/corners/` from
-the tune bench at each corner through `measure/model_figures.py`, which fails while the tune
-bench does not print the V-to-I figures g_ua_per_v and i0_ua.
+| `tests/faults/search_early_read.patch` | reads the count one reference cycle after the window closes, before the synchronised done | 160 (28, 40, 38, 25, 29) |
+| `tests/faults/search_plain_sar.patch` | a plain two-step search, no comparison of the crossing's neighbours | 104 (19, 22, 19, 22, 22) |
 
 `flow/run.sh` (the `logic_flow` bench) runs the stock flow with `flow/config.mk` and
 `flow/band_search.sdc` on two cores, then reads the routed design once for each corner with that

@@ -425,8 +425,8 @@ and prints `model_err_pct` against the twenty transistor points of the same run.
 ## band search
 
 Figures from `signoff sim signoff/hagvco.toml logic_sim --corner tt --samples 0` and the same
-for `logic_flow`, at commits 92db812 to 34d1d5c, on the hand-written model figures in
-`tests/cases/search`.
+for `logic_flow`, at commits 92db812 to 34d1d5c, on hand-written model figures that stood in
+until the tune bench wrote each corner's (now `model/corners`, from which the bench runs).
 
 - **Plain two-step search not nearest.** A search that keeps B1 when band 2 counts above the
   target, then B0 the same way, ends on the slowest band still above the target. Run in the
