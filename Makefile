@@ -69,6 +69,18 @@ sweep: $(PYTHON)
 corners: $(PYTHON)
 	python3 -m measure.corners $(MODEL_CORNERS)
 
+# outside CI: the datasheet's plots, from the last signoff run's tune figures and the model's sweep
+# of the same run (RUN names the run in the image), the two drawn blocks, and the band search as
+# the last flow run routed it (make flow)
+RUN ?= the last signoff run
+plots: $(PYTHON) sweep layout
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) -m measure.plot_tuning build/signoff/hagvco/spec/tune build/sweep docs/tuning_curves.png "$(RUN)"
+	for block in $(BLOCKS); do KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py \
+	  -rd gds=build/layout/$$block.gds -rd png=docs/layout_$$block.png || exit 1; done
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py \
+	  -rd gds=build/flow/results/ihp-sg13g2/band_search/base/6_final.gds -rd png=docs/layout_band_search.png
+
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := vtoi_dc reg_dc ring_tune lshift_band0

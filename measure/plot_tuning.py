@@ -27,15 +27,19 @@ def transistor_points(log):
 
 
 def sweep_curves(path):
-    """{band: ([V], [MHz])} from a sweep CSV with the columns band, vctrl_v, f_mhz."""
-    curves = {}
+    """{band: ([V], [MHz])} from a sweep CSV of `make sweep`: vctrl_v, then f_b0_mhz to f_b3_mhz."""
+    curves = {band: ([], []) for band in range(4)}
     with open(path) as handle:
-        for row in csv.DictReader(handle):
-            volts, mhz = curves.setdefault(int(row["band"]), ([], []))
-            volts.append(float(row["vctrl_v"]))
-            mhz.append(float(row["f_mhz"]))
-    if sorted(curves) != [0, 1, 2, 3]:
-        raise SystemExit(f"{path}: the sweep does not hold four bands")
+        reader = csv.DictReader(handle)
+        missing = {"vctrl_v", *(f"f_b{band}_mhz" for band in range(4))} - set(reader.fieldnames or ())
+        if missing:
+            raise SystemExit(f"{path}: no column {', '.join(sorted(missing))}")
+        for row in reader:
+            for band in range(4):
+                curves[band][0].append(float(row["vctrl_v"]))
+                curves[band][1].append(float(row[f"f_b{band}_mhz"]))
+    if len(curves[0][0]) < 2:
+        raise SystemExit(f"{path}: fewer than two control points")
     return curves
 
 

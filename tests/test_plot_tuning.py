@@ -26,11 +26,13 @@ def test_transistor_points_missing_one_fails(tmp_path):
 
 def test_sweep_curves_known_and_short(tmp_path):
     path = tmp_path / "tt.csv"
-    rows = ["band,vctrl_v,f_mhz"] + [f"{band},{volts},{1000 - 100 * band + volts}" for band in range(4)
-                                     for volts in (0.15, 0.45)]
+    rows = ["vctrl_v,f_b0_mhz,f_b1_mhz,f_b2_mhz,f_b3_mhz", "0.15,600,430,340,280", "0.45,1100,830,670,560"]
     path.write_text("\n".join(rows) + "\n")
     curves = plot_tuning.sweep_curves(path)
-    assert curves[1] == ([0.15, 0.45], [900.15, 900.45])
-    path.write_text("\n".join(rows[:5]) + "\n")
+    assert curves[1] == ([0.15, 0.45], [430.0, 830.0]) and curves[3][1] == [280.0, 560.0]
+    path.write_text("\n".join(rows[:2]) + "\n")
+    with pytest.raises(SystemExit):
+        plot_tuning.sweep_curves(path)
+    path.write_text("vctrl_v,f_b0_mhz,f_b1_mhz,f_b2_mhz\n0.15,600,430,340\n0.45,1100,830,670\n")
     with pytest.raises(SystemExit):
         plot_tuning.sweep_curves(path)
