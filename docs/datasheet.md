@@ -137,11 +137,33 @@ modulation by the noise of ICTL, the bias lines and the rail, -80.1 dBc/Hz. The 
 
 ## Model
 
-PENDING
+`model/hagvco_model.sv` is the VCO in real-number SystemVerilog for system and logic
+simulation. Band b's period is T = N·C_b·V_eff,b/I + T0_b with I = K·(I0 + G·Vctrl), N = 5
+stages and K = 8 (the starvers' ratio to the control current). Inputs: `vctrl` (real, V), `en`,
+`b1`, `b0`; outputs: `out`, a clock at f, and `f_hz` (real). Its figures are read at time zero
+from the file named by `+hagvco_params=FILE`; `model/corners/{corner}.txt` holds those of each
+corner, written by the tune bench (a DC run of vtoi for G and I0, the ring alone loaded as in
+the top at two currents a band for C_b·V_eff,b and T0_b) and copied by `make corners`.
+
+MODEL_TABLE
+
+`make sweep` runs the model over 61 control points a band at each corner; the datasheet's tuning
+curves come from there, with the transistors' points beside them:
+
+![tuning curves](tuning_curves.png)
 
 ## Band search
 
-PENDING
+`rtl/band_search.sv` (with its prescaler, counter and synchronisers, one module a file) picks the
+band before the PLL locks. With `hold` high the loop holds VCTRL at 0.30 V; OUT clocks a
+four-flop ripple prescaler (divide by 16) whose edges a counter counts over W cycles of the
+40 MHz reference, so a band counts f·W/(16·40 MHz). The window crosses into the prescaled domain
+through a two-flop synchroniser and the count is read after a synchronised done. The search
+measures band 2, then band 3 or 1, and ends on the nearer neighbour of the target's crossing,
+spending a third window on band 0 only when bands 2 and 1 both count at or below the target. W,
+the settling time before each window and the target count are pins (W = 256 in use).
+
+SEARCH_TABLE
 
 ## Layout
 
