@@ -1,0 +1,192 @@
+"""Search bench: the band search of rtl/ inside ngspice (d_cosim with Icarus) against the whole
+transistor VCO, W = 32, target count for 600 MHz, control held at 0.30 V; beside it the four bands
+at 0.30 V, one short run each, as the tune bench measures them.
+
+Prints the final code on the band pins, the band whose frequency at 0.30 V is nearest the target,
+their distance code_err, the search's final count, and the four frequencies.
+"""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import edges, ngspice, tune
+from .spiceout import SimulationError, figures, read_table
+
+TARGET_MHZ = 600.0
+WINDOW = 32           # W, reference cycles a window
+SETTLE_CYCLES = 1     # a band change to its window: two cycles, 50 ns, at least 40 ns and 8 periods
+REF_PERIOD = 25e-9    # 40 MHz, rising at zero
+PRESCALE = 16
+CONTROL = 0.30
+BANDS = 4
+EN_AT = 10e-9
+EN_SETTLE = 200e-9    # the first window opens once the settle row holds the frequency to 1%
+WINDOWS = 3           # at most, where the nearest band needs band 0 measured
+CLOSE_CYCLES = 10     # bound on a window's close: two prescaled edges, then two reference cycles
+COUNT_SLACK = 1.5     # the count against OUT's edges: one for the window's phase, half for rounding
+LANES = 2             # the search in one, the four short runs one after another in the other
+TOP = "search_top"
+RESULT = re.compile(r"^search_result code=(\d+) count=(\d+) target=(\d+) window=(\d+) at_ns=([\d.]+)\s*$", re.M)
+
+
+def timeline():
+    """(reset release, start, stop bound) of the search run, in s.
+
+    The search sees start on a rising reference edge and opens its first window SETTLE_CYCLES + 1
+    cycles later, which must be EN_SETTLE after EN or more; reset and start change half a cycle
+    before the edges that sample them, reset four cycles ahead since each domain holds it two edges.
+    """
+    seen = np.ceil((EN_AT + EN_SETTLE) / REF_PERIOD - (SETTLE_CYCLES + 1)) * REF_PERIOD
+    stop = seen + (WINDOWS * (SETTLE_CYCLES + 1 + WINDOW + CLOSE_CYCLES) + 2) * REF_PERIOD
+    return seen - 4.5 * REF_PERIOD, seen - 0.5 * REF_PERIOD, stop
+
+
+def target_count(mhz=TARGET_MHZ, window=WINDOW):
+    """Prescaled edges in a window at mhz: f*W/(16*40 MHz), rounded."""
+    return int(round(mhz * 1e6 * window * REF_PERIOD / PRESCALE))
+
+
+def nearest(mhz, target=TARGET_MHZ):
+    """The band whose frequency is nearest the target; mhz[b] is band b's."""
+    mhz = np.asarray(mhz, float)
+    if mhz.shape != (BANDS,) or np.any(~np.isfinite(mhz)) or np.any(mhz <= 0):
+        raise SimulationError(f"need {BANDS} positive frequencies, got {list(mhz)}")
+    return int(np.argmin(np.abs(mhz - target)))
+
+
+def pin_level(volts, vsup, name):
+    """A band pin's settled logic level: within 10% of a rail, else the run is void."""
+    if volts < 0.1 * vsup:
+        return 0
+    if volts > 0.9 * vsup:
+        return 1
+    raise SimulationError(f"{name} at {volts:.3f} V is no logic level at the end of the search")
+
+
+def pin_code(table, vsup):
+    """The code on the VCO's band pins at the end of the search run, from its table
+    (time, out, b1, b0, hold, done, window); done must have risen by then."""
+    _, _, b1, b0, _, done, _ = np.asarray(table, float).T
+    if done[-1] < 0.5:
+        raise SimulationError("the search never raised done")
+    return 2 * pin_level(b1[-1], vsup, "B1") + pin_level(b0[-1], vsup, "B0")
+
+
+def check_hold(table, start):
+    """hold must stay high from a cycle after start until done."""
+    time, _, _, _, hold, done, _ = np.asarray(table, float).T
+    finished = time[np.argmax(done > 0.5)]
+    during = (time > start + REF_PERIOD) & (time < finished - 1e-9)
+    if not np.any(during) or np.any(hold[during] < 0.5):
+        raise SimulationError("hold fell before done")
+
+
+def last_window(table, vsup):
+    """(MHz of OUT over the search's last window, the count that its edges make)."""
+    time, out, _, _, _, _, window = np.asarray(table, float).T
+    opens = edges.crossings(time, window, 0.5)
+    closes = edges.crossings(time, window, 0.5, rising=False)
+    if len(opens) == 0 or len(closes) == 0 or closes[-1] < opens[-1]:
+        raise SimulationError("no whole window in the search run")
+    rises = edges.crossings(time, out, 0.5 * vsup)
+    inside = rises[(rises >= opens[-1]) & (rises <= closes[-1])]
+    if len(inside) < 2 * PRESCALE:
+        raise SimulationError(f"{len(inside)} OUT edges in the last window")
+    mhz = edges.frequency(inside) / 1e6
+    return mhz, mhz * 1e6 * (closes[-1] - opens[-1]) / PRESCALE
+
+
+def logic_result(text):
+    """(code, count, target, window, done in ns) that the search's wrapper printed once at done."""
+    found = RESULT.findall(text)
+    if len(found) != 1:
+        raise SimulationError(f"the search printed its result {len(found)} times, once expected")
+    code, count, target, window, at_ns = found[0]
+    return int(code), int(count), int(target), int(window), float(at_ns)
+
+
+def judge(pins, logic, mhz, wave, target=TARGET_MHZ, window=WINDOW):
+    """The figures of one corner from the code on the pins, the logic's result, the four
+    frequencies at 0.30 V and (MHz, count) of OUT's edges over the last window."""
+    code, count, logic_target, logic_window, at_ns = logic
+    if code != pins:
+        raise SimulationError(f"the logic ended on code {code}, the band pins on {pins}")
+    if (logic_target, logic_window) != (target_count(target, window), window):
+        raise SimulationError(f"the logic ran target {logic_target} over W = {logic_window}, "
+                              f"the bench asked {target_count(target, window)} over {window}")
+    last_mhz, edges_count = wave
+    if abs(count - edges_count) > COUNT_SLACK:
+        raise SimulationError(f"the logic counted {count}, OUT's edges make {edges_count:.1f}")
+    best = nearest(mhz, target)
+    result = {"code": pins, "nearest": best, "code_err": abs(pins - best), "count": count,
+              "target_count": logic_target, "count_edges": edges_count, "f_last_mhz": last_mhz,
+              "t_done_us": at_ns * 1e-3}
+    result.update({f"f_mid_b{band}_mhz": value for band, value in enumerate(mhz)})
+    return result
+
+
+def compile_design(folder, root=Path(".")):
+    """search.vvp in folder: the wrapper around every SystemVerilog file of rtl/."""
+    sources = sorted((root / "rtl").glob("*.sv"))
+    if not sources:
+        raise SimulationError("no band search in rtl/")
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["iverilog", "-g2012", "-s", TOP, f"-P{TOP}.W={WINDOW}", f"-P{TOP}.SETTLE={SETTLE_CYCLES}",
+               f"-P{TOP}.TARGET={target_count()}",
+               "-o", str(folder / "search.vvp"), str(root / "benches/search_top.sv"), *map(str, sources)]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("iverilog is not on the PATH") from None
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog: {(done.stderr or done.stdout).strip()[:400]}")
+
+
+def run_lanes(decks):
+    """The first deck in one lane, the others one after another in the second."""
+    with ThreadPoolExecutor(LANES) as pool:
+        running = [pool.submit(ngspice.run, [deck]) for deck in decks]
+        failures = []
+        for job in running:
+            try:
+                job.result()
+            except SimulationError as error:
+                failures.append(str(error))
+    if failures:
+        raise SimulationError("; ".join(failures))
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+    vsup = float(os.environ["SIGNOFF_VDD"])
+    compile_design(folder / "search")
+    release, start, stop = timeline()
+    params = f".param ten={EN_AT} trel={release:.4g} tstart={start:.4g} tstop={stop:.4g}"
+    decks = [ngspice.write_deck(folder / "search", "hagvco closed-loop band search", header, netlist,
+                                [params], Path("benches/search.sp").read_text())]
+    body = Path("benches/tune.sp").read_text()
+    for band in range(BANDS):
+        params = f".param b0={band & 1} b1={band >> 1} ten={tune.EN_AT} tstop={tune.stop_time(band, 1):.4g}"
+        decks.append(ngspice.write_deck(folder / f"band{band}", f"hagvco band {band} at mid control", header,
+                                        netlist, [params, tune.staircase(band, (CONTROL,))], body))
+    run_lanes(decks)
+    mhz = []
+    for band, deck in enumerate(decks[1:]):
+        time, out, _ = read_table(deck.parent / "tune.txt", 3).T
+        mhz.append(edges.frequency(tune.windows(time, out, vsup, band, 1)[0]) / 1e6)
+    table = read_table(decks[0].parent / "search.txt", 7)
+    check_hold(table, start)
+    logic = logic_result(decks[0].with_suffix(".log").read_text(errors="replace"))
+    figures(judge(pin_code(table, vsup), logic, mhz, last_window(table, vsup)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, KeyError, ValueError) as error:
+        raise SystemExit(f"search: {error}")

@@ -1,0 +1,147 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import search
+from measure.spiceout import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+LINE = "search_result code=1 count=33 target=30 window=32 at_ns=1987.5\n"
+
+
+def test_timeline():
+    # first window 200 ns after EN or later, on the 40 MHz grid: start seen at 175 ns, window at 225
+    release, start, stop = search.timeline()
+    assert start == pytest.approx(162.5e-9)
+    assert release == pytest.approx(62.5e-9)
+    assert start + 0.5 * search.REF_PERIOD + 2 * search.REF_PERIOD >= search.EN_AT + search.EN_SETTLE
+    assert 3.4e-6 < stop < 3.6e-6
+
+
+def test_target_count_known():
+    # 600 MHz * 32 / (16 * 40 MHz) = 30; the product's window of 256 gives 240
+    assert search.target_count() == 30
+    assert search.target_count(600, 256) == 240
+    assert search.target_count(800, 32) == 40
+
+
+def test_nearest_known_and_both_orders():
+    # the tuning table at tt: band 1 (661.6) is nearer 600 than band 2 (526.8)
+    assert search.nearest([884.5, 661.6, 526.8, 440.7]) == 1
+    assert search.nearest([440.7, 526.8, 661.6, 884.5]) == 2
+    # band 2 nearer from below than band 1 from above
+    assert search.nearest([900.0, 700.0, 590.0, 480.0]) == 2
+    assert search.nearest([480.0, 590.0, 700.0, 900.0]) == 1
+
+
+def test_nearest_garbled():
+    for bad in ([884.5, 661.6, 526.8], [884.5, float("nan"), 526.8, 440.7], [884.5, 0.0, 526.8, 440.7]):
+        with pytest.raises(SimulationError):
+            search.nearest(bad)
+
+
+def table(b1, b0, done, vsup=1.2, hold=1.0):
+    """A search run's table (time, out, b1, b0, hold, done, window) with steady pins."""
+    time = np.linspace(0, 2e-6, 5)
+    steady = [np.full(5, value) for value in (b1 * vsup, b0 * vsup, hold, done, 0.0)]
+    return np.column_stack([time, np.zeros(5), *steady])
+
+
+def test_pin_code_known_and_swapped():
+    assert search.pin_code(table(1, 0, 1.0), 1.2) == 2
+    assert search.pin_code(table(0, 1, 1.0), 1.2) == 1
+    assert search.pin_code(table(1, 1, 1.0, 1.08), 1.08) == 3
+
+
+def test_pin_code_unfinished_or_between_levels():
+    with pytest.raises(SimulationError):
+        search.pin_code(table(1, 0, 0.0), 1.2)
+    with pytest.raises(SimulationError):
+        search.pin_code(table(0.5, 0, 1.0), 1.2)
+
+
+def run_table(mhz, opens, closes, done_at, hold_falls, vsup=1.2, stop=2.4e-6, step=5e-12):
+    """OUT at mhz, a window signal high over [opens, closes], done from done_at, hold from zero to
+    hold_falls."""
+    time = np.arange(0.0, stop, step)
+    out = vsup * (np.mod(time * mhz * 1e6, 1.0) < 0.5)
+    window = ((time >= opens) & (time <= closes)).astype(float)
+    done = (time >= done_at).astype(float)
+    hold = (time < hold_falls).astype(float)
+    pins = np.zeros_like(time)
+    return np.column_stack([time, out, pins, pins, hold, done, window])
+
+
+def test_last_window_known():
+    # 662 MHz over a window of 32 reference cycles: 662e6 * 800e-9 / 16 = 33.1 prescaled edges
+    mhz, count = search.last_window(run_table(662.0, 1.2e-6, 2.0e-6, 2.1e-6, 2.1e-6), 1.2)
+    assert mhz == pytest.approx(662.0, rel=1e-3)
+    assert count == pytest.approx(33.1, abs=0.1)
+
+
+def test_last_window_missing():
+    with pytest.raises(SimulationError):
+        search.last_window(run_table(662.0, 3e-6, 4e-6, 2.1e-6, 2.1e-6), 1.2)
+
+
+def test_hold_until_done():
+    search.check_hold(run_table(662.0, 1.2e-6, 2.0e-6, 2.1e-6, 2.1e-6), 0.16e-6)
+    with pytest.raises(SimulationError):
+        search.check_hold(run_table(662.0, 1.2e-6, 2.0e-6, 2.1e-6, 1.5e-6), 0.16e-6)
+
+
+def test_logic_result_known():
+    assert search.logic_result("ngspice says\n" + LINE + "done\n") == (1, 33, 30, 32, 1987.5)
+
+
+def test_logic_result_missing_twice_or_garbled():
+    for text in ("", LINE + LINE, LINE.replace("count=33", "count=x3"), LINE.replace("code=1 ", "")):
+        with pytest.raises(SimulationError):
+            search.logic_result(text)
+
+
+def test_judge_known():
+    mhz = [884.5, 661.6, 526.8, 440.7]
+    found = search.judge(1, (1, 33, 30, 32, 1987.5), mhz, (662.0, 33.1))
+    assert (found["code"], found["nearest"], found["code_err"], found["count"]) == (1, 1, 0, 33)
+    assert found["t_done_us"] == pytest.approx(1.9875)
+    assert found["f_mid_b2_mhz"] == 526.8
+    # the search one band too slow, then one too fast
+    assert search.judge(2, (2, 26, 30, 32, 1987.5), mhz, (527.0, 26.4))["code_err"] == 1
+    assert search.judge(0, (0, 44, 30, 32, 1987.5), mhz, (884.0, 44.2))["code_err"] == 1
+
+
+def test_judge_disagreements_fail():
+    mhz = [884.5, 661.6, 526.8, 440.7]
+    wave = (662.0, 33.1)
+    with pytest.raises(SimulationError):
+        search.judge(2, (1, 33, 30, 32, 1987.5), mhz, wave)     # logic and pins disagree
+    with pytest.raises(SimulationError):
+        search.judge(1, (1, 33, 40, 32, 1987.5), mhz, wave)     # another target
+    with pytest.raises(SimulationError):
+        search.judge(1, (1, 33, 30, 256, 1987.5), mhz, wave)    # another window
+    with pytest.raises(SimulationError):
+        search.judge(1, (1, 33, 30, 32, 1987.5), mhz, (1324.0, 66.2))  # a count of half OUT's edges
+
+
+def test_compile_missing_rtl(tmp_path):
+    (tmp_path / "benches").mkdir()
+    shutil.copy(ROOT / "benches/search_top.sv", tmp_path / "benches")
+    with pytest.raises(SimulationError, match="no band search"):
+        search.compile_design(tmp_path / "run", tmp_path)
+
+
+def test_compile_broken_rtl(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / "benches/search_top.sv", tmp_path / "benches")
+    (tmp_path / "rtl/band_search.sv").write_text("module band_search (input logic clk\n")
+    with pytest.raises(SimulationError, match="iverilog"):
+        search.compile_design(tmp_path / "run", tmp_path)
+
+
+def test_compile_design(tmp_path):
+    search.compile_design(tmp_path, ROOT)
+    assert (tmp_path / "search.vvp").stat().st_size > 0
