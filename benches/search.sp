@@ -1,23 +1,21 @@
 * Search deck body. The search command puts the header and the cells ahead of it, and after it
-* ten (EN's rise), trel (the search's reset release), tstart (its start) and tstop. The design
-* search.vvp, compiled by the command, sits in the run's folder.
+* ten (EN's rise) and tstop. The design search.vvp and the logic's stimulus (the 40 MHz reference,
+* reset and start), both written by the command, sit in the run's folder.
 .include benches/vco_core.inc
-.param trel=37.5n tstart=137.5n tstop=4u
+.param tstop=4u
 
 * CONTROL, HELD AT MID-RANGE
 vctl vctrl_src 0 0.30
 
 * REFERENCE, RESET AND START
-* Reset and start change on the clock's falling edges, half a cycle from the edges that sample them.
-* The logic sees an input only when it changes, so reset starts high and falls: held low from zero,
-* it reached no flop of the prescaler but the first, whose clock moves; the others stayed unknown.
-vclk clk_src 0 pulse(0 {vsup} 0 50p 50p 12.45n 25n)
-vrst rst_src 0 pwl(0 {vsup} 2.5n {vsup} 2.55n 0 {trel} 0 {trel+50p} {vsup})
-vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+50p} {vsup})
+* Digital events: as 50 ps analog edges into bridges, their breakpoints met an OUT edge at ss_cold
+* and stopped the run; made inside the logic, they ran it ahead of ngspice's rejected steps.
+astim [clk_d rst_d start_d] stimulus
+.model stimulus d_source input_file="stimulus.txt"
 
 * INTO THE LOGIC
 * Both thresholds at mid-rail: between them the bridge would hand the prescaler an unknown.
-aad [clk_src rst_src start_src out] [clk_d rst_d start_d out_d] to_logic
+aad [out] [out_d] to_logic
 .model to_logic adc_bridge in_low={vsup/2} in_high={vsup/2} rise_delay=1p fall_delay=1p
 
 * BAND SEARCH

@@ -1,4 +1,4 @@
-// The band search as the closed-loop deck sees it through d_cosim: single-bit ports only, W, the
+// The band search as the closed-loop deck sees it through d_cosim: single-bit ports only; W, the
 // settling and the target tied here (the search command sets them with iverilog -P).
 `timescale 1ns/1ps
 module search_top #(

@@ -27,8 +27,12 @@ def write_deck(folder, title, header, netlist, lines, body):
     return deck
 
 
-def run(decks):
-    """Run each deck in its own folder as a single-thread ngspice process, all at once."""
+def run(decks, screen=None):
+    """Run each deck in its own folder as a single-thread ngspice process, all at once.
+
+    screen, when given, takes a log's text and returns it without the lines that it has judged
+    harmless (raising on any it finds harmful), before the log is checked for errors.
+    """
     running = []
     for deck in decks:
         log = open(deck.with_suffix(".log"), "w")
@@ -40,7 +44,7 @@ def run(decks):
         log.close()
         text = deck.with_suffix(".log").read_text(errors="replace")
         try:
-            check_log(text, f"{deck.parent.name}/{deck.name}")
+            check_log(screen(text) if screen else text, f"{deck.parent.name}/{deck.name}")
             if code != 0:
                 raise SimulationError(f"{deck.parent.name}/{deck.name}: ngspice exit code {code}")
         except SimulationError as error:

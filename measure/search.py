@@ -28,9 +28,12 @@ EN_AT = 10e-9
 EN_SETTLE = 200e-9    # the first window opens once the settle row holds the frequency to 1%
 WINDOWS = 3           # at most, where the nearest band needs band 0 measured
 CLOSE_CYCLES = 10     # bound on a window's close: two prescaled edges, then two reference cycles
+RESET_AT = 2.5e-9     # reset falls from high: the logic sees an input only when it changes
 COUNT_SLACK = 1.5     # the count against OUT's edges: one for the window's phase, half for rounding
 LANES = 2             # the search in one, the four short runs one after another in the other
 TOP = "search_top"
+REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!\s*$", re.M)
+MAX_REVERSAL = 20e-12  # the step cap of the deck's .tran
 RESULT = re.compile(r"^search_result code=(\d+) count=(\d+) target=(\d+) window=(\d+) at_ns=([\d.]+)\s*$", re.M)
 
 
@@ -39,7 +42,8 @@ def timeline():
 
     The search sees start on a rising reference edge and opens its first window SETTLE_CYCLES + 1
     cycles later, which must be EN_SETTLE after EN or more; reset and start change half a cycle
-    before the edges that sample them, reset four cycles ahead since each domain holds it two edges.
+    before the edges that sample them, reset four cycles ahead since each domain holds it two
+    edges. The reference rises at every REF_PERIOD from zero, as benches/search_top.sv makes it.
     """
     seen = np.ceil((EN_AT + EN_SETTLE) / REF_PERIOD - (SETTLE_CYCLES + 1)) * REF_PERIOD
     stop = seen + (WINDOWS * (SETTLE_CYCLES + 1 + WINDOW + CLOSE_CYCLES) + 2) * REF_PERIOD
@@ -147,10 +151,46 @@ def compile_design(folder, root=Path(".")):
         raise SimulationError(f"iverilog: {(done.stderr or done.stdout).strip()[:400]}")
 
 
+def stimulus(release, start, stop):
+    """d_source lines for (reference, reset, start): the reference rises at every REF_PERIOD from
+    REF_PERIOD on and falls half a period before; reset is high at zero, low from RESET_AT to
+    release; start rises at start. Both must fall on a falling reference edge."""
+    half = REF_PERIOD / 2
+    for name, at in (("release", release), ("start", start)):
+        if abs(at / half - round(at / half)) > 1e-6 or round(at / half) % 2 == 0:
+            raise SimulationError(f"{name} at {at * 1e9:.3f} ns is not on a falling reference edge")
+    if not RESET_AT < release < start < stop:
+        raise SimulationError("reset, release, start and stop out of order")
+    times = sorted({0.0, RESET_AT} | {k * half for k in range(1, int(stop / half) + 1)})
+    lines = []
+    for time in times:
+        clock = 1 if time == 0 else int(round(time / half)) % 2 == 0
+        reset = 0 if RESET_AT <= time < release - 1e-15 else 1
+        go = 1 if time >= start - 1e-15 else 0
+        lines.append(f"{time:.6e} {clock:d}s {reset}s {go}s")
+    return "\n".join(lines) + "\n"
+
+
+def screen_reversals(text):
+    """The log without Icarus's time reversals, each checked to be shorter than one step.
+
+    When ngspice rejects a step after the logic has run to its end, it retries from before the
+    logic's time, and the shim reports the difference. Within one step (20 ps) it moves no count
+    of a window, whose edges the bench checks against OUT's; a longer one voids the run."""
+    for found in REVERSAL.finditer(text):
+        ahead, back = (float(value) for value in found.groups())
+        if not 0 <= ahead - back <= MAX_REVERSAL:
+            raise SimulationError(f"the logic ran {(ahead - back) * 1e12:.1f} ps ahead of ngspice at "
+                                  f"{back * 1e9:.3f} ns")
+    return REVERSAL.sub("", text)
+
+
 def run_lanes(decks):
-    """The first deck in one lane, the others one after another in the second."""
+    """The first deck, the search, in one lane with its reversals screened; the others one after
+    another in the second."""
     with ThreadPoolExecutor(LANES) as pool:
-        running = [pool.submit(ngspice.run, [deck]) for deck in decks]
+        running = [pool.submit(ngspice.run, [deck], screen_reversals if k == 0 else None)
+                   for k, deck in enumerate(decks)]
         failures = []
         for job in running:
             try:
@@ -166,7 +206,8 @@ def main():
     vsup = float(os.environ["SIGNOFF_VDD"])
     compile_design(folder / "search")
     release, start, stop = timeline()
-    params = f".param ten={EN_AT} trel={release:.4g} tstart={start:.4g} tstop={stop:.4g}"
+    (folder / "search/stimulus.txt").write_text(stimulus(release, start, stop))
+    params = f".param ten={EN_AT} tstop={stop:.4g}"
     decks = [ngspice.write_deck(folder / "search", "hagvco closed-loop band search", header, netlist,
                                 [params], Path("benches/search.sp").read_text())]
     body = Path("benches/tune.sp").read_text()

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import search
-from measure.spiceout import SimulationError
+from measure.spiceout import SimulationError, check_log
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE = "search_result code=1 count=33 target=30 window=32 at_ns=1987.5\n"
@@ -145,3 +145,37 @@ def test_compile_broken_rtl(tmp_path):
 def test_compile_design(tmp_path):
     search.compile_design(tmp_path, ROOT)
     assert (tmp_path / "search.vvp").stat().st_size > 0
+
+
+def test_stimulus_known():
+    lines = search.stimulus(62.5e-9, 162.5e-9, 300e-9).splitlines()
+    states = {round(float(line.split()[0]) * 1e12): line.split()[1:] for line in lines}
+    assert states[0] == ["1s", "1s", "0s"]          # reset high at zero
+    assert states[2500] == ["1s", "0s", "0s"]       # then falls
+    assert states[12500] == ["0s", "0s", "0s"]      # the reference falls half a period in
+    assert states[25000] == ["1s", "0s", "0s"]      # and rises at 25 ns
+    assert states[62500] == ["0s", "1s", "0s"]      # release on a falling edge
+    assert states[150000] == ["1s", "1s", "0s"]
+    assert states[162500] == ["0s", "1s", "1s"]     # start on a falling edge
+    clock = [(t, s[0]) for t, s in sorted(states.items())]
+    rises = [t for (_, before), (t, now) in zip(clock, clock[1:]) if (before, now) == ("0s", "1s")]
+    assert rises[0] == 25000
+    assert np.allclose(np.diff(rises), 25000)
+
+
+def test_stimulus_off_grid_or_out_of_order():
+    for release, start in ((60e-9, 162.5e-9), (62.5e-9, 150e-9), (162.5e-9, 62.5e-9)):
+        with pytest.raises(SimulationError):
+            search.stimulus(release, start, 300e-9)
+
+
+def test_screen_reversals():
+    short = "Error: time reversal (2.25e-07->2.249843888e-07) in Icarus Shim VPI!\n"
+    long = "Error: time reversal (2.25e-07->2.2490e-07) in Icarus Shim VPI!\n"
+    text = "Circuit: x\n" + short + "No. of Data Rows : 5\n"
+    assert "reversal" not in search.screen_reversals(text)
+    with pytest.raises(SimulationError, match="ahead"):
+        search.screen_reversals(text + long)
+    other = search.screen_reversals(short + "Error: unknown subckt\n")
+    with pytest.raises(SimulationError):
+        check_log(other)

@@ -350,3 +350,54 @@ benches run with `signoff sim` at the corner named.
   and linearity by 0.08 points against gear's 0.02%; `reltol=1e-3` ran 35 to 48% faster but read
   band 0's top 0.39% low; a cap on the step (20, 35, 50 ps or none) changed nothing, since the
   ring's own edges set the step (about 14 ps on average at tt).
+
+## Closed-loop search
+
+The `search` bench (`measure/search.py`, `benches/search.sp`, `benches/search_top.sv`) runs the
+band search of `rtl/` inside ngspice through d_cosim with Icarus against the whole VCO (extracted
+ring and level shifter), and the four bands at 0.30 V beside it. What it met:
+
+- **A stand-in first.** Until `rtl/` was committed on its branch, the ngspice side (bridges,
+  sources, the compiled design in the run's folder) ran against a stand-in module of the same
+  kind, never committed. The real design then took its place through a wrapper
+  (`benches/search_top.sv`) that ties W, the settling and the target and gives d_cosim single-bit
+  ports only; with vector ports, ivlng maps the bits most significant first.
+- **trtol cut to 1.** With logic in the circuit ngspice reduces trtol from 7 to 1 for XSPICE
+  devices. On band 2 at tt, 0.4 us of the search deck took 89 s instead of 50 s, and read 527.15
+  MHz against 526.79 with trtol at 7, where the tune bench reads 526.8. The deck sets
+  `.options xtrtol=7`.
+- **Reset never reached the prescaler.** With reset held low from time zero, the first search
+  timed out on every window and ended with B1 unknown (the bridge put it at mid-rail). The logic
+  sees an input only when it changes, and the prescaler's flops run on asynchronous reset with
+  their clock as the only other event: the first flop, clocked by OUT, was cleared at OUT's first
+  edge, the three behind it never saw an edge and stayed unknown, so the counter never counted.
+  Reset now starts high and falls at 2.5 ns. The same happened in Icarus alone with reset low
+  from zero; with the fall, a deck of the logic alone (OUT from a pulse source) and the closed loop
+  both finish.
+- **Timestep too small at ss_cold.** With the reference, reset and start as 50 ps pulse and PWL
+  sources in the deck, each into its own A-to-D bridge, ss_cold stopped at 75 ns, exactly a
+  reference edge's breakpoint ("trouble with node vddd#branch", the divider load's supply, so an
+  OUT edge fell on it). Keeping trtol at 1, or bridge and d_cosim delays of 10 ps instead of 1 ps,
+  failed the same way; the clock shifted by 5 ns ran on. Since any of the 140 reference edges could
+  meet an OUT edge at some corner, the three now come from an XSPICE digital source (`d_source`,
+  its table written by the command), which puts no analog edge into the solution; only OUT
+  crosses into the logic through a bridge.
+- **Time reversals.** At ss_cold the shim then reported "time reversal (225 ns -> 224.984 ns)" ten
+  times in a run, at windows' edges and band changes: ngspice rejected a step after the logic had
+  run to its end and retried from 6 to 16 ps earlier; the logic cannot go back. Making the
+  reference inside the logic instead gave the same reports. Each is shorter than one step (20 ps),
+  so it moves no count; the bench accepts a reversal of up to 20 ps, voids the run on a longer one,
+  and still checks the last window's count against OUT's edges.
+- **Stop bound.** The search ends after two windows, or three when band 1 counts at or below the
+  target, so the deck carries no fixed stop time: it stops a reference cycle after done
+  (`stop when`), with a bound of three windows and their closes (3.5 us), and fails when done never
+  rose.
+- **Windows sized from the architecture.** The first window opens 215 ns after EN (200 ns, the
+  settle row, rounded up to the 40 MHz grid), and each band change settles two reference cycles
+  (50 ns, at least 40 ns and 8 periods). At tt the change from band 2 to band 1 reached 660.3 MHz
+  one period after the switch and crept up to 661.5 MHz over 80 ns, 0.2% against a count step of
+  3%; the window from 50 ns read 661.7 MHz against 661.4 MHz from the band's own run.
+- **What the bench checks besides the row.** The code on the band pins (analog, at the end of the
+  run) must equal the code that the logic printed; the logic's count must lie within 1.5 of the
+  count that OUT's edges make over its last window (catches a prescaler that is not 16, or a bridge
+  that drops edges); hold must stay high until done.
