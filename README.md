@@ -70,6 +70,10 @@ The project's own rows, from the same run:
 | reg_overshoot_low / high: rail after a 5 mV VREF step (%), stretch | at most 20 | 0.00 / 0.00 | 0.00 / 0.06 | 0.05 / 0.08 | 0.03 / 0.07 |
 | ring alone, band 0 at 100 uA (`signoff/ring.toml`, MHz) | within 25% of the schematic | 955.6 | 755.7 | | 1105.8 |
 | level shifter alone at band 0's top (`signoff/lshift.toml`, settled swing %) | at least 90 | 99.99 | 99.96 | | 99.89 |
+| closed_loop_search: band search through d_cosim on the transistor VCO, W = 32, 600 MHz; final code against the band nearest 600 MHz at 0.30 V (codes) | 0 | 0 (code 1) | 0 (code 0) | 0 (code 1) | 0 (code 3) |
+
+closed_loop_search is not from the full run: it is from `signoff sim signoff/hagvco.toml search
+--corner C --samples 0` at commit 93a3b69, one corner at a time (`docs/review.md`, R2).
 
 Tuning table at tt (MHz, same run, extracted ring):
 
@@ -143,18 +147,21 @@ the full run the eight cores are shared by up to thirty runs.
 | loops | .ac only | under 1 | |
 | power (tt only) | 0.25 to 0.27 us at the top control in each of three bands, a 0.36 us two-point staircase of the chosen band, then one or two 0.33 us runs | 3.3 | tt |
 | pnoise (tt only) | the power search, then one .noise run | 3.3 | tt |
+| search | 2.08 us (two windows, tt and ff_cold) or 3.05 us (three, ss_cold and ss_hot) of the search with its logic through d_cosim, beside four 0.25 to 0.27 us runs of the bands at 0.30 V | 7.1 at tt, 6.9 at ss_cold, 7.3 at ss_hot, 8.7 at ff_cold | every corner, commit 93a3b69 |
 
 The full run (`.ci/run` on a clean clone of commit efb710d, eight cores) took 19 min 28 s and
 125.4 CPU-minutes, under the 180 CPU-minutes that a two-core machine allows within CI's 120
 minutes (the aim is 120). Tune at the four corners and eight samples takes the largest part, and in
 it the 200 ns from EN to each band's first point and the 80 ns after each control step.
+The search bench, added after that run, takes 30.0 CPU-minutes at the four corners (table above,
+measured alone), so a full run should take about 155; it has not been measured in one.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `cells/` | one block a file (`vtoi`, `ringreg`, `ring`, `lshift`) and the top `hagvco` |
-| `benches/` | plain ngspice decks; `vco.inc` is the common bench around the top |
+| `benches/` | plain ngspice decks; `vco_core.inc` is the common bench around the top, `vco.inc` adds a static band code; `search_top.sv` wraps the band search for d_cosim |
 | `measure/` | the Python behind the command benches and the post-processing of the decks |
 | `layout/` | the KLayout scripts of the ring and the level shifter with their shared drawing steps (`canvas.py`), the kit-rule script, the finger merge of the ring's extraction, the layout plot |
 | `signoff/` | the configurations, the copy of the locked limits, `pending`, and the crossings' configuration |

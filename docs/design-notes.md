@@ -401,3 +401,10 @@ ring and level shifter), and the four bands at 0.30 V beside it. What it met:
   run) must equal the code that the logic printed; the logic's count must lie within 1.5 of the
   count that OUT's edges make over its last window (catches a prescaler that is not 16, or a bridge
   that drops edges); hold must stay high until done.
+- **Results** (`signoff sim signoff/hagvco.toml search --corner C --samples 0`, commit 93a3b69).
+  Final code 1, 0, 1, 3 at tt, ss_cold, ss_hot and ff_cold, each the band nearest 600 MHz at 0.30
+  V; the nearest band won by 12 MHz at tt (661.4 against 526.8 MHz, 61 and 73 MHz away), less than
+  a count (20 MHz at W = 32), so a corner whose target sits near the middle of two bands can end a
+  band off through the count's rounding alone. Band 0 entered from band 1 read 653.4 MHz at
+  ss_cold against 651.9 MHz from EN (0.2%; "Band 0 remembers how it started", above).
+  CPU-minutes 7.1, 6.9, 7.3 and 8.7 (user and system time of the command).

@@ -17,6 +17,10 @@ Runs named below:
   commit 0ac9d49, every corner. The ring then still carried its estimated wire loads (3 fF a stage
   node); the V-to-I converter did not change after it.
 - **layout runs**: `signoff run signoff/ring.toml` and `signoff/lshift.toml` at commit 1d78850.
+- **closed-loop runs**: `signoff sim signoff/hagvco.toml search --corner C --samples 0` at commit
+  93a3b69 for each of the four corners, one at a time: the band search of `rtl/` (merged from its
+  branch at 92db812) through d_cosim and Icarus on the whole VCO, extracted ring and level
+  shifter, W = 32, target count 30 (600 MHz), control 0.30 V; beside it the four bands at 0.30 V.
 - **crossings**: `make crossings` (each block's shortest bench at the four crossings of
   `signoff/crossings/crossings.toml`) at commit b0194e8, the ring with its estimated wire loads.
 
@@ -33,7 +37,7 @@ Runs named below:
 | D9 phase noise with the bias chain's FM term | full run, pnoise | -78.6 dBc/Hz at 800.4 MHz, an estimate: the ring's own noise through its impulse sensitivity -84.0, the FM term of ICTL, VBN, VBP and VRING noise -80.1 | shown; the stretch row (-90) is missed, by the control path as D9 foresaw |
 | D10 CI time | full run | 19 min 28 s and 125.4 CPU-minutes on eight cores (218.3 at 0468992, before the bench changes in the design notes); simulated time and CPU-minutes of each bench in the README | met: under the 180 CPU-minutes of a two-core machine; 5 over the 120 aimed at |
 | R1 start-up from the zero-current state | full run, row startup_zero and fault `tests/faults/no_startup.patch` | startup_zero 0.07 to 0.43%, against 2%; the fault makes startup_zero fail, and the faults check passed | fixed |
-| R2 closed-loop band search with the transistor VCO | none | | not yet: the band search is not built (`closed_loop_search` in `signoff/pending`) |
+| R2 closed-loop band search with the transistor VCO | closed-loop runs, row closed_loop_search | final code 1, 0, 1, 3 at tt, ss_cold, ss_hot, ff_cold, each the band nearest 600 MHz at 0.30 V (code_err 0 at every corner); the four bands at 0.30 V: 884.1 / 661.4 / 526.8 / 440.7 MHz at tt, 651.9 / 477.6 / 376.0 / 311.8 at ss_cold, 724.1 / 529.8 / 417.2 / 346.1 at ss_hot, 1088.5 / 834.2 / 674.5 / 569.7 at ff_cold; final count 33, 33, 36, 28 against a target of 30, each within 0.5 of the count that OUT's edges make over the last window; done at 2.075 us (two windows) at tt and ff_cold, 3.05 us (three) at ss_cold and ss_hot; 7.1, 6.9, 7.3, 8.7 CPU-minutes | fixed |
 | R3 settling figure hides a slow tail | full run, settle rows; `tests/test_benches.py::test_settle_slow_tail_is_not_averaged_away` | the figure is the largest single-period error from 200 ns after EN on; the settled ripple printed beside it is at most 0.03% | fixed |
 | A1 each corner's own ICTL | ring runs, `ring_tune` driven with 0.15 to 0.45 V over the corner's own R_V; full run, tune | ring alone (estimated wire loads): band 0 top 911 MHz at ss_cold and 973 at ss_hot, b 0.54 and 0.59 ns; whole VCO with the drawn ring: 831.4 and 892.2 MHz, b 0.62 and 0.68 ns; band 3's bottom at ff_cold 358.3 MHz (target 360) | shown; the 880 MHz target missed, the 800 MHz row met |
 | A2 CI time once a band reaches 800 MHz | full run; `signoff sim` of tune and power at commit efb710d | tune 5.8 CPU-minutes at ss_cold and 6.75 at tt; power 3.3 CPU-minutes (the slower bands' tops, two staircase points of one band, one confirming run); the whole run 125.4 CPU-minutes | shown |
