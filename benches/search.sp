@@ -9,7 +9,7 @@ vctl vctrl_src 0 0.30
 
 * REFERENCE, RESET AND START
 * Digital events: as 50 ps analog edges into bridges, their breakpoints met an OUT edge at ss_cold
-* and stopped the run; made inside the logic, they ran it ahead of ngspice's rejected steps.
+* and stopped the run.
 astim [clk_d rst_d start_d] stimulus
 .model stimulus d_source input_file="stimulus.txt"
 

@@ -20,7 +20,7 @@ from .spiceout import SimulationError, figures, read_table
 TARGET_MHZ = 600.0
 WINDOW = 32           # W, reference cycles a window
 SETTLE_CYCLES = 1     # a band change to its window: two cycles, 50 ns, at least 40 ns and 8 periods
-REF_PERIOD = 25e-9    # 40 MHz, rising at zero
+REF_PERIOD = 25e-9    # 40 MHz
 PRESCALE = 16
 CONTROL = 0.30
 BANDS = 4
@@ -43,7 +43,7 @@ def timeline():
     The search sees start on a rising reference edge and opens its first window SETTLE_CYCLES + 1
     cycles later, which must be EN_SETTLE after EN or more; reset and start change half a cycle
     before the edges that sample them, reset four cycles ahead since each domain holds it two
-    edges. The reference rises at every REF_PERIOD from zero, as benches/search_top.sv makes it.
+    edges. The reference rises at every REF_PERIOD, as stimulus() writes it.
     """
     seen = np.ceil((EN_AT + EN_SETTLE) / REF_PERIOD - (SETTLE_CYCLES + 1)) * REF_PERIOD
     stop = seen + (WINDOWS * (SETTLE_CYCLES + 1 + WINDOW + CLOSE_CYCLES) + 2) * REF_PERIOD
@@ -154,7 +154,7 @@ def compile_design(folder, root=Path(".")):
 def stimulus(release, start, stop):
     """d_source lines for (reference, reset, start): the reference rises at every REF_PERIOD from
     REF_PERIOD on and falls half a period before; reset is high at zero, low from RESET_AT to
-    release; start rises at start. Both must fall on a falling reference edge."""
+    release; start rises at start. Release and start must each fall on a falling reference edge."""
     half = REF_PERIOD / 2
     for name, at in (("release", release), ("start", start)):
         if abs(at / half - round(at / half)) > 1e-6 or round(at / half) % 2 == 0:

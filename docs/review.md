@@ -21,6 +21,7 @@ Runs named below:
   93a3b69 for each of the four corners, one at a time: the band search of `rtl/` (merged from its
   branch at 92db812) through d_cosim and Icarus on the whole VCO, extracted ring and level
   shifter, W = 32, target count 30 (600 MHz), control 0.30 V; beside it the four bands at 0.30 V.
+  tt again at be5b968, after a second merge of that branch (rtl/ unchanged): the same figures.
 - **crossings**: `make crossings` (each block's shortest bench at the four crossings of
   `signoff/crossings/crossings.toml`) at commit b0194e8, the ring with its estimated wire loads.
 
