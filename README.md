@@ -34,7 +34,7 @@ R·C and a resistor ratio, and a 2-bit band bank absorbs the spread of R·C.
 ## Results
 
 Every figure below is from the whole `signoff run signoff/hagvco.toml` inside `.ci/run` on a clean
-clone of commit efb710d (the full run). The ring and the level shifter are drawn, and every row
+clone of commit 55d9901 (the full run). The ring and the level shifter are drawn, and every row
 simulates them extracted (capacitance only, the ring's fingers merged as `layout/merge_fingers.py`
 says); vtoi, ringreg and the top's wires between blocks are the schematic with estimated wire
 loads. tt is 1.2 V and 27 C; ss_cold, ss_hot and ff_cold are the lock's corners. Mismatch is 8
@@ -48,7 +48,7 @@ samples at tt. Rows not met stand in `signoff/pending`.
 | coverage_high: highest frequency (MHz) | at least 800 | 1097 | 831.4 | 892.2 | 1355 | met |
 | overlap_01 / 12 / 23 (%) | at least 10 | 58.7 / 71.8 / 79.6 | 62.5 / 74.1 / 81.2 | 54.5 / 69.2 / 77.9 | 62.4 / 74.1 / 81.2 | met |
 | linearity_b0 / b1 / b2 / b3 (%) | at most 5 | 3.92 / 3.84 / 3.58 / 3.45 | 3.49 / 3.35 / 3.16 / 3.03 | 4.13 / 3.99 / 3.84 / 3.68 | 3.78 / 3.84 / 3.57 / 3.38 | met |
-| model: model against transistors (%) | at most 3 | 1.42 | 1.64 | 1.42 | 1.48 | met in `signoff sim` at b5cbf8a, not yet in a full run |
+| model: model against transistors, largest of the twenty points (%) | at most 3 | 1.42 | 1.64 | 1.42 | 1.48 | met |
 | mm_coverage_low / high (MHz), worst sample | 400 / 800 | 291.3 / 1075 | | | | met |
 | mm_overlap_01 / 12 / 23 (%), worst sample | at least 10 | 57.4 / 70.7 / 78.8 | | | | met |
 | mm_linearity_b1 / b2 (%), worst sample | at most 5 | 3.96 / 3.69 | | | | met |
@@ -60,10 +60,10 @@ samples at tt. Rows not met stand in `signoff/pending`.
 | power at 800 MHz, band 1 at 0.418 V (mW) | at most 2 | 1.868 | | | | met |
 | phase_noise at 1 MHz (dBc/Hz), stretch, estimate | at most -90 | -78.6 | | | | missed (ISF term -84.0, FM term -80.1) |
 | duty at the divider input (%), stretch | 47 to 53 | 48.2 | 47.4 | 47.2 | 49.0 | met |
-| logic_bench: failed checks of the band search's bench (see Band search) | 0 | 0 | | | | met (not in the full run) |
-| logic_reset: unknown outputs after reset | 0 | 0 | | | | met (not in the full run) |
-| logic_route: router DRC markers and antenna violations | 0 | 0 | | | | met (not in the full run) |
-| logic_setup / hold, slow and fast corners, 5% derate (ns) | at least 0 | 0.487 / 0.275 slow, 0.289 / 0.116 fast | | | | met (not in the full run) |
+| logic_bench: failed checks of the band search's bench (see Band search) | 0 | 0 | | | | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | | met |
+| logic_route: router DRC markers and antenna violations | 0 | 0 | | | | met |
+| logic_setup / hold, slow and fast corners, 5% derate (ns) | at least 0 | 0.487 / 0.275 slow, 0.289 / 0.116 fast | | | | met |
 
 The project's own rows, from the same run:
 
@@ -75,8 +75,11 @@ The project's own rows, from the same run:
 | level shifter alone at band 0's top (`signoff/lshift.toml`, settled swing %) | at least 90 | 99.99 | 99.96 | | 99.89 |
 | closed_loop_search: band search through d_cosim on the transistor VCO, W = 32, 600 MHz; final code against the band nearest 600 MHz at 0.30 V (codes) | 0 | 0 (code 1) | 0 (code 0) | 0 (code 1) | 0 (code 3) |
 
-closed_loop_search is not from the full run: it is from `signoff sim signoff/hagvco.toml search
---corner C --samples 0` at commit 93a3b69, one corner at a time (`docs/review.md`, R2).
+The whole configuration ends SIGNOFF PASS in the full run (every row met, the phase-noise stretch
+row missed and printed), with its five planted faults caught: `no_startup` and `divider_slip`
+(startup_zero), `vtoi_rv_width` (function_tt; it halves the model's G), `search_early_read` and
+`search_plain_sar` (logic_bench). The search bench's codes and frequencies are in
+`docs/review.md` (R2).
 
 Tuning table at tt (MHz, same run, extracted ring):
 
@@ -115,7 +118,8 @@ figures, copied by `make corners`; their first line names the run and its commit
 | ss_hot | 259.2 | 0.42 | 0.666 / 1.156 | 1.42, band 0 at 0.225 V |
 | ff_cold | 322.4 | 0.61 | 0.428 / 0.652 | 1.48, band 0 at 0.45 V |
 
-From `signoff sim signoff/hagvco.toml tune --corner C --samples 0` at b5cbf8a, one corner at a time.
+From the full run of 55d9901 (the same figures as `signoff sim signoff/hagvco.toml tune --corner C
+--samples 0` at b5cbf8a, one corner at a time).
 The planted fault `tests/faults/vtoi_rv_width.patch` draws R_V 1 um wide instead of 2 um: G halves
 (g_ua_per_v 162.9 against 322.4 at ff_cold) and function_tt reads 339.7 MHz at tt, outside 400 to
 800 MHz.
@@ -148,7 +152,10 @@ ranges (`signoff/crossings/crossings.toml`, results in `docs/review.md`). `make 
 model over 61 control points a band from each corner's model file of the last tune runs into
 `build/sweep/{corner}.csv`, and `make corners` copies those files into `model/corners/`; after a
 `signoff sim` of tune at one corner, which leaves only that corner's file, both take
-`MODEL_CORNERS=tt`.
+`MODEL_CORNERS=tt`. `make plots RUN="..."` writes the datasheet's PNGs into `docs/`: the tuning
+curves from the model's sweep with the last signoff run's tune points beside them
+(`measure/plot_tuning.py`), and the layouts of the ring, the level shifter and the routed band
+search (`layout/plot.py`, after `make flow`).
 
 ## Band search
 
@@ -253,10 +260,13 @@ the full run the eight cores are shared by up to thirty runs.
 | pnoise (tt only) | the power search, then one .noise run | 3.3 | tt |
 | search | 2.08 us (two windows, tt and ff_cold) or 3.05 us (three, ss_cold and ss_hot) of the search with its logic through d_cosim, beside four 0.25 to 0.27 us runs of the bands at 0.30 V | 7.1 at tt, 6.9 at ss_cold, 7.3 at ss_hot, 8.7 at ff_cold | every corner, commit 93a3b69 |
 
-The full run (`.ci/run` on a clean clone of commit efb710d, eight cores) took 19 min 28 s and
-125.4 CPU-minutes, under the 180 CPU-minutes that a two-core machine allows within CI's 120
-minutes (the aim is 120). Tune at the four corners and eight samples takes the largest part, and in
-it the 200 ns from EN to each band's first point and the 80 ns after each control step.
+The logic benches run once: logic_sim 0.16 CPU-minutes, logic_flow 4.1 (the stock flow on two
+cores). The full run (`.ci/run` on a clean clone of commit 55d9901, eight cores) took 29 min 42 s
+and 172.2 CPU-minutes, under the 180 CPU-minutes that a two-core machine allows within CI's 120
+minutes, with 8 to spare, and over the 120 aimed at (125.4 at efb710d, before the model, the
+search and the flow). Tune at the four corners and eight samples takes the largest part, and in it
+the 200 ns from EN to each band's first point and the 80 ns after each control step; then the
+closed-loop search, 30 CPU-minutes over the four corners.
 The band search's two command benches, added since, run once a run: logic_sim in 0.19 and
 logic_flow in 4.1 CPU-minutes (Band search, above), and its two faults rerun logic_sim, about
 4.7 CPU-minutes on top, not yet measured in a full run.

@@ -12,12 +12,14 @@ flip-flop. A band search in SystemVerilog (below) picks the band before the PLL 
 
 Every figure in this datasheet names its source:
 
-- **full run**: `.ci/run` on a clean clone of commit efb710d: `signoff run signoff/hagvco.toml`
-  at four corners and eight mismatch samples. The ring with its band bank and the level shifter
+- **full run**: `.ci/run` on a clean clone of commit 55d9901: `signoff run signoff/hagvco.toml`
+  at four corners and eight mismatch samples; it ends SIGNOFF PASS. The ring with its band bank and the level shifter
   are drawn and every row simulates them extracted (capacitance only); vtoi, ringreg and the wires
   between blocks are the schematic with estimated wire loads. Marked **(ext)** below.
 - **model**: the real-number model `model/hagvco_model.sv` with the figures that the tune bench
-  fitted at each corner. Marked **(model)**.
+  of the full run fitted at each corner. Marked **(model)**.
+- **logic**: the band search's Icarus benches around the model and its stock OpenROAD flow, in
+  the full run.
 
 ## Block diagram
 
@@ -90,6 +92,7 @@ All from the full run **(ext)**; "mm" is the worst of the eight mismatch samples
 | settled swing at OUT (% of VDD) | band 2, 0.30 V | 100.0 | 100.0 | 100.0 | 100.0 | | at least 90 |
 | frequency at 0.30 V, band 2 (MHz) | | 527.0 | | | | | 400 to 800 |
 | standby current, EN low (uA) | | 91 | 77 | 79 | 107 | | |
+| model against transistors, largest of the 20 points (%) | tune bench | 1.42 | 1.64 | 1.42 | 1.48 | | at most 3 |
 
 ## Tuning
 
@@ -145,7 +148,18 @@ from the file named by `+hagvco_params=FILE`; `model/corners/{corner}.txt` holds
 corner, written by the tune bench (a DC run of vtoi for G and I0, the ring alone loaded as in
 the top at two currents a band for C_b·V_eff,b and T0_b) and copied by `make corners`.
 
-MODEL_TABLE
+Figures fitted by the tune bench of the full run **(model)**, against its own transistor points:
+
+| corner | G (uA/V) | I0 (uA) | T0, band 0 / 3 (ns) | largest error (%), where |
+|---|---|---|---|---|
+| tt | 288.4 | 0.49 | 0.532 / 0.869 | 1.42, band 0 at 0.15 V |
+| ss_cold | 264.8 | 0.09 | 0.610 / 1.035 | 1.64, band 0 at 0.225 V |
+| ss_hot | 259.2 | 0.42 | 0.666 / 1.156 | 1.42, band 0 at 0.225 V |
+| ff_cold | 322.4 | 0.61 | 0.428 / 0.652 | 1.48, band 0 at 0.45 V |
+
+Use: `iverilog -g2012 model/hagvco_model.sv YOUR_BENCH.sv`, then `vvp -n a.out
++hagvco_params=model/corners/tt.txt`. The model has no noise and no settling: EN, the band code
+and VCTRL act on the next half period.
 
 `make sweep` runs the model over 61 control points a band at each corner; the datasheet's tuning
 curves come from there, with the transistors' points beside them:
@@ -163,7 +177,29 @@ measures band 2, then band 3 or 1, and ends on the nearer neighbour of the targe
 spending a third window on band 0 only when bands 2 and 1 both count at or below the target. W,
 the settling time before each window and the target count are pins (W = 256 in use).
 
-SEARCH_TABLE
+| figure (full run, **logic**) | value |
+|---|---|
+| self-checking bench: 69 targets at each corner's model figures (W = 256) and at tt with W = 32; failed checks | 0 |
+| reset test: unknown outputs after reset, 324 samples of 5 outputs | 0 |
+| routed on sg13g2_stdcell: router DRC markers and antenna violations | 0 |
+| setup / hold slack at the slow corner, 5% derate (ns) | 0.487 / 0.275 |
+| setup / hold slack at the fast corner, 5% derate (ns) | 0.289 / 0.116 |
+| cells | 15,431 um2 at 38% utilisation |
+
+On the transistor VCO **(ext)**, the search runs inside ngspice through d_cosim (Icarus), W =
+32, target count 30 (600 MHz), control 0.30 V:
+
+| corner | final code | band nearest 600 MHz at 0.30 V | bands 0 / 1 / 2 / 3 at 0.30 V (MHz) | done after (us) |
+|---|---|---|---|---|
+| tt | 1 | 1 | 884.1 / 661.4 / 526.8 / 440.7 | 2.08 |
+| ss_cold | 0 | 0 | 651.9 / 477.6 / 376.0 / 311.8 | 3.05 |
+| ss_hot | 1 | 1 | 724.1 / 529.8 / 417.2 / 346.1 | 3.05 |
+| ff_cold | 3 | 3 | 1088.5 / 834.2 / 674.5 / 569.7 | 2.08 |
+
+At W = 32 one count is 20 MHz, so where the target lies near the midpoint of two bands the code
+can end one band off by rounding alone; in use W = 256 (2.5 MHz a count).
+
+![band search layout](layout_band_search.png)
 
 ## Layout
 
@@ -181,4 +217,11 @@ regulator are not drawn.
 
 Every item of `signoff/pending`, in plain words:
 
-PENDING
+- **Quadrature ring.** The differential ring with quadrature outputs, which the specification
+  places after this IP, is not built.
+
+Not pending rows but figures to know: the phase-noise estimate misses its stretch target of -90
+dBc/Hz by 11 dB; the plan's targets for the fixed part of the period (0.45 ns), for band 0's top
+at the slow corners (880 MHz), for linearity (4%) and for standby current (80 uA) are missed,
+while the specification's rows that they guard are met; band 0's unswitched capacitors float
+and keep the charge of the start: band 0 read 0.6 to 0.8% faster at ss_cold when the ring was started from a held node with EN high than from EN (design notes).
