@@ -4,9 +4,5 @@ module band_reset_sync (
     input  logic rst_n,
     output logic rst_sync_n
 );
-  logic meta;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) {rst_sync_n, meta} <= 2'b00;
-    else        {rst_sync_n, meta} <= {meta, 1'b1};
+  band_sync release_sync (.clk(clk), .rst_n(rst_n), .d(1'b1), .q(rst_sync_n));
 endmodule
