@@ -12,7 +12,7 @@ flip-flop. A band search in SystemVerilog (below) picks the band before the PLL 
 
 Every figure in this datasheet names its source:
 
-- **full run**: `.ci/run` on a clean clone of commit 55d9901: `signoff run signoff/hagvco.toml`
+- **full run**: `.ci/run` on a clean clone of commit 53aef0a: `signoff run signoff/hagvco.toml`
   at four corners and eight mismatch samples; it ends SIGNOFF PASS. The ring with its band bank and the level shifter
   are drawn and every row simulates them extracted (capacitance only); vtoi, ringreg and the wires
   between blocks are the schematic with estimated wire loads. Marked **(ext)** below.
@@ -182,9 +182,9 @@ the settling time before each window and the target count are pins (W = 256 in u
 | self-checking bench: 69 targets at each corner's model figures (W = 256) and at tt with W = 32; failed checks | 0 |
 | reset test: unknown outputs after reset, 324 samples of 5 outputs | 0 |
 | routed on sg13g2_stdcell: router DRC markers and antenna violations | 0 |
-| setup / hold slack at the slow corner, 5% derate (ns) | 0.487 / 0.275 |
-| setup / hold slack at the fast corner, 5% derate (ns) | 0.289 / 0.116 |
-| cells | 15,431 um2 at 38% utilisation |
+| setup / hold slack at the slow corner, 5% derate (ns) | 0.491 / 0.259 |
+| setup / hold slack at the fast corner, 5% derate (ns) | 0.290 / 0.104 |
+| cells | 15,461 um2 at 35% utilisation |
 
 On the transistor VCO **(ext)**, the search runs inside ngspice through d_cosim (Icarus), W =
 32, target count 30 (600 MHz), control 0.30 V:
@@ -219,9 +219,11 @@ Every item of `signoff/pending`, in plain words:
 
 - **Quadrature ring.** The differential ring with quadrature outputs, which the specification
   places after this IP, is not built.
+- **Phase noise, stretch.** The estimate, -78.6 dBc/Hz at 1 MHz from 800 MHz, misses the
+  stretch target of -90 dBc/Hz; the control path's FM noise (-80.1) and the ring's own noise
+  (-84.0) both miss it. A stretch row gates nothing.
 
-Not pending rows but figures to know: the phase-noise estimate misses its stretch target of -90
-dBc/Hz by 11 dB; the plan's targets for the fixed part of the period (0.45 ns), for band 0's top
+Not pending rows but figures to know: the plan's targets for the fixed part of the period (0.45 ns), for band 0's top
 at the slow corners (880 MHz), for linearity (4%) and for standby current (80 uA) are missed,
 while the specification's rows that they guard are met; band 0's unswitched capacitors float
 and keep the charge of the start: band 0 read 0.6 to 0.8% faster at ss_cold when the ring was started from a held node with EN high than from EN (design notes).

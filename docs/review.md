@@ -10,7 +10,7 @@ Runs named below:
 - **full run**: `.ci/run` on a clean clone of commit efb710d with an empty HOME (`make check`:
   the tests, the kit-rule script on both GDS, then `signoff run` on `signoff/hagvco.toml`,
   `signoff/lshift.toml` and `signoff/ring.toml`). All four corners, 8 mismatch samples at tt.
-- **last full run**: the same on commit 55d9901, with the model, the band search, its flow and
+- **last full run**: the same on commit 53aef0a, with the model, the band search, its flow and
   the closed-loop search; every figure of the full run above came out the same, and it adds the
   model row (1.42 to 1.64%), the logic rows and closed_loop_search (code_err 0 at every corner).
 - **regulator runs**: `signoff sim signoff/hagvco.toml BENCH --corner C --samples 0` at commit
@@ -39,7 +39,7 @@ Runs named below:
 | D7 supply budget | full run, supply rows | as D6: ICTL takes the largest share, 0.18 to 0.24% against its 0.4% budget | shown with D6 |
 | D8 model's characterisation loaded as the top | full run, tune | the ring is characterised at two currents a band with the level shifter, the divider's clock pin and the top's RO wire on RO (t0, C_eff, V_eff printed at every corner); `signoff sim ... tune` at b5cbf8a, each corner: the model against the twenty transistor points at most 1.42 (tt), 1.64 (ss_cold), 1.42 (ss_hot), 1.48% (ff_cold) | shown in `signoff sim` runs; not yet in a full run |
 | D9 phase noise with the bias chain's FM term | full run, pnoise | -78.6 dBc/Hz at 800.4 MHz, an estimate: the ring's own noise through its impulse sensitivity -84.0, the FM term of ICTL, VBN, VBP and VRING noise -80.1 | shown; the stretch row (-90) is missed, by the control path as D9 foresaw |
-| D10 CI time | full run; last full run | 19 min 28 s and 125.4 CPU-minutes on eight cores at efb710d (218.3 at 0468992, before the bench changes in the design notes); with the model, the band search, its flow and the closed-loop search, 29 min 42 s and 172.2 CPU-minutes at 55d9901; simulated time and CPU-minutes of each bench in the README | met: under the 180 CPU-minutes of a two-core machine, by 8; over the 120 aimed at |
+| D10 CI time | full run; last full run | 19 min 28 s and 125.4 CPU-minutes on eight cores at efb710d (218.3 at 0468992, before the bench changes in the design notes); with the model, the band search, its flow and the closed-loop search, 25 min 22 s and 158.4 CPU-minutes at 53aef0a (172.2 at 55d9901 with the same benches: two runs of the same work 14 CPU-minutes apart); simulated time and CPU-minutes of each bench in the README | met: under the 180 CPU-minutes of a two-core machine; over the 120 aimed at |
 | R1 start-up from the zero-current state | full run, row startup_zero and fault `tests/faults/no_startup.patch` | startup_zero 0.07 to 0.43%, against 2%; the fault makes startup_zero fail, and the faults check passed | fixed |
 | R2 closed-loop band search with the transistor VCO | closed-loop runs, row closed_loop_search | final code 1, 0, 1, 3 at tt, ss_cold, ss_hot, ff_cold, each the band nearest 600 MHz at 0.30 V (code_err 0 at every corner); the four bands at 0.30 V: 884.1 / 661.4 / 526.8 / 440.7 MHz at tt, 651.9 / 477.6 / 376.0 / 311.8 at ss_cold, 724.1 / 529.8 / 417.2 / 346.1 at ss_hot, 1088.5 / 834.2 / 674.5 / 569.7 at ff_cold; final count 33, 33, 36, 28 against a target of 30, each within 0.5 of the count that OUT's edges make over the last window; done at 2.075 us (two windows) at tt and ff_cold, 3.05 us (three) at ss_cold and ss_hot; 7.1, 6.9, 7.3, 8.7 CPU-minutes | fixed |
 | R3 settling figure hides a slow tail | full run, settle rows; `tests/test_benches.py::test_settle_slow_tail_is_not_averaged_away` | the figure is the largest single-period error from 200 ns after EN on; the settled ripple printed beside it is at most 0.03% | fixed |
