@@ -13,8 +13,9 @@ $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
-# whole VCO at typical, no mismatch: function, then the tuning table (MHz)
-typical: $(PYTHON)
+# whole VCO at typical, no mismatch: function, then the tuning table (MHz); every row simulates the
+# drawn ring and level shifter, so their layouts and the ring's extraction come first
+typical: $(PYTHON) layout
 	signoff sim $(CONFIG) func --corner tt --samples 0
 	signoff sim $(CONFIG) tune --corner tt --samples 0 || echo "tune: rows missed at tt, listed in signoff/pending"
 	@echo "tuning table at tt, MHz:"
@@ -75,11 +76,11 @@ corners: $(PYTHON)
 RUN ?= the last signoff run
 plots: $(PYTHON) sweep layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-	$(PYTHON) -m measure.plot_tuning build/signoff/hagvco/spec/tune build/sweep docs/tuning_curves.png "$(RUN)"
+	$(PYTHON) -m measure.plot_tuning build/signoff/hagvco/spec/tune build/sweep doc/tuning_curves.png "$(RUN)"
 	for block in $(BLOCKS); do KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py \
-	  -rd gds=build/layout/$$block.gds -rd png=docs/layout_$$block.png || exit 1; done
+	  -rd gds=build/layout/$$block.gds -rd png=doc/layout_$$block.png || exit 1; done
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py \
-	  -rd gds=build/flow/results/ihp-sg13g2/band_search/base/6_final.gds -rd png=docs/layout_band_search.png
+	  -rd gds=build/flow/results/ihp-sg13g2/band_search/base/6_final.gds -rd png=doc/layout_band_search.png
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs

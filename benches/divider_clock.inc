@@ -4,7 +4,7 @@
 * second clock inverter (XN3/XP3, again sg13g2_inv_1) and the gates of the cell's four pass devices
 * on it, and clkpos the gates of the other four. The flip-flop's storage, whose 24 transistors load
 * no node that OUT drives, is left out: ngspice then runs the whole VCO 1.2 times faster, and the
-* frequency moves by at most 0.02% (docs/design-notes.md, Benches).
+* frequency moves by at most 0.02% (doc/design-notes.md, Benches).
 .subckt divider_clock clk vdd vss
 xclk1 clkneg clk vdd vss sg13g2_inv_1
 xclk2 clkpos clkneg vdd vss sg13g2_inv_1

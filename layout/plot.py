@@ -1,4 +1,4 @@
-# Writes the layout plots of the docs (docs/layout_ring.png, layout_lshift.png, layout_band_search.png)
+# Writes the layout plots of the docs (doc/layout_ring.png, layout_lshift.png, layout_band_search.png)
 # by `make plots`.
 # Run as: klayout -zz -r layout/plot.py -rd gds=IN.gds -rd png=OUT.png
 import os

@@ -1,4 +1,4 @@
-"""Writes docs/tuning_curves.png: the model's tuning curves at the four corners (lines, from the
+"""Writes doc/tuning_curves.png: the model's tuning curves at the four corners (lines, from the
 sweep CSVs of `make sweep`) and the transistors' twenty points of the same run's tune bench
 (markers, from each corner's tune log). Run by `make plots`; the image says that this script made
 it and from which run."""

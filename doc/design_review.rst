@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before and during the first circuit, each time by working concrete
 cases through the specification and the plan, without simulation. Each case that held is listed
-below with its fix and the run that covers it. Figures for each run are in ``docs/review.md``.
+below with its fix and the run that covers it. Figures for each run are in ``doc/review.md``.
 
 First round
 -----------

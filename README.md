@@ -79,7 +79,7 @@ The whole configuration ends SIGNOFF PASS in the full run (every row met, the ph
 row missed and printed), with its five planted faults caught: `no_startup` and `divider_slip`
 (startup_zero), `vtoi_rv_width` (function_tt; it halves the model's G), `search_early_read` and
 `search_plain_sar` (logic_bench). The search bench's codes and frequencies are in
-`docs/review.md` (R2).
+`doc/review.md` (R2).
 
 Tuning table at tt (MHz, same run, extracted ring):
 
@@ -93,7 +93,7 @@ band     0.150 V    0.225 V    0.300 V    0.375 V    0.450 V
 
 The fixed part of the period (the fit 1/f = a/I + b over each band's five points) is 0.54 ns in
 band 0 at tt, 0.62 ns at ss_cold and 0.68 ns at ss_hot, over the plan's 0.45 ns target; the ring's
-own delay on the 1.0 V rail sets it (`docs/design-notes.md`, ring attempts). Over the supply range
+own delay on the 1.0 V rail sets it (`doc/design-notes.md`, ring attempts). Over the supply range
 the rail moves 0.34 to 0.92 mV and the control current 0.18 to 0.24%, most of each supply row.
 Standby current with EN low is 91 uA at tt (77 to 107 uA over the corners). The drawn ring is
 13,831 um2 and the level shifter 503 um2.
@@ -148,11 +148,11 @@ While designing, one bench at one corner is run as
 `reg_dc`, `ring_tune` and the others at the end of `signoff/hagvco.toml`) are run this way; no row
 reads them. Outside CI, `make slowramp` runs the regulator alone on a 20 us supply ramp at every
 corner, and `make crossings` each block's shortest bench at the crossings of the specification's
-ranges (`signoff/crossings/crossings.toml`, results in `docs/review.md`). `make sweep` runs the
+ranges (`signoff/crossings/crossings.toml`, results in `doc/review.md`). `make sweep` runs the
 model over 61 control points a band from each corner's model file of the last tune runs into
 `build/sweep/{corner}.csv`, and `make corners` copies those files into `model/corners/`; after a
 `signoff sim` of tune at one corner, which leaves only that corner's file, both take
-`MODEL_CORNERS=tt`. `make plots RUN="..."` writes the datasheet's PNGs into `docs/`: the tuning
+`MODEL_CORNERS=tt`. `make plots RUN="..."` writes the datasheet's PNGs into `doc/`: the tuning
 curves from the model's sweep with the last signoff run's tune points beside them
 (`measure/plot_tuning.py`), and the layouts of the ring, the level shifter and the routed band
 search (`layout/plot.py`, after `make flow`).
@@ -223,7 +223,7 @@ at the slow corner, 0.290 and 0.104 ns at the fast corner, with a 5% derate; 15,
 at 35% utilisation. At commit 5049793 it took 4.1 CPU-minutes and 2 min 55 s (`/usr/bin/time signoff sim signoff/hagvco.toml
 logic_flow --corner tt --samples 0`).
 
-![band search layout](docs/layout_band_search.png)
+![band search layout](doc/layout_band_search.png)
 
 ## Layout
 
@@ -235,7 +235,7 @@ caught by LVS, and a substrate-tie row left out, caught by the rule script). `ma
 `layout/rules.py`, the project's own check of LU.b and of the spacing beside wide Metal1 to
 TopMetal2 lines, on both GDS.
 
-![ring layout](docs/layout_ring.png)
+![ring layout](doc/layout_ring.png)
 
 ## Simulation time
 
@@ -281,4 +281,4 @@ search, about 30 CPU-minutes over the four corners.
 | `layout/` | the KLayout scripts of the ring and the level shifter with their shared drawing steps (`canvas.py`), the kit-rule script, the finger merge of the ring's extraction, the layout plot |
 | `signoff/` | the configurations, the copy of the locked limits, `pending`, and the crossings' configuration |
 | `tests/` | pytest, self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `docs/` | design notes, the design review and its status, layout plots |
+| `doc/` | design notes, the design review and its status, layout plots |

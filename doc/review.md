@@ -1,7 +1,7 @@
 # Review status
 
 The status of each finding of the design review (D1 to D10, the second round R1 to R3, and A1 to A8
-for the raised rail; the cases and fixes are tabled in `docs/design_review.rst`): the run that shows
+for the raised rail; the cases and fixes are tabled in `doc/design_review.rst`): the run that shows
 it, its figure, or "not yet" and why. The ring and the level shifter are drawn; every row of the
 full run simulates them extracted (capacitance only). Block runs use the schematic.
 
