@@ -165,13 +165,13 @@ prescaler (divide by 16), and a counter in the prescaled domain counts its edges
 of W cycles of the 40 MHz reference, so a band counts f·W/(16·40 MHz). The window crosses into
 the prescaled domain through a two-flop synchroniser, the counter's view of it comes back through
 another, and the count is read only once that synchronised done has fallen. Before each window
-the band switches and the control settle for `settle_cycles` reference cycles.
+the band switches and the control settle for `settle_cycles` + 1 reference cycles.
 
 The search measures band 2, keeps B1 when the count is above the target (too fast, so a slower
 band), then measures band 3 or 1. It keeps both counts and ends on the nearer neighbour of the
 crossing. Only when bands 2 and 1 both count at or below the target does it spend a third
 window on band 0. A target above band 0's count ends on band 0 and one below band 3's on band 3,
-the nearest bands. A stopped VCO reads zero counts and ends on band 0. One search takes two
+the nearest bands. A stopped VCO reads zero counts and ends on band 0, or on band 1 when the target is 0, since a tie goes to the slower band. One search takes two
 windows, or three, each with its settling.
 
 | port | direction | meaning |
@@ -179,9 +179,9 @@ windows, or three, each with its settling.
 | `ref_clk` | in | 40 MHz reference |
 | `rst_n` | in | reset, asynchronous assert, released per domain through a synchroniser |
 | `start` | in | a rising edge, synchronous to `ref_clk`, starts a search |
-| `vco_clk` | in | OUT of the VCO, up to 2 GHz |
+| `vco_clk` | in | OUT of the VCO, up to 1355 MHz (band 0's top at ff_cold) |
 | `window_cycles[9:0]` | in | W; 256 in use, 32 in the closed-loop ngspice run; 0 reads 1024 |
-| `settle_cycles[7:0]` | in | reference cycles from a band change to its window |
+| `settle_cycles[7:0]` | in | a band change waits `settle_cycles` + 1 reference cycles before its window |
 | `target[15:0]` | in | count of the wanted frequency, f·W/(16·40 MHz) |
 | `b1`, `b0` | out | band code; 0 after reset |
 | `hold` | out | high from start to the end of the search |
@@ -217,7 +217,8 @@ entries of the configuration; on a patched copy of 60ad934 (`patch -p1`, then
 `flow/run.sh` (the `logic_flow` bench) runs the stock flow with `flow/config.mk` and
 `flow/band_search.sdc` on two cores, then reads the routed design once for each corner with that
 corner's Liberty alone (`flow/report.tcl`). The first prescaler flop is timed at 2 GHz at the
-fast corner and at 1 GHz at the slow one, where the VCO stays under 892 MHz. In the full run of
+fast corner, where OUT's measured top is 1355 MHz, so the constraint keeps about 50% margin, and at
+1 GHz at the slow one, where the VCO stays under 892 MHz. In the full run of
 53aef0a: no router DRC marker and no antenna violation; setup and hold slack 0.491 and 0.259 ns
 at the slow corner, 0.290 and 0.104 ns at the fast corner, with a 5% derate; 15,461 um2 of cells
 at 35% utilisation. At commit 5049793 it took 4.1 CPU-minutes and 2 min 55 s (`/usr/bin/time signoff sim signoff/hagvco.toml
