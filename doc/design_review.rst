@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first circuit, each time by working concrete
-cases through the specification and the plan, without simulation. Each case that held is listed
-below with its fix and the run that covers it. Figures for each run are in ``doc/review.md``.
+cases through the specification and the plan, without simulation. The first release was then
+reviewed on its cells, benches and waveforms, and the plan of the quadrature variant by reading.
+Each case that held is listed below with its fix and the run that covers it. Figures for each run are in ``doc/review.md``.
 
 First round
 -----------
@@ -178,3 +179,123 @@ before the blocks were re-sized, with the first circuit's cells and figures at h
        The level shifter's and the ring's own benches keep the whole flip-flop.
      - ``tune`` at tt and ss_cold, ``func``, ``supply``, ``settle`` before and after (design notes,
        Benches)
+
+Review of the first release
+---------------------------
+
+The whole VCO met every locked row at four corners and eight samples. Its cells, benches, layout,
+logic and waveforms were then read case by case, and the ring's impulse sensitivity was measured
+once by charge injection. Figures for each run are in ``doc/review.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - An off band capacitor's lower plate floats. At tt (band 2, B0 off) the U plates swing from
+       -0.19 to +0.60 V around 0.205 V, so the switch's drain junction conducts on each swing,
+       band 0 at ss_cold reads 0.6 to 0.8% apart between two starts, and a band change drifts
+       for a leakage time constant.
+     - high
+     - Each lower plate is held by a high-value path, gated off while its band is on, at a level
+       that keeps the switch's junction reversed.
+     - ``plates`` bench (two starts at ss_cold, band changes while running); DRC, LVS and every
+       row on the new extraction
+   * - P2
+     - The waveform-derived ISF halves dphi/dq at the edges (normalised by half the swing against
+       q_max from the whole swing) and a floor sets it in the flat parts; the two errors offset
+       at tt, so the phase-noise figure passes for the wrong reason.
+     - medium
+     - The ISF is measured by charge injection in the running VCO.
+     - ``pnoise``; its tests in ``tests/test_pnoise.py``
+   * - P3
+     - ``make`` in a fresh clone stops before its first simulation: the extraction it simulates
+       was never built.
+     - high
+     - The typical target builds both layouts and the ring's extraction first.
+     - ``tests/test_make.py`` on a fresh copy of the tracked files; ``make`` in a fresh clone
+   * - P4
+     - At W = 32 the closed-loop search's target sits 0.59 of a count from the midpoint of two
+       bands at tt; a model bench with random start phases ended one band off in 172 of 400
+       searches.
+     - medium
+     - A target that the search can resolve at every corner.
+     - open, not mended yet
+   * - P5
+     - The model switches band and control at once, so a search that ignores its settling time
+       passes the logic bench.
+     - medium
+     - The model settles with the transistors' time constants.
+     - open, not mended yet
+   * - P6
+     - The documents say C is the MIM, but MIM is 0 to 47% of each node's capacitance, V_eff is
+       0.38 to 0.82 V and not the rail, T0 is 58% of band 0's top period, and the PMOS starvers
+       keep about 95 mV at mid-rise against a saturation voltage near 150 mV.
+     - medium
+     - The documents state the law with its measured terms; the tune bench prints the MIM share
+       and the starver's margin at mid-edge.
+     - ``tune`` at every corner; README and datasheet
+   * - P7
+     - Checks lag the design: ``make crossings`` ran a ring without wiring, the ring's own rows
+       sat about a schematic figure that no longer existed, and the rule script's tests broke 3
+       of its 11 wide-line rules.
+     - medium
+     - Crossings on the extracted ring; the ring's rows about today's schematic in bands 0 and 3;
+       a breaking case for every rule.
+     - ``make crossings``; ``signoff/ring.toml``; ``tests/test_rules.py``
+   * - P8
+     - CI at 158 to 182 CPU-minutes against 180, and OUT loaded by one clock pin where it drives
+       two and a wire in use; duty 0.19 point inside its stretch limit at ss_hot.
+     - medium
+     - Budgets per configuration; OUT loaded as in use.
+     - open, not mended yet
+
+Third round: the quadrature variant
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - In common mode the four-stage differential ring is four inverters, so with the latch
+       weaker than the main inverter a start with every stage's sides equal stays latched.
+     - high
+     - EN low holds stage 1's sides apart.
+     - open: the variant is not built yet (``signoff/pending``)
+   * - Q2
+     - The latch opposes each edge, so the quadrature ring draws 2.4 to 3.2 times the
+       single-ended ring's current at equal C and frequency.
+     - high
+     - The ring is characterised alone at ss_cold first; power row 4.5 mW; regulator sized at
+       1.08 V.
+     - open: the variant is not built yet
+   * - Q3
+     - At the single-ended VCO's costs the variant's rows need about 61 CPU-minutes.
+     - medium
+     - Three corners, each row at the corners that set it, 50 CPU-minutes.
+     - open: the variant is not built yet
+   * - Q4
+     - The schematic's stages are identical slices, so the corner quadrature error is near zero
+       whatever the design.
+     - medium
+     - Mismatch of the level shifters' inputs in the mismatch row; the documents say what the
+       corner figure can see.
+     - open: the variant is not built yet
+   * - Q5
+     - A reference run without the injection pulses' breakpoints takes other time steps, an
+       error of one sign at every phase that feeds Gamma_dc.
+     - medium
+     - A zero-amplitude pulse train as the reference, and the half difference of +dq and -dq
+       runs.
+     - ``pnoise`` (linearity and floor figures)
