@@ -8,11 +8,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "layout" / "rules.py"
 
-pytestmark = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on the PATH")
-
 # LAYERS
 ACTIV, CONT, PSD, NWELL = (1, 0), (6, 0), (14, 0), (31, 0)
-METAL1, METAL3, TOPMETAL2 = (8, 0), (30, 0), (134, 0)
+METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
+TOPMETAL2 = (134, 0)
 
 
 def record(kind, datatype, payload=b""):
@@ -55,7 +54,10 @@ def write_gds(path, boxes):
 
 
 def run_rules(path):
-    result = subprocess.run(["klayout", "-b", "-r", str(RULES), "-rd", "gds=%s" % path],
+    # a rule script that cannot run fails the test, never skips it
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on the PATH: the kit-rule script cannot run"
+    result = subprocess.run([klayout, "-b", "-r", str(RULES), "-rd", "gds=%s" % path],
                             capture_output=True, text=True, timeout=120)
     counts = {}
     for line in result.stdout.splitlines():
@@ -103,51 +105,56 @@ def test_latchup_nplus_in_well_ignored(tmp_path):
 
 
 # WIDE-LINE SPACING
-def test_metal1_wide_line_spaced_passes(tmp_path):
-    boxes = [box(METAL1, 0, 0, 0.5, 5), box(METAL1, 0.72, 0, 0.92, 5)]
-    code, counts, out = run_rules(write_gds(tmp_path / "m1ok.gds", boxes))
-    assert code == 0, out
-    assert counts["M1.e"] == 0
+# Each rule on its own layer, on the kit's 5 nm grid: (rule, layer, width above, run above, least
+# space), um, from the kit's rule deck. A breaking case exceeds the width and the run by one grid
+# step and falls one step short of the space; its legal twin holds three copies, each with one of
+# the three exactly at the rule's limit, so a rule that checks the wrong width, run or space by a
+# grid step, or the wrong layer, fails here.
+WIDE_CASES = [
+    ("M1.e", METAL1, 0.3, 1.0, 0.22), ("M1.f", METAL1, 10.0, 10.0, 0.6),
+    ("M2.e", METAL2, 0.39, 1.0, 0.24), ("M2.f", METAL2, 10.0, 10.0, 0.6),
+    ("M3.e", METAL3, 0.39, 1.0, 0.24), ("M3.f", METAL3, 10.0, 10.0, 0.6),
+    ("M4.e", METAL4, 0.39, 1.0, 0.24), ("M4.f", METAL4, 10.0, 10.0, 0.6),
+    ("M5.e", METAL5, 0.39, 1.0, 0.24), ("M5.f", METAL5, 10.0, 10.0, 0.6),
+    ("TM2.bR", TOPMETAL2, 5.0, 50.0, 5.0),
+]
+RULE_NAMES = ["LU.b"] + [case[0] for case in WIDE_CASES]
+GRID = 0.005
 
 
-def test_metal1_wide_line_too_close_fails(tmp_path):
-    boxes = [box(METAL1, 0, 0, 0.5, 5), box(METAL1, 0.7, 0, 0.9, 5)]
-    code, counts, out = run_rules(write_gds(tmp_path / "m1bad.gds", boxes))
+def wide_pair(layer, width, run, space, x=0.0):
+    """A wide line and a narrow neighbour beside it over `run`, the pair's left edge at x."""
+    narrow = max(0.3, width / 4)
+    length = run + 4 * max(1.0, width)
+    return [box(layer, x, 0, x + width, length),
+            box(layer, x + width + space, 2 * max(1.0, width), x + width + space + narrow,
+                2 * max(1.0, width) + run)]
+
+
+def reported(counts):
+    assert set(counts) == set(RULE_NAMES), counts
+    return {rule for rule, count in counts.items() if count}
+
+
+@pytest.mark.parametrize("rule, layer, width, run, space", WIDE_CASES, ids=[c[0] for c in WIDE_CASES])
+def test_wide_line_one_step_over_fails(tmp_path, rule, layer, width, run, space):
+    boxes = wide_pair(layer, width + GRID, run + GRID, space - GRID)
+    code, counts, out = run_rules(write_gds(tmp_path / "bad.gds", boxes))
     assert code == 1, out
-    assert counts["M1.e"] == 1
+    assert reported(counts) == {rule}, out
+    assert counts[rule] == 1, out
 
 
-def test_metal1_short_run_passes(tmp_path):
-    boxes = [box(METAL1, 0, 0, 0.5, 5), box(METAL1, 0.7, 0, 0.9, 0.9)]
-    code, counts, out = run_rules(write_gds(tmp_path / "m1short.gds", boxes))
+@pytest.mark.parametrize("rule, layer, width, run, space", WIDE_CASES, ids=[c[0] for c in WIDE_CASES])
+def test_wide_line_at_each_limit_passes(tmp_path, rule, layer, width, run, space):
+    # three pairs far apart: width, run and space each exactly at the limit, the other two over it
+    pitch = 4 * width + 4 * space + 20
+    boxes = (wide_pair(layer, width, run + GRID, space - GRID, 0)
+             + wide_pair(layer, width + GRID, run, space - GRID, pitch)
+             + wide_pair(layer, width + GRID, run + GRID, space, 2 * pitch))
+    code, counts, out = run_rules(write_gds(tmp_path / "ok.gds", boxes))
     assert code == 0, out
-
-
-def test_metal3_very_wide_line_passes(tmp_path):
-    boxes = [box(METAL3, 0, 0, 12, 20), box(METAL3, 12.6, 0, 12.9, 20)]
-    code, counts, out = run_rules(write_gds(tmp_path / "m3ok.gds", boxes))
-    assert code == 0, out
-
-
-def test_metal3_very_wide_line_too_close_fails(tmp_path):
-    boxes = [box(METAL3, 0, 0, 12, 20), box(METAL3, 12.5, 0, 12.8, 20)]
-    code, counts, out = run_rules(write_gds(tmp_path / "m3bad.gds", boxes))
-    assert code == 1, out
-    assert counts["M3.f"] == 1
-    assert counts["M3.e"] == 0
-
-
-def test_topmetal2_wide_line_passes(tmp_path):
-    boxes = [box(TOPMETAL2, 0, 0, 6, 60), box(TOPMETAL2, 11, 0, 13, 60)]
-    code, counts, out = run_rules(write_gds(tmp_path / "tm2ok.gds", boxes))
-    assert code == 0, out
-
-
-def test_topmetal2_wide_line_too_close_fails(tmp_path):
-    boxes = [box(TOPMETAL2, 0, 0, 6, 60), box(TOPMETAL2, 10, 0, 12, 60)]
-    code, counts, out = run_rules(write_gds(tmp_path / "tm2bad.gds", boxes))
-    assert code == 1, out
-    assert counts["TM2.bR"] == 1
+    assert reported(counts) == set(), out
 
 
 # FILES
