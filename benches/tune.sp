@@ -1,6 +1,8 @@
 * Tune deck body. The tune command puts the header and the cells ahead of it, and after it the band's
 * parameters (vsup b0 b1 ten tstop) and the control staircase on vctrl_src.
 * The voltage on R_V stands for the starving current in the fit of the period's fixed part.
+* At a corner, the runs of band 0 and band 3 also save stage 3's node, its PMOS starver's drain,
+* the rail and that starver's vdss, and write them to starver.txt (measure/tune.py, with_probes).
 .include benches/vco.inc
 
 .tran 20p {tstop}

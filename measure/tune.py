@@ -3,11 +3,13 @@
 Prints each frequency, the coverage and overlap figures, each band's linearity, and each band's
 fixed part of the period from the fit 1/f = a/I + b. At a corner it also characterises vtoi and the
 ring alone, writes the real-number model's file from them, and prints the model's error against
-the twenty points.
+the twenty points, each band's MIM share of its node capacitance, and the PMOS starver's margin
+at mid-edge.
 """
 
 import os
 import re
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -201,6 +203,211 @@ def table(bands, measured=None):
     return "\n".join(rows) + "\n"
 
 
+# THE LAW'S MEASURED TERMS
+# The ring as the bench simulates it (the extraction, or the schematic), read from the cells' netlist.
+Device = namedtuple("Device", "name nodes model params")
+RING_CELL = "ring"
+DUT = "xdut"                  # the top's instance in benches/vco.inc
+
+
+def subcircuit(text, name):
+    """Ports and instances of subcircuit `name` in a netlist, in lower case, continuations joined.
+
+    Each instance is a Device: its name, its nodes, its model (the last word before the
+    parameters) and its parameters as strings.
+    """
+    joined = []
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    ports, devices = None, []
+    for line in joined:
+        words = line.lower().split()
+        if ports is None:
+            if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+                ports = [word for word in words[2:] if "=" not in word]
+            continue
+        if words[0] == ".ends":
+            return ports, devices
+        if words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            if len(positional) < 2:
+                raise SimulationError(f"{name}: cannot read instance '{line[:60]}'")
+            devices.append(Device(words[0], positional[:-1], positional[-1], params))
+    raise SimulationError(f"no subcircuit {name} in the netlist" if ports is None else f"{name} has no .ends")
+
+
+def is_mos(device, kind):
+    return kind in device.model and len(device.nodes) == 4
+
+
+def channel(device):
+    """Drain and source of a MOS, in either order."""
+    return {device.nodes[0], device.nodes[2]}
+
+
+# MIM SHARE
+# The capacitance that B0 and B1 switch onto each stage node: every cap_cmim whose lower plate a
+# MOS gated by the band bit meets, at the corner's cap setting from a small .ac run of the kit's
+# cap_cmim at the sizes found, over the band's characterised C_eff (the characterisation's runs).
+MIM_MODEL = "cap_cmim"
+MIM_FREQ = 1e6
+
+
+def band_mims(ports, devices, bits=("b0", "b1")):
+    """The band MIMs of the ring: for each band bit, the (w, l, m) of every cap_cmim on an inner
+    node (a plate) that a MOS gated by that bit switches."""
+    gates = {}
+    for device in devices:
+        if (is_mos(device, "nmos") or is_mos(device, "pmos")) and device.nodes[1] in bits:
+            for node in channel(device) - set(ports):
+                gates.setdefault(node, set()).add(device.nodes[1])
+    found = {bit: [] for bit in bits}
+    for device in devices:
+        if device.model != MIM_MODEL:
+            continue
+        switched = set().union(*(gates.get(node, set()) for node in device.nodes))
+        if len(switched) > 1:
+            raise SimulationError(f"{device.name} is switched by both band bits")
+        for bit in switched:
+            size = (device.params.get("w"), device.params.get("l"))
+            if None in size:
+                raise SimulationError(f"{device.name}: a cap_cmim without w and l")
+            found[bit].append((*size, float(device.params.get("m", "1"))))
+    for bit, caps in found.items():
+        if not caps:
+            raise SimulationError(f"no band MIM switched by {bit.upper()} in the ring")
+    return [found[bit] for bit in bits]
+
+
+def mim_deck_lines(sizes):
+    """One AC source and one cap_cmim a size, and the control that writes each capacitance."""
+    lines = [f".ac lin 1 {MIM_FREQ:g} {MIM_FREQ:g}"]
+    for k, (width, length) in enumerate(sizes):
+        lines += [f"vm{k} m{k} 0 dc 0 ac 1", f"xm{k} m{k} 0 {MIM_MODEL} w={width} l={length}"]
+    lets = [f"let c{k} = -imag(i(vm{k}))/(2*pi*real(frequency))" for k in range(len(sizes))]
+    vectors = " ".join(f"c{k}" for k in range(len(sizes)))
+    return lines + [".control", "run", *lets, f"wrdata mim.txt {vectors}", ".endc"]
+
+
+def read_mim(path, sizes):
+    """{(w, l): capacitance in fF} from the .ac run's one-row table, the frequency before each value."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path.name} is missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 2 * len(sizes):
+        raise SimulationError(f"{path.name}: expected one row of {2 * len(sizes)} columns")
+    try:
+        values = np.array([float(word) for word in rows[0][1::2]]) * 1e15
+    except ValueError:
+        raise SimulationError(f"{path.name}: not a number in '{' '.join(rows[0])[:60]}'") from None
+    if not np.all(np.isfinite(values) & (values > 0)):
+        raise SimulationError(f"{path.name}: a capacitance that is not a positive number")
+    return dict(zip(sizes, values))
+
+
+def switched_ff(caps, femtofarads):
+    """Capacitance that one band bit switches onto a stage node, in fF: its MIMs over the stages."""
+    return sum(m * femtofarads[(width, length)] for width, length, m in caps) / STAGES
+
+
+def mim_shares(bit0_ff, bit1_ff, ceff_ff):
+    """Each band's switched MIM, B0·C(B0) + B1·C(B1), as a share of its C_eff, in %."""
+    result = {"mim_bit0_ff": bit0_ff, "mim_bit1_ff": bit1_ff}
+    if len(ceff_ff) != BANDS:
+        raise SimulationError(f"{len(ceff_ff)} bands of C_eff, {BANDS} expected")
+    for band, ceff in enumerate(ceff_ff):
+        switched = (band & 1) * bit0_ff + (band >> 1) * bit1_ff
+        if not 0 <= switched < ceff:
+            raise SimulationError(f"band {band}: {switched:.1f} fF of MIM against C_eff {ceff:.1f} fF")
+        result[f"mim_share_b{band}_pct"] = 100.0 * switched / ceff
+    return result
+
+
+# STARVER MARGIN
+# Stage 3's PMOS starver while its inverter charges the stage node: V(VRING) - V(P3) and the
+# device's own saturation voltage (PSP's vdss) at the instant the node crosses half the rail
+# rising, over each point's window of periods. Band 0 at the top control and band 3 at the
+# bottom, at the corners; only those two runs save the four vectors.
+STAGE_NODE, STARVER_DRAIN = "n3", "p3"   # as the cell and the ring's layout labels name them
+MARGIN_POINTS = {0: len(CONTROL) - 1, 3: 0}
+PROBE_FILE = "starver.txt"
+
+
+def ring_instance(top=TOP):
+    """Name of the ring's instance in the top and the top's net on its rail port."""
+    for line in Path(top).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if len(words) > 2 and words[0].lower().startswith("x") and words[-1].lower() == RING_CELL:
+            return words[0].lower(), words[1].lower()
+    raise SimulationError(f"{top}: no instance of {RING_CELL}")
+
+
+def starver_probes(ports, devices, top=TOP):
+    """The four vectors of the margin, in the order rail, stage node, starver drain, vdss.
+
+    Fails unless the stage node and the starver's drain are there, with one PMOS between them
+    (the inverter) and one PMOS from the drain to the rail port (the starver).
+    """
+    rail = ports[0] if ports else None
+    inverters = [d for d in devices if is_mos(d, "pmos") and channel(d) == {STAGE_NODE, STARVER_DRAIN}]
+    starvers = [d for d in devices if is_mos(d, "pmos") and channel(d) == {STARVER_DRAIN, rail}]
+    if len(inverters) != 1 or len(starvers) != 1:
+        raise SimulationError(f"the ring's netlist has {len(inverters)} PMOS from {STARVER_DRAIN} to "
+                              f"{STAGE_NODE} and {len(starvers)} from {STARVER_DRAIN} to its rail {rail}: "
+                              "one each expected")
+    ring, net = ring_instance(top)
+    inside = f"{DUT}.{ring}"
+    # the kit's sg13_lv_pmos is a subcircuit around one PSP instance named N + the model's name
+    device = f"@n.{inside}.{starvers[0].name}.n{starvers[0].model}[vdss]"
+    return [f"v({DUT}.{net})", f"v({inside}.{STAGE_NODE})", f"v({inside}.{STARVER_DRAIN})", device]
+
+
+def with_probes(body, vectors):
+    """The tune deck's body saving and writing the probe vectors too, into PROBE_FILE."""
+    lines = body.splitlines()
+    runs = [k for k, line in enumerate(lines) if line.strip() == "run"]
+    writes = [k for k, line in enumerate(lines) if line.strip().startswith("wrdata tune.txt")]
+    if len(runs) != 1 or len(writes) != 1:
+        raise SimulationError("the tune deck's control section needs one run and one wrdata tune.txt")
+    probes = " ".join(vectors)
+    lines.insert(writes[0] + 1, f"wrdata {PROBE_FILE} {probes}")
+    lines.insert(runs[0], f"save {probes}")
+    return "\n".join(lines) + "\n"
+
+
+def starver_at_edges(time, rail, node, drain, vdsat, window):
+    """Mean V_SD of the starver and its saturation voltage (V) at the rising crossings of half the
+    rail by the stage node inside the window, one a period."""
+    rises = edges.crossings(time, np.asarray(node) - 0.5 * np.asarray(rail), 0.0)
+    inside = rises[(rises >= window[0]) & (rises < window[-1])]
+    if len(inside) != len(window) - 1:
+        raise SimulationError(f"the stage node rose {len(inside)} times in {len(window) - 1} periods")
+    vsd = np.interp(inside, time, np.asarray(rail) - np.asarray(drain))
+    return float(np.mean(vsd)), float(np.mean(np.interp(inside, time, vdsat)))
+
+
+def starver_figures(cases):
+    """Figures of the starver at each measured band, {band: (V_SD, V_dsat)} in V, and of the band
+    with the least margin."""
+    if not cases:
+        raise SimulationError("no starver margin measured")
+    result = {}
+    for band, (vsd, vdsat) in cases.items():
+        result.update({f"starver_vsd_b{band}_mv": 1e3 * vsd, f"starver_vdsat_b{band}_mv": 1e3 * vdsat,
+                       f"starver_margin_b{band}_mv": 1e3 * (vsd - vdsat)})
+    worst = min(cases, key=lambda band: cases[band][0] - cases[band][1])
+    vsd, vdsat = cases[worst]
+    result.update({"starver_vsd_mv": 1e3 * vsd, "starver_vdsat_mv": 1e3 * vdsat,
+                   "starver_margin_mv": 1e3 * (vsd - vdsat), "starver_worst_band": worst})
+    return result
+
+
 def vtoi_line(header, netlist, folder):
     """G (uA/V) and I0 (uA) of the corner's vtoi, from its DC run over the control range."""
     deck = ngspice.write_deck(folder / "vtoi", "hagvco vtoi characterisation", header, netlist, [],
@@ -236,20 +443,29 @@ def main():
         g_ua_per_v, i0_ua = vtoi_line(header, netlist, folder)
         currents = model.char_currents(1e-6 * (i0_ua + g_ua_per_v * CONTROL[0]),
                                        1e-6 * (i0_ua + g_ua_per_v * CONTROL[-1]))
+        # the law's terms from the ring that is simulated: its band MIMs and stage 3's starver
+        ports, devices = subcircuit(netlist.read_text(), RING_CELL)
+        mims = band_mims(ports, devices)
+        sizes = sorted({(width, length) for caps in mims for width, length, _ in caps})
+        probes = starver_probes(ports, devices)
     measured = [points_of(band, sample) for band in range(BANDS)]
     decks, char_decks = [], []
     for band, indices in enumerate(measured):
         control = [CONTROL[k] for k in indices]
         params = f".param b0={band & 1} b1={band >> 1} ten={EN_AT} tstop={stop_time(band, len(control)):.4g}"
+        probed = characterising and band in MARGIN_POINTS
         decks.append(ngspice.write_deck(folder / f"band{band}", f"hagvco tune, band {band}", header, netlist,
-                                        [params, staircase(band, control)], body))
+                                        [params, staircase(band, control)],
+                                        with_probes(body, probes) if probed else body))
         if not characterising:
             continue
         params = f".param b0={band & 1} b1={band >> 1} tstop={2 * char_dwell(band):.4g}"
         char_decks.append(ngspice.write_deck(folder / f"ring{band}", f"hagvco ring characterisation, band {band}",
                                              header, netlist, [params, wire, char_source(band, currents)], char_body))
-    ngspice.run(decks + char_decks)
-    bands, more = [], {}
+    mim_decks = [ngspice.write_deck(folder / "mim", "hagvco band MIM capacitance", header, netlist,
+                                    mim_deck_lines(sizes), "")] if characterising else []
+    ngspice.run(decks + char_decks + mim_decks)
+    bands, more, margins = [], {}, {}
     for band, (deck, indices) in enumerate(zip(decks, measured)):
         time, out, sense = read_table(deck.parent / "tune.txt", 3).T
         found = windows(time, out, vsup, band, len(indices))
@@ -257,6 +473,9 @@ def main():
         if len(indices) == len(CONTROL):
             drive = [edges.mean(time, sense, window[0], window[-1]) for window in found]
             more[f"b_b{band}_ns"] = fixed_part_ns(bands[-1], drive)
+        if characterising and band in MARGIN_POINTS:
+            window = found[indices.index(MARGIN_POINTS[band])]
+            margins[band] = starver_at_edges(*read_table(deck.parent / PROBE_FILE, 5).T, window)
     (folder / "tune_table.txt").write_text(table(bands, measured))
     if characterising:
         char = []
@@ -266,6 +485,10 @@ def main():
             more.update({band_name(name, band): value for name, value in char[-1].items()})
         more.update({"ichar_lo_ua": 1e6 * currents[0], "ichar_hi_ua": 1e6 * currents[1]})
         more.update(model_figures(bands, g_ua_per_v, i0_ua, char, folder, note))
+        femtofarads = read_mim(mim_decks[0].parent / "mim.txt", sizes)
+        more.update(mim_shares(switched_ff(mims[0], femtofarads), switched_ff(mims[1], femtofarads),
+                               [figures_b["ceff_ff"] for figures_b in char]))
+        more.update(starver_figures(margins))
     figures({**figures_of(bands, measured), **more})
 
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -313,3 +315,172 @@ def test_ring_wire_from_the_top(tmp_path):
     with pytest.raises(SimulationError):
         tune.ring_wire(top)
     assert " ro 0 cparasitic c=" in tune.ring_wire()
+
+
+# THE LAW'S MEASURED TERMS
+RING_PROBE = Path("tests/cases/ring_probe.spice")
+
+
+def ring_case(edit=None):
+    text = RING_PROBE.read_text()
+    return tune.subcircuit(edit(text) if edit else text, "ring")
+
+
+def test_ring_netlist_read_known():
+    ports, devices = ring_case()
+    assert ports == ["vring", "vss", "ictl", "b0", "b1", "ro"]
+    starver = [d for d in devices if d.name == "xf3"][0]
+    # continuation joined, names in lower case, the subcircuit before it not read
+    assert starver.nodes == ["vring", "vbp", "p3", "vring"] and starver.params["ps"] == "5.38e-06"
+    assert len(devices) == 29 and not any(d.name.startswith("cw") for d in devices)
+
+
+def test_ring_netlist_without_the_cell_fails():
+    with pytest.raises(SimulationError):
+        ring_case(lambda text: text.replace(".subckt ring", ".subckt rung"))
+    with pytest.raises(SimulationError):
+        ring_case(lambda text: text.replace(".ends ring", ""))
+
+
+def test_starver_probes_known():
+    assert tune.starver_probes(*ring_case()) == [
+        "v(xdut.vring)", "v(xdut.xring.n3)", "v(xdut.xring.p3)", "@n.xdut.xring.xf3.nsg13_lv_pmos[vdss]"]
+    # the ring's instance and its rail net, from the top
+    assert tune.ring_instance() == ("xring", "vring")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("XF3 VRING vbp p3", "XF3 VRING vbp p33"),          # drain renamed
+    lambda text: text.replace("XF29 n3 n2 p3", "XF29 a_12_34# n2 p3"),             # stage node renamed
+    lambda text: text.replace("XF3 VRING", "XF3b VRING vbp p3 VRING sg13_lv_pmos w=5u l=0.3u\nXF3 VRING"),
+], ids=["no drain", "no stage node", "two starvers"])
+def test_starver_probes_fail_on_a_changed_ring(edit):
+    with pytest.raises(SimulationError):
+        tune.starver_probes(*ring_case(edit))
+
+
+def test_ring_instance_missing_fails(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt top A\nXreg VDD VSS VREF VRING IBIAS ringreg\n.ends\n")
+    with pytest.raises(SimulationError):
+        tune.ring_instance(top)
+
+
+def test_band_mims_known():
+    bit0, bit1 = tune.band_mims(*ring_case())
+    assert sorted(bit0) == [("6u", "6u", 1.0)] * 5
+    assert sorted(bit1) == [("6u", "6u", 2.0)] + [("8.5u", "8.5u", 1.0)] * 4
+    femtofarads = {("6u", "6u"): 55.0, ("8.5u", "8.5u"): 110.0}
+    assert tune.switched_ff(bit0, femtofarads) == pytest.approx(55.0)
+    assert tune.switched_ff(bit1, femtofarads) == pytest.approx((4 * 110 + 2 * 55) / 5)
+
+
+def test_band_mims_fail_without_a_bit_or_with_both():
+    with pytest.raises(SimulationError):
+        tune.band_mims(*ring_case(lambda text: text.replace(" B1 ", " vbx ")))
+    with pytest.raises(SimulationError):
+        tune.band_mims(*ring_case(lambda text: text.replace("XF19 VSS B1 t4", "XF19 u4 B1 t4")))
+
+
+def test_mim_deck_measures_each_size():
+    lines = tune.mim_deck_lines([("6u", "6u"), ("8.5u", "8.5u")])
+    assert "xm1 m1 0 cap_cmim w=8.5u l=8.5u" in lines and lines[0].startswith(".ac lin 1 1e+06")
+    assert lines[-2] == "wrdata mim.txt c0 c1"
+
+
+def test_read_mim_known_missing_and_garbled(tmp_path):
+    sizes = [("6u", "6u"), ("8.5u", "8.5u")]
+    path = tmp_path / "mim.txt"
+    with pytest.raises(SimulationError):
+        tune.read_mim(path, sizes)
+    path.write_text(" 1.0e+06  5.496e-14  1.0e+06  1.09735e-13\n")
+    assert tune.read_mim(path, sizes) == pytest.approx({sizes[0]: 54.96, sizes[1]: 109.735})
+    for garbled in (" 1.0e+06  5.496e-14\n", " 1.0e+06  5.496e-14  1.0e+06  nan\n",
+                    " 1.0e+06  5.496e-14  1.0e+06  -1.1e-13\n"):
+        path.write_text(garbled)
+        with pytest.raises(SimulationError):
+            tune.read_mim(path, sizes)
+
+
+def test_mim_shares_known():
+    # Cu 55 fF and 2Cu 110 fF on nodes of 191 to 343 fF
+    found = tune.mim_shares(55.0, 110.0, [191.0, 243.0, 295.0, 343.0])
+    assert [found[f"mim_share_b{band}_pct"] for band in range(4)] == pytest.approx(
+        [0.0, 100 * 55 / 243, 100 * 110 / 295, 100 * 165 / 343])
+    # the bits the other way round: band 1 switches the larger MIM
+    swapped = tune.mim_shares(110.0, 55.0, [191.0, 243.0, 295.0, 343.0])
+    assert swapped["mim_share_b1_pct"] == pytest.approx(100 * 110 / 243)
+
+
+def test_mim_shares_refuse_short_or_impossible_input():
+    with pytest.raises(SimulationError):
+        tune.mim_shares(55.0, 110.0, [191.0, 243.0, 295.0])
+    with pytest.raises(SimulationError):
+        tune.mim_shares(55.0, 110.0, [191.0, 243.0, 295.0, 160.0])
+
+
+def test_tune_deck_probes_only_where_asked():
+    body = Path("benches/tune.sp").read_text()
+    probes = ["v(xdut.vring)", "@n.xdut.xring.xf3.nsg13_lv_pmos[vdss]"]
+    lines = tune.with_probes(body, probes).splitlines()
+    saved, ran = lines.index("save " + " ".join(probes)), lines.index("run")
+    assert saved < ran
+    assert lines[lines.index("wrdata tune.txt v(out) v(xdut.xvtoi.xcore.sense)") + 1] == \
+        f"wrdata {tune.PROBE_FILE} " + " ".join(probes)
+    # the body alone saves and writes none of them
+    assert not [line for line in body.splitlines() if "[vdss]" in line or line.startswith("wrdata starver")]
+    with pytest.raises(SimulationError):
+        tune.with_probes(body.replace("\nrun\n", "\n"), probes)
+
+
+def starver_case(periods=12, hertz=500e6, rail=0.9, step=5e-12):
+    """Stage node rising in the first half of each period and falling in the second, on a 0.9 V rail.
+
+    While it rises the starver's drain sits 0.2 V x node / rail under the rail, so V_SD is 100 mV
+    where the node crosses half the rail (111 mV at 0.5 V), and vdss falls from 0.2 V: 150 mV there.
+    While it falls the drain sits 20 mV under the rail and vdss is 50 mV.
+    """
+    time = np.arange(0.0, periods / hertz, step)
+    phase = np.mod(time * hertz, 1.0)
+    rising = phase < 0.5
+    node = rail * np.where(rising, 2 * phase, 2 - 2 * phase)
+    drain = rail - np.where(rising, 0.2 * node / rail, 0.02)
+    vdsat = np.where(rising, 0.2 - 0.1 * node / rail, 0.05)
+    window = (2 + np.arange(9)) / hertz
+    return time, np.full_like(time, rail), node, drain, vdsat, window
+
+
+def test_starver_at_rising_mid_edge_known():
+    time, rail, node, drain, vdsat, window = starver_case()
+    vsd, saturation = tune.starver_at_edges(time, rail, node, drain, vdsat, window)
+    assert vsd == pytest.approx(0.100, abs=2e-4)
+    assert saturation == pytest.approx(0.150, abs=2e-4)
+
+
+def test_starver_at_edges_fails_on_a_flat_or_glitching_node():
+    time, rail, node, drain, vdsat, window = starver_case()
+    with pytest.raises(SimulationError):
+        tune.starver_at_edges(time, rail, np.zeros_like(node), drain, vdsat, window)
+    glitch = node + 0.6 * (np.mod(time * 500e6, 1.0) > 0.9)
+    with pytest.raises(SimulationError):
+        tune.starver_at_edges(time, rail, glitch, drain, vdsat, window)
+
+
+def test_starver_probe_file_garbled_fails(tmp_path):
+    path = tmp_path / tune.PROBE_FILE
+    path.write_text("0 1.0 0 0.1 0 0.9\n1e-12 1.0 1e-12 0.2 1e-12 0.9\n")
+    with pytest.raises(SimulationError):
+        read_table(path, 5)
+
+
+def test_starver_worst_in_both_orders():
+    tight, easy = (0.095, 0.150), (0.120, 0.100)
+    found = tune.starver_figures({0: tight, 3: easy})
+    assert found["starver_worst_band"] == 0
+    assert found["starver_margin_mv"] == pytest.approx(-55.0)
+    assert found["starver_vsd_mv"] == pytest.approx(95.0) and found["starver_vdsat_mv"] == pytest.approx(150.0)
+    assert found["starver_margin_b3_mv"] == pytest.approx(20.0)
+    found = tune.starver_figures({0: easy, 3: tight})
+    assert found["starver_worst_band"] == 3 and found["starver_margin_mv"] == pytest.approx(-55.0)
+    with pytest.raises(SimulationError):
+        tune.starver_figures({})
