@@ -242,6 +242,20 @@ benches run with `signoff sim` at the corner named.
   0.065 fF/um there, so unpadded tracks would save 0 to 1.2 fF a node at the cost of that
   matching.
 
+- **Rule-script tests behind the script.** `tests/test_rules.py` broke only M1.e, M3.f and TM2.bR
+  of the eleven wide-line rules, so a rule in `layout/rules.py` that read the wrong layer, width or
+  run would have passed, and the module skipped itself where klayout was missing. Each rule now has
+  a breaking case, one 5 nm grid step over its width and its run and one step under its space,
+  which must report that rule and no other, and a legal twin of three pairs, each with one of the
+  three exactly at the kit's limit, which must report nothing. A missing klayout fails every case.
+  `rules.py` passed all 22 unchanged. Seven errors planted one at a time in a scratch copy of it
+  (M4.e's width 0.40 um, M2.f's run 10.1 um, M1.f's space 0.61 um, Metal5 read on Metal4's layer,
+  the width or the run taken as "at least" instead of "above", TM2.bR's space 4.9 um) each failed
+  at least one case. The script opens each layer by half the width plus one grid step, so it takes
+  a line up to 2 nm wider than a rule's width as narrow, where the kit's own deck opens by exactly
+  half; no line on the 5 nm grid has such a width, so the script is left as it is. The module runs
+  28 klayout processes, about 47 s.
+
 ## Benches
 
 - **Tune steps too short.** With 110 ns a control step, band 3 at 0.15 V did not fit 16
@@ -351,6 +365,18 @@ benches run with `signoff sim` at the corner named.
   band 0's top 0.39% low; a cap on the step (20, 35, 50 ps or none) changed nothing, since the
   ring's own edges set the step (about 14 ps on average at tt).
 
+- **Crossings on a ring with no wiring.** `signoff/crossings/crossings.toml` had no `[[cell]]`
+  keys. Since the ring dropped its wire estimates for its extraction, `make crossings` therefore
+  simulated the schematic ring with no wiring at all, and the schematic level shifter (the cells
+  file of a `ring_tune` run on that configuration held both schematics and no `cparasitic`; the run
+  was stopped before its figures). The configuration now takes the same two keys as
+  `signoff/hagvco.toml`: the ring's merged extraction and the level shifter's layout. `signoff sim
+  signoff/crossings/crossings.toml ring_tune --corner ss_cold --samples 0` and the same bench on
+  `signoff/hagvco.toml` (tree of 6479cfd) simulated the same cells file and printed the same 244
+  figures to the last digit: band 0 421.8 to 838.1 MHz and band 3 190.3 to 409.8 MHz from 40 to
+  121 uA, linearity 3.46, 3.25, 3.12 and 3.03%, 7.3 CPU-minutes each. The whole `make crossings`
+  was not rerun.
+
 ## Model
 
 The tune command, at each corner (never in a mismatch sample), runs `benches/vtoi_char.sp` (vtoi
@@ -421,6 +447,52 @@ and prints `model_err_pct` against the twenty transistor points of the same run.
   uA, still tracked its transistors within 2.04% (band 0 at 0.45 V). Tune was not run on the
   patched copy at tt: band 0 at 0.15 V would run near 356 MHz, under that band's 358 MHz window
   floor, and the bench fails there by design.
+
+- **The law's measured terms.** "C is the kit's MIM" overstated the MIM: most of each node is the
+  devices and the wiring. At each corner (where the characterisation runs; never in a mismatch
+  sample) the tune bench now prints:
+  - `mim_share_b{b}_pct`, the MIM that B0 and B1 switch onto a stage node over the band's
+    characterised C_eff. The band MIMs are found in the ring's netlist as simulated (each cap_cmim
+    on a plate that a MOS gated by B0 or B1 switches), and their capacitance at the corner's cap
+    setting comes from a small `.ac` run of the kit's cap_cmim at those sizes (`mim_bit0_ff`,
+    `mim_bit1_ff`). With its edge term the kit gives 54.96 fF for Cu (6 x 6 um) and 109.7 fF for
+    2Cu (8.5 x 8.5 um) at tt, not 54 and 108.
+  - the PMOS starver's margin at mid-edge, on stage 3 at band 0's top point and band 3's bottom
+    point: V(VRING) - V(P3) where N3 crosses half the rail rising (`starver_vsd_b{b}_mv`), the
+    device's own saturation voltage there, PSP's `vdss` read as
+    `@n.xdut.xring.<starver>.nsg13_lv_pmos[vdss]` (`starver_vdsat_b{b}_mv`), their difference
+    (`starver_margin_b{b}_mv`), and the three figures of the band with the least margin
+    (`starver_vsd_mv`, `starver_vdsat_mv`, `starver_margin_mv`, `starver_worst_band`).
+  Magic keeps the labelled names n3 and p3 in the extraction, and writes the stage-3 starver as XF3
+  with drain and source swapped; PSP gives the same figures with a device's terminals either way
+  round (a scratch deck). The bench finds the starver as the one PMOS from p3 to the ring's rail port and
+  fails before any run if n3, p3 or that device is missing or doubled; a vector that ngspice cannot
+  find stops the run. Only band 0's and band 3's runs save the four extra vectors: a deck of band 0
+  at 0.45 V alone, assembled from the bench's own lines at tt, ran 43.5 s with them and 43.7 s
+  without, with the same OUT waveform to the last digit.
+
+  `signoff sim signoff/hagvco.toml tune --corner tt --samples 0` at a16b30b (8.4 CPU-minutes,
+  2 min 8 s, beside other runs on the machine); every frequency, linearity, b and model figure
+  read as in the full run of 53aef0a to the printed digit:
+
+  | band | C_eff (fF) | switched MIM (fF) | MIM share (%) |
+  |---|---|---|---|
+  | 0 | 191.0 | 0 | 0 |
+  | 1 | 243.2 | 54.96 | 22.6 |
+  | 2 | 294.6 | 109.7 | 37.2 |
+  | 3 | 342.9 | 164.7 | 48.0 |
+
+  | point | V_SD at mid-rise (mV) | vdss (mV) | margin (mV) |
+  |---|---|---|---|
+  | band 0, 0.45 V | 68.5 | 162.3 | -93.8 |
+  | band 3, 0.15 V | 116.3 | 135.1 | -18.9 |
+
+  The stage-3 starver is in triode at mid-rise at both ends, by 94 mV at band 0's top, where it
+  does not set the charging current. Its drain keeps falling after mid-rise: in the same runs it
+  reached 85 mV (band 0) and 147 mV (band 3) below the rail 0.04 to 0.05 of a period later, and
+  vdss moved by under 4 mV over the period. The review read about 95 mV at tt; at its stated
+  instant this bench reads 68.5 mV at band 0's top and 116.3 mV at band 3's bottom, in triode
+  either way.
 
 ## Closed-loop search
 
