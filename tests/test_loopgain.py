@@ -51,8 +51,9 @@ def test_margin_needs_gain_and_negative_loop():
         loopgain.margin(freq, 1e6 * np.ones_like(freq))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
 def test_probe_on_known_loop(tmp_path):
+    # a probe that cannot run fails, never skips
+    assert shutil.which("ngspice"), "ngspice is missing"
     deck = tmp_path / "loop.sp"
     deck.write_text((CASES / "loop_known.sp").read_text())
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
