@@ -1,15 +1,15 @@
-* Phase-noise deck body. The pnoise command puts the header and the cells ahead of it, and after
-* it the band's parameters (b0 b1), vctl and the control source.
+* Phase-noise deck body: the control path's noise and the stage node's capacitance. The pnoise
+* command puts the header and the cells ahead of it, and after it the band's parameters (b0 b1),
+* vctl and the control source.
 * At DC the ring rests with every stage at mid-transition. For .noise each stage node is shorted
 * to ground by a large capacitor, which opens the ring for the analysis and leaves the DC point
-* alone; the current in the capacitor on the first node is that stage's own noise at that bias.
+* alone. The stage's own noise is measured along the waveform by benches/pnoise_phase.sp, from the
+* mid-transition point echoed here.
 .include benches/vco.inc
 .param en0={vsup} cshort=1u cself=1u iac=0
 
 * AC SHORTS ON THE STAGE NODES
-cshort1 xdut.xring.n1 sense1 {cself}
-vsense1 sense1 0 0
-hsense1 stage1 0 vsense1 1
+cshort1 xdut.xring.n1 0 {cself}
 cshort2 xdut.xring.n2 0 {cshort}
 cshort3 xdut.xring.n3 0 {cshort}
 cshort4 xdut.xring.n4 0 {cshort}
@@ -36,6 +36,10 @@ echo "vbp = $&vbp"
 echo "vring = $&vring"
 echo "vctl = $&vctl"
 echo "vctl_up = $&vctl_up"
+let node_mid = v(xdut.xring.n1)
+let in_mid = v(xdut.ro)
+echo "node_mid = $&node_mid"
+echo "in_mid = $&in_mid"
 set control = "$&vctl"
 set control_up = "$&vctl_up"
 alterparam vctl = $control_up
@@ -50,9 +54,6 @@ reset
 
 * noise densities around 1 MHz
 * Each noise run leaves its spectrum in the plot before the current one.
-noise v(stage1) vnoisein dec 10 500k 2meg
-setplot previous
-wrdata noise_stage.txt onoise_spectrum
 noise v(xdut.ictl) vnoisein dec 10 500k 2meg
 setplot previous
 wrdata noise_vbn.txt onoise_spectrum
