@@ -48,7 +48,6 @@ LINEARITY_MAX_PCT = 5.0       # steps per charge at dq and 2 dq, largest differe
 FLOOR_MAX_PCT = 5.0           # step read with nothing injected after the tail, % of the peak
 PHASE_GAP_MAX = 2.0           # largest gap between measured pulse phases, in nominal spacings
 NODE = "xdut.xring.n1"
-RING_OUT = "xdut.ro"          # stage 1's input
 
 FLICKER = re.compile(r"flicker|1overf|1/f", re.I)
 
@@ -59,8 +58,8 @@ def slot_phases(pulses=PULSES):
 
     Each phase j/pulses once, rising through the period: the even j first, so that the first half
     of the train alone covers the period at half the density, then the odd j. The slow tail of each
-    pulse's response then lands on the next pulse, 1/18 of a period on, where dphi/dq is nearly the
-    same, and the train's readings add up to the whole response.
+    pulse's response then lands on the next pulse, 2/pulses of a period on, where dphi/dq is nearly
+    the same, and the train's readings add up to the whole response.
     """
     if pulses < 4 or pulses % 2:
         raise ValueError("the pulse count must be even")
@@ -97,8 +96,8 @@ def pulse_source(times, half=HALF_WIDTH):
 # PHASE STEPS
 def fine_crossings(time, volts, level, rising=True):
     """Times at which the waveform crosses level in one direction, on the cubic through the two
-    samples either side: the steps are a few hundredths of a picosecond, below what a straight line
-    between the simulator's points resolves."""
+    samples either side: the runs differ by a few hundredths of a picosecond, below what a straight
+    line between the simulator's points resolves."""
     time, volts = np.asarray(time, float), np.asarray(volts, float)
     above = volts >= level
     index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
@@ -121,7 +120,8 @@ def fine_crossings(time, volts, level, rising=True):
         middle = 0.5 * (low + high)
         at_middle = cubic(middle)
         same = np.sign(at_middle) == np.sign(at_low)
-        low, at_low, high = np.where(same, middle, low), np.where(same, at_middle, at_low), np.where(same, high, middle)
+        low, at_low = np.where(same, middle, low), np.where(same, at_middle, at_low)
+        high = np.where(same, high, middle)
     return 0.5 * (low + high)
 
 
@@ -136,7 +136,7 @@ def delays(reference, run, period):
     nearest = np.where(np.abs(left - reference) <= np.abs(right - reference), left, right)
     delay = nearest - reference
     if np.any(np.abs(delay) > 0.25 * period):
-        raise SimulationError("a crossing has no counterpart in the reference run within a quarter period")
+        raise SimulationError("a reference crossing has no counterpart in a run within a quarter period")
     return delay
 
 
@@ -278,7 +278,8 @@ def source_noise(path, frequency=OFFSET):
 
 
 def ring_term(phase, isf, white, flicker, offset=OFFSET, stages=STAGES):
-    """(L in dBc/Hz, {source: (white part, flicker part)} in (rad/Hz) before the ring's scale).
+    """(L in dBc/Hz, {source: (white part, flicker part)}), the parts before the scale
+    N / (8 pi^2 df^2).
 
     isf is dphi/dq (rad/C) at each phase (rad); white and flicker map each source to its noise
     current density (A^2/Hz at the offset) into the node at each phase."""
@@ -355,12 +356,13 @@ def read_run(path):
 def inject(runner, band, control, times, ends, dq):
     """The waveforms (time, out, node, input) of each pulse size, run side by side."""
     source = pulse_source(times)
+    body = Path("benches/pnoise_inject.sp").read_text()
     decks = []
     for size, end in zip(SIZES, ends):
         lines = [f".param b0={band & 1} b1={band >> 1} ten={power.EN_AT} tstop={end:.6e} "
                  f"ainj={size * dq / HALF_WIDTH:.6e}", f"vctl vctrl_src 0 {control:.5f}", source]
         decks.append(ngspice.write_deck(runner.folder / f"inject{size:+d}", f"hagvco charge injection, {size:+d} dq",
-                                        runner.header, runner.netlist, lines, Path("benches/pnoise_inject.sp").read_text()))
+                                        runner.header, runner.netlist, lines, body))
     ngspice.run(decks)
     return [read_run(deck.parent / "inject.txt") for deck in decks]
 
@@ -368,7 +370,8 @@ def inject(runner, band, control, times, ends, dq):
 def crossings_of(wave, level):
     """The stage node's crossings of level, each way, from a run's waveforms."""
     time, _, node, _ = wave
-    return {"node rising": fine_crossings(time, node, level), "node falling": fine_crossings(time, node, level, False)}
+    return {"node rising": fine_crossings(time, node, level),
+            "node falling": fine_crossings(time, node, level, rising=False)}
 
 
 def phase_noise(runner, band, control, holds):

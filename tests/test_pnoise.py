@@ -171,7 +171,8 @@ def test_ring_term_white_by_hand():
     assert parts["m1"][1] == 0.0
     # half the charge per step, or the noise on one stage where five were meant: 6 dB, 7 dB off
     assert pnoise.ring_term(GRID, isf / 2, {"m1": np.full(36, 1e-22)}, {})[0] == pytest.approx(-107.124, abs=0.01)
-    assert pnoise.ring_term(GRID, isf, {"m1": np.full(36, 1e-22)}, {}, stages=1)[0] == pytest.approx(-108.093, abs=0.01)
+    one_stage, _ = pnoise.ring_term(GRID, isf, {"m1": np.full(36, 1e-22)}, {}, stages=1)
+    assert one_stage == pytest.approx(-108.093, abs=0.01)
 
 
 def test_ring_term_flicker_by_hand():
@@ -203,7 +204,8 @@ def test_source_noise_known():
     # rload: thermal 1.2e-11, 1/f 0.5e-11
     assert found["rload"] == pytest.approx((1.44e-22, 0.25e-22), rel=1e-6)
     # the second point
-    assert pnoise.source_noise(CASES / "pnoise_noise.raw", 2e6)["x1.m1"] == pytest.approx((16e-22, 2.25e-22), rel=1e-6)
+    second = pnoise.source_noise(CASES / "pnoise_noise.raw", 2e6)
+    assert second["x1.m1"] == pytest.approx((16e-22, 2.25e-22), rel=1e-6)
 
 
 def test_source_noise_missing_garbled_or_short(tmp_path):
@@ -231,7 +233,8 @@ def test_describe_reads_the_netlist(tmp_path):
     top.write_text(".subckt top A B\nXring A B ring\n.ends top\n")
     ring = tmp_path / "ring.spice"
     ring.write_text(".subckt ring A B\nXF11 A B B B sg13_lv_pmos w=4.8u l=0.13u m=5 ad=1p as=1p\n.ends ring\n")
-    assert pnoise.describe("xdut.xring.xf11", [ring, top]) == "xdut.xring.xf11 (A B B B sg13_lv_pmos w=4.8u l=0.13u m=5)"
+    line = pnoise.describe("xdut.xring.xf11", [ring, top])
+    assert line == "xdut.xring.xf11 (A B B B sg13_lv_pmos w=4.8u l=0.13u m=5)"
     assert pnoise.describe("xdut.xring.xf99", [ring, top]) == "xdut.xring.xf99"
 
 
