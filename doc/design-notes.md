@@ -514,3 +514,88 @@ until the tune bench wrote each corner's (now `model/corners`, from which the be
   reaches at most 892 MHz at the slow corners (coverage_high at ss_hot, full run of efb710d), so
   the report times OUT at 1 GHz there and at 2 GHz at the fast corner, where the loop has
   0.289 ns of slack.
+
+## Phase noise
+
+The estimate of L(1 MHz) at 800 MHz, tt (`measure/pnoise.py`), is the ring's own noise through a
+measured impulse sensitivity plus the control path's noise as FM, added as powers.
+
+- **The waveform ISF passed for the wrong reason.** The first release took Gamma = f'/(f'^2 + f''^2)
+  of the settled waveform normalised by half its swing, against q_max from the whole swing, with a
+  floor under f'. At the edges that is half the physical step per charge, 2 pi/(T C dV/dt); in the
+  flat parts the floor set it (Gamma_rms 4.92 without it, 0.77 with it). The errors offset at tt.
+  Its stage noise was also the node's whole .noise with the bias nodes free, so the regulator's and
+  the bias chain's noise, which the FM term already counts, came in twice: 6.8e-11 A/sqrt(Hz) at the
+  node against 2.5e-11 from the ring's own devices at the same point. -78.6 dBc/Hz (ring -84.0, FM
+  -80.1) stood on both. The waveform ISF, its floor and their tests are gone.
+- **Charge injection.** After the power search finds the 800 MHz control, five runs side by side
+  (`benches/pnoise_inject.sp`) start from EN and, from 200 ns after it, take 36 triangle pulses
+  (20 ps at the base, dq = 1% of C_node times the swing) into stage 1's node, one at each 1/36 of
+  the period, 2 periods plus 1/18 apart: the even phases first, then the odd ones. The runs carry
+  0, +dq, -dq, and +2 dq and -2 dq over the first half of the train. The zero run has the same PWL
+  corners, so the same breakpoints and time steps. The phase is read on the node's own crossings in
+  the period before the next pulse, against the zero run; each step is half the difference of the
+  +dq and -dq runs, so dphi/dq(x) needs no normalisation. The pulse's phase comes from the zero
+  run's rising crossings. Crossings are taken on a cubic through the simulator's points: with
+  straight lines between points 10 ps apart, the dq and 2 dq pairs read up to 6% of the peak apart
+  on OUT's fast edges and 4% on the node's, where the steps themselves are about 2 ps.
+- **A slow tail, and why 2 periods suffice.** The fast part of the response settles within a
+  period; a slow tail of about 8% of each step follows over 10 periods and more (12-period spacing,
+  scratch runs of the injection deck). It is there in band 3 too, where no band plate floats, so it
+  is not the floating plates' (review P1). In this train order each tail lands on the next pulse,
+  1/18 of a period on, where dphi/dq is nearly the same, and the readings add up to the whole
+  response; what the last pulses leave is read 12 periods after the last one and counted at the
+  start of the period (`isf_tail_pct`). A reading 3 periods later, with nothing injected, is the
+  floor (`isf_floor_pct`). Against the same 36 phases 12.5 periods apart, Gamma_rms agreed within
+  0.5% (0.487 both) and Gamma_dc read -0.076 against -0.080. A first order that put each phase's
+  opposite (x + pi) next kept the runs nearer the reference but put each tail on the other edge,
+  and read Gamma_rms about 3% low; it was dropped. These comparisons ran the bench's own decks on
+  the cells of ccf4e59, band 1 at 0.41801 V, outside the bench.
+- **Noise along the waveform.** At each pulse's point of the period, `benches/pnoise_phase.sp` holds
+  stage 1's input (RO) and output (N1) at the zero run's values and runs .noise at 1 MHz with a
+  summary point, so ngspice gives each device's generators; flicker ones are taken apart from the
+  rest. The noise current in N1's hold is the noise into the node at that point: the noise
+  modulation alpha_i(x)^2 S_i of each source, quasi-static. Stages 2 to 4, VBN, VBP and VRING are
+  shorted for AC with 1 F (1 uF left 16% of the node's noise power to the regulator at one point:
+  the regulated rail is already a low impedance). The same run at the DC mid-transition point
+  gives the figure with that noise over the whole period (`l1m_isf_mid_dbchz`).
+- **Ring term.** L = N/(8 pi^2 df^2) x sum over sources of [mean (dphi/dq)^2 S_w,i(x) +
+  (mean dphi/dq sqrt(S_f,i(x)))^2], N = 5, each stage taken as stage 1; white noise through the mean
+  square, flicker through the mean weighted by its own modulation (Gamma_dc where alpha is flat).
+  Gamma is printed as dphi/dq times q_max = C_node (198 fF, .ac at mid-transition) x swing (0.966 V).
+- **Results** (`signoff sim signoff/hagvco.toml pnoise --corner tt --samples 0` at commits ccf4e59
+  and e35e4de, the same figures; band 1, 0.41801 V):
+
+  | figure | value |
+  |---|---|
+  | L(1 MHz), estimate | -80.0 dBc/Hz |
+  | FM term of the control path (unchanged) | -80.1 dBc/Hz |
+  | ring term | -100.9 dBc/Hz (white -103.3, flicker -104.5) |
+  | ring term with mid-transition noise all period | -105.1 dBc/Hz |
+  | frequency of the zero run | 800.46 MHz |
+  | Gamma_rms, Gamma_dc | 0.488, -0.076 |
+  | q_max, dq | 191.3 fC, 1.91 fC |
+  | linearity, dq against 2 dq, largest difference | 1.8% of the peak (bench fails above 5) |
+  | floor, 3 periods with nothing injected | 1.3% of the peak (fails above 5) |
+  | tail read 12 periods after the last pulse | 12.4% of the peak |
+  | peak against 2 pi/(T C dV/dt), rising, falling edge | 0.95, 1.19 |
+  | CPU (`/usr/bin/time`, search included; machine shared) | 8.7 and 9.2 CPU-minutes, 4 min wall |
+
+  The largest sources of the ring term: the stage's NMOS starver 48% (31 white, 17 flicker), its
+  inverter PMOS 30% (7, 23), its PMOS starver 17% (15, 2), its inverter NMOS 5% (3, 2); nothing
+  else reaches 0.1%. dphi/dq is near zero where N1 is flat, positive on its rising edge and negative
+  on its falling edge, and peaks where the slope is steepest; the falling edge's peak stands 19%
+  above a charge on the small-signal node capacitance at that slope. A run outside the bench with
+  pulse times 0.1 fs apart read Gamma_rms 0.4878 against 0.4877 and linearity 1.6 against 1.8%.
+- **What it leaves out.** The noise is quasi-static: each device's noise at a DC point with N1 and RO
+  held, where the starvers' drains sit at DC, while in the running edge they dip and lend charge; the
+  white level at 1 MHz stands for the noise at the harmonics that fold down, where the starver
+  drains' capacitance shunts part of the starvers' noise. No cyclostationary treatment beyond
+  alpha, and no correlation between stages. Stage 1 stands for all five; RO also drives the level
+  shifter. The mid-transition figure is no upper bound here: at the DC trip point the starvers
+  carry less of the stage's noise than on the running edges, so it reads 4 dB under the estimate.
+  The FM term is the first release's: the bias densities at the DC mid-transition point, VBN and
+  VBP added coherently, and VRING's relative noise counted one for one although the ring's delay
+  follows its rail about 3.5 times over (ringreg notes), so the rail's part may read low; its
+  correlation with the ring term is not counted. The level shifter's and the divider's noise are
+  not counted. The stretch row (-90) stays missed, by the FM term.
