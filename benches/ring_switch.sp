@@ -5,6 +5,15 @@ VD d 0 10m
 XSW d g 0 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
 VC c 0 DC 0 AC 1
 XCU c 0 cap_cmim w=6u l=6u
+* copies of the plate bias devices, band off: node at the rail's 1.0 V, plate 50 mV below, gate
+* at 0; and band on: gate at VDD, plate at VSS
+VPN pn 0 1.0
+VPU pu 0 0.95
+VPT pt 0 0.95
+XPU pn 0 pu vrr sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
+XPT pn 0 pt vrr sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
+VPUOFF puo 0 0
+XPUOFF pn g puo vrr sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
 
 * RING HELD AT MID-RAIL
 * every stage node held at 0.5 V; the AC current of VN2 is the whole load of N2, band 0
@@ -32,6 +41,12 @@ let cswu = 1e15*@n.xr.xmsu2.nsg13_lv_nmos[cdd]
 let csw2u = 1e15*@n.xr.xms2u2.nsg13_lv_nmos[cdd]
 let cpnode = 1e15*(@n.xr.xmps2.nsg13_lv_pmos[cdd] + @n.xr.xmpi2.nsg13_lv_pmos[css])
 let csnode = 1e15*(@n.xr.xmns2.nsg13_lv_nmos[cdd] + @n.xr.xmni2.nsg13_lv_nmos[css])
+let rpu = 50m/i(VPU)/1e3
+let rpt = 50m/i(VPT)/1e3
+let ileak = i(VPUOFF)*1e12
+echo "plate_u_r_kohm = $&rpu"
+echo "plate_t_r_kohm = $&rpt"
+echo "plate_u_off_pa = $&ileak"
 echo "load_drains_ff = $&cdrain"
 echo "load_next_gates_ff = $&cgate"
 echo "load_dummy_ff = $&cdummy"

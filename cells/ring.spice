@@ -11,7 +11,11 @@ XCBP VRING VBP cap_cmim w=24u l=24u
 
 * STAGE 1
 * PMOS starvers 16:1 to MBP, which carries ICTL/2; NMOS starvers 8:1 to MBN.
-* Both give I_S = 8*ICTL; L = 0.3 um keeps DIBL off the ratios.
+* I_S = 8*ICTL holds only as a mean over the period. At mid-rise the PMOS starver keeps about
+* 95 mV (tt and ss_cold), under its saturation voltage near 150 mV: its large drain P shares
+* charge with the stage node at each edge and the starver refills P between edges. At L = 0.3 um
+* the NMOS starver's current rises 14% from 0.25 to 0.4 V of drain (tt, ICTL 100 uA), so drain
+* voltage moves the ratios; the tune bench's linearity shows the net effect.
 XMPS1 P1 VBP VRING VRING sg13_lv_pmos w=480u l=0.3u ng=96 ad=82.45p as=82.45p pd=517.98u ps=517.98u
 * inverter PMOS at minimum length: the rising edge limits band 0's top at ss
 XMPI1 N1 RO P1 VRING sg13_lv_pmos w=24u l=0.13u ng=5 ad=4.896p as=4.896p pd=30.84u ps=30.84u
@@ -24,6 +28,16 @@ XCU1 N1 U1 cap_cmim w=6u l=6u
 XMSU1 U1 B0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
 XC2U1 N1 T1 cap_cmim w=8.5u l=8.5u
 XMS2U1 T1 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
+* plate bias, on while its band is off (bit low): a short minimum-width PMOS from the node to its
+* own plate. It conducts while the node is high, so the plate's top settles at the node's top
+* (VRING) and the plate swings about 0.15 to 1.02 V (band 0, ss_cold): the switch's drain stays
+* reversed, and this device's junctions go no higher than the node's own. 54 kohm at tt (51
+* ss_cold, 72 ss_hot; ring_switch): R*(Cu + plate) near 4 ns while the node is high. A long
+* device loads the node with its gate: 0.3u/2u cost band 0 9% (tt).
+* Off while the band is on: the gate at VDD is 80 mV or more above the node (1.08 V supply).
+XMPU1 N1 B0 U1 VRING sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
+* half the length for 2Cu: the same time constant
+XMP2U1 N1 B1 T1 VRING sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
 * copy of the lshift input inverter, so every stage sees the load of RO
 XMDP1 D1 N1 VRING VRING sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDN1 D1 N1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -37,6 +51,8 @@ XCU2 N2 U2 cap_cmim w=6u l=6u
 XMSU2 U2 B0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
 XC2U2 N2 T2 cap_cmim w=8.5u l=8.5u
 XMS2U2 T2 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
+XMPU2 N2 B0 U2 VRING sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
+XMP2U2 N2 B1 T2 VRING sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
 XMDP2 D2 N2 VRING VRING sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDN2 D2 N2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
@@ -49,6 +65,8 @@ XCU3 N3 U3 cap_cmim w=6u l=6u
 XMSU3 U3 B0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
 XC2U3 N3 T3 cap_cmim w=8.5u l=8.5u
 XMS2U3 T3 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
+XMPU3 N3 B0 U3 VRING sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
+XMP2U3 N3 B1 T3 VRING sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
 XMDP3 D3 N3 VRING VRING sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDN3 D3 N3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
@@ -61,6 +79,8 @@ XCU4 N4 U4 cap_cmim w=6u l=6u
 XMSU4 U4 B0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
 XC2U4 N4 T4 cap_cmim w=8.5u l=8.5u
 XMS2U4 T4 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
+XMPU4 N4 B0 U4 VRING sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
+XMP2U4 N4 B1 T4 VRING sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
 XMDP4 D4 N4 VRING VRING sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDN4 D4 N4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
@@ -73,4 +93,6 @@ XCU5 RO U5 cap_cmim w=6u l=6u
 XMSU5 U5 B0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
 XC2U5 RO T5 cap_cmim w=8.5u l=8.5u
 XMS2U5 T5 B1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
+XMPU5 RO B0 U5 VRING sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
+XMP2U5 RO B1 T5 VRING sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.34u ps=1.34u
 .ends ring

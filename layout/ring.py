@@ -21,6 +21,8 @@ SIZES = {
     "MS2U": ("nmos", 32, 0.13, 8, 1),
     "MDP": ("pmos", 2, 0.13, 1, 1),
     "MDN": ("nmos", 1, 0.13, 1, 1),
+    "MPU": ("pmos", 0.15, 0.6, 1, 1),
+    "MP2U": ("pmos", 0.15, 0.3, 1, 1),
 }
 MIMS = {"CU": (6, 6), "C2U": (8.5, 8.5), "CBN": (24, 24), "CBP": (24, 24)}
 
@@ -32,6 +34,7 @@ STAGE_ROWS = [
     ("MNS", "ICTL", "VSS", "S"),
     ("MSU", "B0", "VSS", "U"),
     ("MS2U", "B1", "VSS", "T"),
+    "PLATES",
     ("MDN", "N", "VSS", "D"),
     ("MNI", "IN", "S", "N"),
     "WELL",
@@ -52,6 +55,12 @@ RISERS = {"VSS": 1.0, "ICTL": 1.6, "VSS2": 2.2, "VRING": 4.0, "VBP": 4.6, "VRING
           "B1": 6.4, "U": 7.0, "S": 7.6, "T": 10.0, "P": 10.6, "D": 11.2, "IN": 14.0, "N": 16.0}
 # inverter and load devices sit beside the node risers, the rest at the slice's left edge
 PLACE = {"MNI": 12.0, "MPI": 12.0, "MDN": 12.0, "MDP": 12.0}
+# plate bias row between the switches and the load copy, in a well of its own: the plates' risers
+# reach it from the switches and the node's from the MIMs' islands, both a few um. Both devices
+# in one row, node strips toward the node riser; their plate buses lie below the node's, each on
+# its own level, and the two gate bars one above the other (B0 and B1 both come from the left).
+PLATE_DEVICES = [("MP2U", "B1", "T", 12.0, 0.0, -1.0), ("MPU", "B0", "U", 13.75, 0.6, -1.5)]
+PLATE_PITCH = 3.1
 # band bank over the starvers: MIM, top plate, bottom plate, x in the slice
 STAGE_MIMS = [("CU", "N", "U", 1.2), ("C2U", "N", "T", 8.7)]
 BIAS_MIMS = [("CBN", "ICTL", "VSS", 0.8, 0), ("CBP", "VRING", "VBP", 0.8, 1)]
@@ -69,7 +78,7 @@ def row_width(name):
 
 
 # a slice holds the band bank and the widest device row, about 1 um from the next slice
-SLICE = max([18.0] + [PLACE.get(row[0], 0.4) + row_width(row[0]) + 0.9 for row in STAGE_ROWS if row not in ("WELL", "TIE")])
+SLICE = max([18.0] + [PLACE.get(row[0], 0.4) + row_width(row[0]) + 0.9 for row in STAGE_ROWS if row not in ("WELL", "TIE", "PLATES")])
 BIAS_WIDTH = 27.0
 TRACKS = ["B0", "B1", "VSS", "ICTL", "VSS", "VRING", "VBP", "VRING"]
 TRACK = 0.6
@@ -170,6 +179,42 @@ class Slice:
             y0 += finger + 2.0
         return y0
 
+    def plates(self, y0, nets):
+        # the two plate bias PMOS, W = 0.15 um: node strip right, plate strip left. The PCell's
+        # contact heads stand 0.3 um tall, so each gate is contacted above them on a poly neck.
+        # Their well spans the slice, tied to VRING at the slice's left edge.
+        rect(NWELL, self.x0, y0 - 0.6, self.x0 + SLICE, y0 + 0.9)
+        rect(ACTIV, self.x0 + 0.6, y0, self.x0 + 3.4, y0 + 0.3)
+        contacts(self.x0 + 0.6, self.x0 + 3.4, y0 + 0.15)
+        rect(METAL1, self.x0 + 0.6, y0, self.riser("VRING") + 0.2, y0 + 0.3)
+        via1(self.riser("VRING"), y0 + 0.15)
+        self.land("VRING", y0 + 0.15)
+        for name, gate, plate, x, lift, bus in PLATE_DEVICES:
+            kind, width, length, fingers, rows = SIZES[name]
+            node = "N"
+            if nets is not None:
+                gate, plate, node = nets(kind, gate), nets(kind, plate), nets(kind, node)
+            left = self.x0 + x
+            cell = pcell(kind, w="%gu" % width, l="%gu" % length, ng="1")
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(left), um(y0))))
+            activ = length + 0.74
+            strips = (left + 0.15, left + activ - 0.15)
+            middle = left + activ / 2
+            half = max(length / 2, 0.15)
+            head = y0 + 0.3 + lift
+            rect(GATPOLY, middle - half, y0 + width + 0.17, middle + half, head + 0.49)
+            rect(CONT, middle - 0.08, head + 0.25, middle + 0.08, head + 0.41)
+            gate_x = self.riser(gate)
+            rect(METAL1, min(middle, gate_x) - 0.2, head + 0.2, max(middle, gate_x) + 0.2, head + 0.46)
+            rect(VIA1, gate_x - 0.095, head + 0.235, gate_x + 0.095, head + 0.425)
+            self.land(gate, head + 0.33)
+            for strip, net, level in ((strips[0], plate, bus), (strips[1], node, -0.5)):
+                rect(METAL1, strip - 0.08, y0 + level, strip + 0.08, y0 + 0.1)
+                via1(strip, y0 + level)
+                riser = self.riser(net)
+                rect(METAL2, min(strip, riser) - 0.2, y0 + level - 0.1, max(strip, riser) + 0.2, y0 + level + 0.1)
+                self.land(net, y0 + level)
+
     def mim(self, name, top_net, bottom_net, x, y, above=False):
         width, length = MIMS[name]
         x += self.x0
@@ -218,6 +263,9 @@ def rows_height(rows):
         if row == "TIE":
             y += 1.8
             continue
+        if row == "PLATES":
+            y += PLATE_PITCH
+            continue
         kind, width, length, fingers, copies = SIZES[row[0]]
         y += (row[4] if len(row) > 4 else copies) * (width / fingers + 2.0)
     return y
@@ -236,6 +284,10 @@ def draw_rows(part, rows, nets):
             continue
         if row == "TIE":
             y = MID_TIE + 2.4
+            continue
+        if row == "PLATES":
+            part.plates(y + 0.3, nets)
+            y += PLATE_PITCH
             continue
         name, gate, source, drain = row[:4]
         if nets is not None:
@@ -281,7 +333,7 @@ for index, name in enumerate(TRACKS):
 Y_NODES = WELL_BOTTOM - 2.6
 # band MIMs under the load copy, tops aligned; their islands land on the node riser at the
 # load copy's gate, so the riser goes no lower than it
-MIM_TOP = rows_height(STAGE_ROWS[:4]) - 5.5
+MIM_TOP = rows_height(STAGE_ROWS[:STAGE_ROWS.index(("MDN", "N", "VSS", "D")) + 1]) - 5.5
 # node tracks on Metal5, minimum width, above the risers and far from the substrate
 NODES = ["N%d" % stage for stage in range(1, 6)]
 for stage in range(1, 6):

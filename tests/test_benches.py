@@ -23,21 +23,50 @@ def write(path, *columns):
     np.savetxt(path, rows, fmt="%.10e")
 
 
+def func_plates(folder, time, low=0):
+    """U plates 0.6 +- 0.4 V, one of them (low) +- 0.45 V; T plates 0 +- 10 mV, one 5 mV higher."""
+    wave = np.sin(2 * np.pi * 500e6 * time)
+    us = [0.6 + (0.45 if k == low else 0.4) * wave for k in range(post.PLATES)]
+    ts = [0.01 * wave + (0.005 if k == post.PLATES - 1 - low else 0.0) for k in range(post.PLATES)]
+    np.savetxt(folder / "func_plates.txt", np.column_stack([time, *us, *ts]), fmt="%.10e")
+
+
 def test_func_known(tmp_path):
     time, out = clock([(0, 0), (post.EN_RISE, 500e6)], 330e-9, duty=0.45)
     supply = np.where(time < post.EN_RISE, -50e-6, -1e-3)
     write(tmp_path / "func.txt", time, out, supply)
+    func_plates(tmp_path, time)
     found = post.func(tmp_path, 1.2)
     assert found["f_mhz"] == pytest.approx(500, rel=1e-3)
     assert found["duty_pct"] == pytest.approx(45, abs=0.2)
     assert found["swing_pct"] == pytest.approx(100)
     assert found["standby_ua"] == pytest.approx(50)
+    assert found["u_min_v"] == pytest.approx(0.15, abs=1e-3)
+    assert found["u_max_v"] == pytest.approx(1.05, abs=1e-3)
+    assert found["u_mean_v"] == pytest.approx(0.6, abs=1e-3)
+    assert found["t_max_v"] == pytest.approx(0.015, abs=1e-3)
+    assert found["t_mean_spread_mv"] == pytest.approx(5, abs=0.2)
+
+
+def test_func_plates_worst_in_both_orders(tmp_path):
+    time, out = clock([(0, 0), (post.EN_RISE, 500e6)], 330e-9)
+    write(tmp_path / "func.txt", time, out, np.full_like(time, -1e-3))
+    for low in (0, post.PLATES - 1):
+        func_plates(tmp_path, time, low)
+        found = post.func(tmp_path, 1.2)
+        assert found["u_min_v"] == pytest.approx(0.15, abs=1e-3)
+        assert found["t_max_v"] == pytest.approx(0.015, abs=1e-3)
 
 
 def test_func_missing_and_garbled(tmp_path):
     with pytest.raises(SimulationError):
         post.func(tmp_path, 1.2)
     (tmp_path / "func.txt").write_text("0.0 0.0 0.0 1.2\n1e-12 0.1 1e-12 oops\n")
+    with pytest.raises(SimulationError):
+        post.func(tmp_path, 1.2)
+    # a whole func.txt without the plates' table
+    time, out = clock([(0, 0), (post.EN_RISE, 500e6)], 330e-9)
+    write(tmp_path / "func.txt", time, out, np.full_like(time, -1e-3))
     with pytest.raises(SimulationError):
         post.func(tmp_path, 1.2)
 
@@ -313,3 +342,98 @@ def test_ring_wire_from_the_top(tmp_path):
     with pytest.raises(SimulationError):
         tune.ring_wire(top)
     assert " ro 0 cparasitic c=" in tune.ring_wire()
+
+
+# PLATES DECK
+def sine_clock(rate, stop, vsup=1.2, step=10e-12):
+    """OUT as a sine whose frequency is rate(time) in Hz, so that mid-rail crossings interpolate
+    exactly; returns (time, volts, phase)."""
+    time = np.arange(0.0, stop + step / 2, step)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (rate(time[1:]) + rate(time[:-1])) * step)])
+    return time, vsup * (0.5 + 0.5 * np.sin(2 * np.pi * phase)), phase
+
+
+def write_single(path, *columns):
+    """A wrdata table with wr_singlescale: the time once, then each vector."""
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e")
+
+
+def plates_case(folder, low_u=2, low_t=4, held=800e6 * 1.0004, bump=None):
+    """Band 0 at 800 MHz from EN; U plates 0.6 +- 0.4 V and T plates 0.55 +- 0.4 V, one of each
+    swinging further (0.45 and 0.42 V) and one U plate 10 mV higher; the change run goes from
+    600 MHz to 800 MHz with a 3% error decaying in 25 ns, then to 400 MHz with 5% in 10 ns."""
+    en = lambda t: np.where(t < post.EN_RISE, 0.0, 800e6)
+    time, out, phase = sine_clock(en, post.STATIC_STOP)
+    wave = np.sin(2 * np.pi * phase + 1.0)
+    us = [0.6 + (0.45 if k == low_u else 0.4) * wave + (0.01 if k == 0 else 0.0) for k in range(post.PLATES)]
+    ts = [0.55 + (0.42 if k == low_t else 0.4) * wave for k in range(post.PLATES)]
+    write_single(folder / "plates_en.txt", time, out, *us, *ts)
+    # held start: 0.5% fast at release, decaying in 20 ns
+    start = lambda t: held * (1 + 0.005 * np.exp(-np.maximum(t - post.HELD_RELEASE, 0) / 20e-9))
+    time, out, _ = sine_clock(start, post.STATIC_STOP)
+    write_single(folder / "plates_held.txt", time, out, out, out)
+
+    def change(t):
+        rate = np.where(t < post.EN_RISE, 0.0, 600e6)
+        after = t - post.CHANGE_TO_B0
+        rate = np.where(after >= 0, 800e6 * (1 - 0.03 * np.exp(-np.maximum(after, 0) / 25e-9)), rate)
+        if bump is not None:
+            for at, size in bump:
+                rate = np.where((after >= at) & (after < at + 3e-9), 800e6 * (1 + size), rate)
+        after = t - post.CHANGE_TO_B3
+        return np.where(after >= 0, 400e6 * (1 + 0.05 * np.exp(-np.maximum(after, 0) / 10e-9)), rate)
+    time, out, _ = sine_clock(change, post.CHANGE_STOP)
+    write_single(folder / "plates_change.txt", time, out, out, out)
+
+
+def test_plates_known(tmp_path):
+    plates_case(tmp_path)
+    found = post.plates(tmp_path, 1.2)
+    assert found["f_en_mhz"] == pytest.approx(800, rel=1e-5)
+    assert found["starts_pct"] == pytest.approx(0.04, abs=0.002)
+    # 0.5% decaying in 20 ns falls under 0.2% at 18.3 ns after release
+    assert 0.45 < found["peak_held_pct"] < 0.5
+    assert 16.5 < found["within02_held_ns"] < 20
+    assert found["u_min_v"] == pytest.approx(0.15, abs=0.002)
+    assert found["u_max_v"] == pytest.approx(1.05, abs=0.002)
+    assert found["t_min_v"] == pytest.approx(0.13, abs=0.002)
+    assert found["t_max_v"] == pytest.approx(0.97, abs=0.002)
+    assert found["u_mean_v"] == pytest.approx(0.602, abs=0.001)
+    assert found["t_mean_v"] == pytest.approx(0.55, abs=0.001)
+    assert found["u_mean_spread_mv"] == pytest.approx(10, abs=1)
+    # 3% decaying with 25 ns reads 3*exp(-4) = 0.055% at 100 ns, and passes 1% at 27.5 ns
+    assert found["f_b10_mhz"] == pytest.approx(800, rel=1e-4)
+    assert 0.045 < found["err_b10_pct"] < 0.056
+    assert 2.7 < found["peak_b10_pct"] < 3.0
+    assert 26 < found["within1_b10_ns"] < 30
+    assert found["f_b03_mhz"] == pytest.approx(400, rel=1e-4)
+    assert found["err_b03_pct"] < 0.002
+    assert 14.5 < found["within1_b03_ns"] < 18.5
+    assert abs(found["b0_change_vs_en_pct"]) < 0.01
+
+
+def test_plates_worst_in_both_orders(tmp_path):
+    # the plates' extremes on other plates, and two late bumps in either order: the larger counts
+    plates_case(tmp_path, low_u=4, low_t=0, held=800e6 / 1.0004, bump=[(110e-9, 0.002), (150e-9, -0.006)])
+    found = post.plates(tmp_path, 1.2)
+    assert found["u_min_v"] == pytest.approx(0.15, abs=0.002)
+    assert found["t_max_v"] == pytest.approx(0.97, abs=0.002)
+    assert found["starts_pct"] == pytest.approx(-0.04, abs=0.002)
+    assert found["err_b10_pct"] == pytest.approx(0.6, abs=0.05)
+    plates_case(tmp_path, bump=[(110e-9, -0.006), (150e-9, 0.002)])
+    assert post.plates(tmp_path, 1.2)["err_b10_pct"] == pytest.approx(0.6, abs=0.05)
+
+
+def test_plates_missing_garbled_or_short_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        post.plates(tmp_path, 1.2)
+    plates_case(tmp_path)
+    (tmp_path / "plates_held.txt").write_text("0.0 0.0 0.0\n1e-12 0.1 oops\n")
+    with pytest.raises(SimulationError):
+        post.plates(tmp_path, 1.2)
+    plates_case(tmp_path)
+    # band 3 so slow that its final window would reach back into the change
+    time, out, _ = sine_clock(lambda t: np.where(t < post.CHANGE_TO_B3, 600e6, 60e6), post.CHANGE_STOP)
+    write_single(tmp_path / "plates_change.txt", time, out, out, out)
+    with pytest.raises(SimulationError):
+        post.plates(tmp_path, 1.2)
