@@ -178,6 +178,91 @@ benches run with `signoff sim` at the corner named.
   band 0, because a starver sized for more headroom (attempts 3 and 9) left band 0 short of
   880 MHz at ss.
 
+- **Band plates.** An off band capacitor's lower plate (U for Cu, T for 2Cu) had no DC path
+  but its switch's drain junction and leakage. `benches/plates.sp` (`signoff sim
+  signoff/hagvco.toml plates --corner C --samples 0`, whole VCO, extracted ring, 0.30 V) runs
+  band 0 from EN and from a held start (EN already high, stage 1 and all ten plates held at VSS
+  through the operating point, released at 10 ns), and band changes 1 to 0 and 0 to 3 from the
+  band pins' 50 ohm sources. On the ring of 53aef0a it read:
+
+  | corner | band 0 from EN (MHz) | held start (MHz) | apart | U plates, band 0 (V) |
+  |---|---|---|---|---|
+  | tt | 884.63 | 886.59 | +0.22% | -0.18 to 0.64, mean 0.23 |
+  | ss_cold | 652.41 | 654.75 | +0.36% | -0.30 to 0.55, mean 0.12 |
+
+  The plates swing below VSS, so the switch's drain junction conducts on each swing and sets a
+  level that depends on how the ring started. Fix: a PMOS from each stage node to each of its
+  plates, gated by the band bit. With the bit low (band off) it conducts while the node is high,
+  so the plate's top settles at the node's top, VRING, and the plate swings from about 0.15 V up
+  to it; with the bit at VDD it is off (80 mV or more above the node at 1.08 V). A PMOS from
+  VRING to the plate would centre the plate on VRING instead, and its top would pass VDD.
+- **Plate bias attempts** (ring alone, band 0, 100 uA, 300 ns, frequency over the last 16
+  periods, the schematic at tt; no bias device: 1037.3 MHz; the first row from `ring_band0`'s
+  60 ns, against 1035.4 MHz there):
+
+  | plate device (U / T) | band 0 (MHz) | against none | why |
+  |---|---|---|---|
+  | node to plate, 0.3u/2u, 0.6u/2u | 944.1 | -8.8% | gate capacitance of 0.6 and 1.2 um2 on node and plate while the node is high |
+  | node to plate, 0.15u/4u, 0.15u/2u | 995.7 | -4.0% | as above, less gate |
+  | node to plate, 0.15u/2u, 0.15u/1u | 1018.5 | -1.8% | |
+  | node to plate, 0.3u/1u, 0.3u/0.5u | 1016.1 | -2.0% | twice the width, twice the gate |
+  | node to plate, 0.15u/1u, 0.15u/0.5u | 1030.5 | -0.65% | |
+  | node to plate, 0.15u/0.6u, 0.15u/0.3u (adopted) | 1033.7 | -0.35% | |
+  | node to plate, 0.15u/0.5u, 0.15u/0.25u | 1036.6 | -0.07% | |
+  | VRING to plate, 0.15u/4u, 0.15u/2u | 1037.0 | -0.03% | the plate swings 0.44 to 1.32 V, above the slow corners' 1.08 V supply, and the device's drain junction is forward by 0.3 V at each top |
+
+  The first attempt ran the whole plates bench at ss_cold on its extraction (band 0 589.95 MHz
+  against 652.41). A MOS of resistance R and gate capacitance C has R·C = L²/(mu·V_ov), so a
+  long device cannot be both slow and light; the adopted one is short and narrow. Its
+  resistance with the gate at 0 and the node at 1.0 V is 54 kohm at tt, 51 at ss_cold, 42 at
+  ff_cold and 72 at ss_hot (2Cu's device half that); with the gate at VDD it leaks 0.02 to
+  0.9 pA (`ring_switch --schematic`). Stage slices stay identical.
+- **Plates biased** (`plates` bench at 87e2684; band 0 at 0.30 V):
+
+  | corner | from EN (MHz) | held start | apart | 1 to 0: error from 100 ns | 0 to 3: error from 100 ns | U plates, band 0 (V) | T plates (V) |
+  |---|---|---|---|---|---|---|---|
+  | tt | 873.82 | 873.74 | -0.009% | 0.051% | 0.001% | 0.20 to 1.00, mean 0.60 | 0.17 to 1.00, mean 0.59 |
+  | ss_cold | 646.56 | 646.56 | 0.000% | 0.0001% | 0.0001% | 0.19 to 1.01, mean 0.60 | 0.15 to 1.02, mean 0.58 |
+
+  The errors are the largest single period from 100 ns after the bits move to the final window,
+  against the mean of the last 16 periods of that band; single periods carry about 0.05% of
+  numerical jitter at tt. At ss_cold both starts end in the same periodic sequence of steps and
+  agree to ten digits; at tt they differ by the jitter. The held start's first period runs 3.5%
+  (tt) and 3.0% (ss_cold) fast, and its periods stay within 0.2% from 16 and 17 ns after
+  release; after the change 1 to 0 the first period is 0.4% (tt) and 2.0% (ss_cold) off, and
+  within 1% from 2 ns. The bench costs 5.5 CPU-minutes at tt and 4.1 at ss_cold (1.58 us of
+  simulated time; `/usr/bin/time`). In func (tt, band 2, B0 off) the U plates now swing 0.23
+  to 0.99 V around 0.61 V and the T plates, switched on, stay within 8 mV of VSS (`signoff sim
+  signoff/hagvco.toml func --corner tt --samples 0`, which now prints them); the U plates swung
+  -0.19 to 0.60 V before.
+- **What the plate bias costs** (87e2684 against the full run of 53aef0a, `signoff sim
+  signoff/hagvco.toml BENCH --corner C --samples 0`, extracted ring): band 0 at 0.30 V runs
+  1.2% (tt) and 0.9% (ss_cold) slower, from the devices and their wiring (layout, below).
+
+  | figure | 53aef0a | 87e2684 |
+  |---|---|---|
+  | tune tt, band tops at 0.45 V (MHz) | 1097.4 / 833.2 / 670.4 / 564.5 | 1084.5 / 827.9 / 663.5 / 562.0 |
+  | tune tt, coverage_low (MHz), overlaps (%) | 279.4; 58.7 / 71.8 / 79.6 | 278.2; 59.8 / 71.2 / 80.4 |
+  | tune tt, linearity (%), model (%) | 3.92 / 3.84 / 3.58 / 3.45; 1.42 | 3.94 / 3.85 / 3.57 / 3.45; 1.64 |
+  | tune ss_cold, coverage_high / low (MHz) | 831.4 / 189.5 | 824.3 / 188.6 |
+  | tune ss_cold, overlaps (%) | 62.5 / 74.1 / 81.2 | 63.0 / 73.5 / 81.8 |
+  | tune ss_cold, linearity (%), model (%) | 3.49 / 3.35 / 3.16 / 3.03; 1.64 | 3.48 / 3.36 / 3.16 / 3.03; 1.22 |
+  | supply ss_cold, dfs_b0 / b3 (%) | 0.267 / 0.152 | 0.291 / 0.154 |
+  | func tt, f (MHz), duty (%) | 527.0, 48.2 | 521.5, 48.2 |
+
+  coverage_high at ss_cold keeps 3.0% over 800 MHz (3.9% before). The model's worst point at
+  tt is band 0 at 0.15 V.
+- **Starver comments.** The cell said "L = 0.3 um keeps DIBL off the ratios"; the NMOS starver's
+  current rises 14% from 0.25 to 0.4 V of drain (DC sweep, tt, 100 uA into the diode; 15% at
+  ss_cold), and at mid-rise the PMOS starver keeps about 95 mV against a saturation voltage near
+  150 mV (P6). The comments now say that I_S = 8·ICTL holds only as a mean. The starvers are
+  unchanged.
+- **R_on·Cu at ss_hot.** `ring_switch --schematic` reads 2.18 ps at tt, 2.83 at ss_cold, 1.63
+  at ff_cold and 3.32 ps at ss_hot, where Cu is 10% high and the switch slowest; the switches
+  were sized at ss_cold. Not changed: the supply rows, which the 3 ps budget protects, are met
+  at ss_hot (0.219 and 0.096% in the full run of 53aef0a), and wider switches add off-drain
+  capacitance to band 0, whose top is the tightest row.
+
 ## lshift
 
 - **Duty cycle 38%.** A symmetric NAND after the cross-coupled shifter switched late on the slow
@@ -242,6 +327,39 @@ benches run with `signoff sim` at the corner named.
   0.065 fF/um there, so unpadded tracks would save 0 to 1.2 fF a node at the cost of that
   matching.
 
+- **Plate bias devices above the load copy.** The two PMOS first stood in the ring's well, a row
+  above the load copy; the plates' risers then climbed 33 to 37 um from the switches, and the
+  extraction gave U 6.1 fF, T 3.7 fF and each node 0.6 fF more wire. Band 0 at 100 uA, tt (ring
+  alone, 300 ns, merged extraction) fell from 957.0 to 921.6 MHz (-3.7%), of which the devices
+  themselves cost 0.35%. They now stand in a well of their own between the switches and the load
+  copy, tied to VRING at each slice's left edge: U 2.6, T 1.1 and the node 0.9 fF more than at
+  53aef0a, 943.2 MHz at tt (-1.4%) and 746.7 against 756.0 MHz at ss_cold (-1.2%). The row
+  adds 3.1 um above the switches; the rows above it move up with the upper substrate tie, so
+  LU.b stays clean, and without that tie (`ring_no_tie`) the script reports 20 violations.
+- **Narrow PMOS in the PCell.** At W = 0.15 um the PCell draws 0.3 um contact heads, and a gate
+  bar at the usual height would sit 0.07 um from the strips' Metal1; each gate is contacted
+  above the heads on a poly neck, and the two gate bars run one above the other, since B0 and
+  B1 both come from the left. The two devices' pSD came 0.14 um apart (pSD.b); the U device
+  moved right. `signoff run signoff/ring.toml --only drc,lvs`: clean and matched. The two
+  layout faults' patches apply as before; their line numbers were regenerated.
+- **Ring rows on today's schematic.** The ring's rows sat at +-25% of 1012 MHz, a schematic with
+  wire estimates that no longer exists. They now judge `signoff sim signoff/ring.toml ring_band0
+  --corner C --schematic` on cells/ring.spice (no wiring), and band 3 as well
+  (`benches/ring_band3.sp`), each at a window symmetric about that figure. "Doubled" is the
+  merged extraction with each stage node's extracted wire capacitance (19.1 to 20.8 fF) added
+  once more to VSS (a scratch run, not committed):
+
+  | corner | band 0 schematic | extracted | doubled | band 3 schematic | extracted | doubled |
+  |---|---|---|---|---|---|---|
+  | tt | 1032.9 | 942.9 (-8.7%) | 818.0 (-20.8%) | 481.3 | 479.2 (-0.4%) | 444.4 (-7.7%) |
+  | ss_cold | 839.5 | 746.9 (-11.0%) | 650.7 (-22.5%) | 369.6 | 364.0 (-1.5%) | 339.2 (-8.2%) |
+  | ff_cold | 1162.1 | 1090.2 (-6.2%) | 940.8 (-19.0%) | 571.7 | 576.9 (+0.9%) | 531.8 (-7.0%) |
+
+  Band 0 gets +-15% (the extraction 4 to 9 points inside, the doubled wiring 4 to 8 points
+  outside); band 3, mostly MIM, +-4% (2.5 points to spare each way at least). `signoff run
+  signoff/ring.toml` at 87e2684 ends SIGNOFF PASS: DRC, LVS, the six rows on Magic's extraction
+  (the figures above) and both layout faults caught, in 18.5 CPU-minutes.
+
 ## Benches
 
 - **Tune steps too short.** With 110 ns a control step, band 3 at 0.15 V did not fit 16
@@ -292,7 +410,8 @@ benches run with `signoff sim` at the corner named.
   0.8% faster at ss_cold, band 1 0.3%, band 3 the same (`tune` at ss_cold, both starts). The
   benches start from EN, as the VCO is used; the plates' level is otherwise set only by the off
   switches' leakage over microseconds, which no bench reaches. Not mended: a defined level for the
-  off plates (a pull-up to the rail when off) is a change to the band bank.
+  off plates (a pull-up to the rail when off) is a change to the band bank. Mended since (ring, "Band
+  plates"): each plate is biased from its node while its band is off.
 - **Extracted ring ten times slower.** With the ring's layout key in the main configuration, tune at
   ss_cold took 82 CPU-minutes instead of 7.6: Magic writes each of the ring's 1,040 PCell fingers
   (dummy slices included) as a device of its own. Written with ng instead, the same ring ran 19%
