@@ -258,12 +258,13 @@ MIM_MODEL = "cap_cmim"
 MIM_FREQ = 1e6
 
 
-def band_mims(ports, devices, bits=("b0", "b1")):
+def band_mims(ports, devices, bits=("b0", "b1"), ground="vss"):
     """The band MIMs of the ring: for each band bit, the (w, l, m) of every cap_cmim on an inner
-    node (a plate) that a MOS gated by that bit switches."""
+    node (a plate) that an NMOS gated by that bit switches to VSS. The plates' bias devices, gated
+    by the same bits between a stage node and its plate, switch nothing to VSS."""
     gates = {}
     for device in devices:
-        if (is_mos(device, "nmos") or is_mos(device, "pmos")) and device.nodes[1] in bits:
+        if is_mos(device, "nmos") and device.nodes[1] in bits and ground in channel(device):
             for node in channel(device) - set(ports):
                 gates.setdefault(node, set()).add(device.nodes[1])
     found = {bit: [] for bit in bits}

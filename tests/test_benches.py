@@ -361,7 +361,7 @@ def test_ring_netlist_read_known():
     starver = [d for d in devices if d.name == "xf3"][0]
     # continuation joined, names in lower case, the subcircuit before it not read
     assert starver.nodes == ["vring", "vbp", "p3", "vring"] and starver.params["ps"] == "5.38e-06"
-    assert len(devices) == 29 and not any(d.name.startswith("cw") for d in devices)
+    assert len(devices) == 33 and not any(d.name.startswith("cw") for d in devices)
 
 
 def test_ring_netlist_without_the_cell_fails():
@@ -408,7 +408,7 @@ def test_band_mims_fail_without_a_bit_or_with_both():
     with pytest.raises(SimulationError):
         tune.band_mims(*ring_case(lambda text: text.replace(" B1 ", " vbx ")))
     with pytest.raises(SimulationError):
-        tune.band_mims(*ring_case(lambda text: text.replace("XF19 VSS B1 t4", "XF19 u4 B1 t4")))
+        tune.band_mims(*ring_case(lambda text: text.replace("XF19 VSS B1 t4", "XF19 VSS B0 t4 VSS sg13_lv_nmos w=4u l=0.13u m=8\nXF19 VSS B1 t4")))
 
 
 def test_mim_deck_measures_each_size():

@@ -38,4 +38,9 @@ XF18 VSS B1 t2 VSS sg13_lv_nmos w=4u l=0.13u m=8 pre_layout=0
 XF26 VSS B1 t3 VSS sg13_lv_nmos w=4u l=0.13u m=8 pre_layout=0
 XF19 VSS B1 t4 VSS sg13_lv_nmos w=4u l=0.13u m=8 pre_layout=0
 XF1 VSS B1 t5 VSS sg13_lv_nmos w=4u l=0.13u m=8 pre_layout=0
+* plate bias: stage node to its own plate, gated by the plate's band bit
+XF40 n1 B0 u1 VRING sg13_lv_pmos w=0.15u l=0.6u m=1 pre_layout=0
+XF41 t1 B1 n1 VRING sg13_lv_pmos w=0.15u l=0.3u m=1 pre_layout=0
+XF42 n3 B0 u3 VRING sg13_lv_pmos w=0.15u l=0.6u m=1 pre_layout=0
+XF43 n3 B1 t3 VRING sg13_lv_pmos w=0.15u l=0.3u m=1 pre_layout=0
 .ends ring

@@ -105,8 +105,11 @@ benches run with `signoff sim` at the corner named.
   netlist already used, and ngspice silently took the wrong value. The sizes are now written out
   on each device.
 - **Band switch too slow.** A 6u switch on Cu gave R_on·Cu above 3 ps at ss_cold. The switches
-  are now 8u (Cu) and 16u (2Cu) at minimum length: 1.95 ps at tt, 2.54 ps at ss_cold
-  (`ring_switch` bench).
+  went to 8u (Cu) and 16u (2Cu) at minimum length: 1.95 ps at tt, 2.54 ps at ss_cold
+  (`ring_switch` bench). With the 1.0 V rail's larger bank they are 16u and 32u: 2.18 ps at
+  tt, 2.83 ps at ss_cold, 1.63 ps at ff_cold and 3.32 ps at ss_hot, over the 3 ps budget there;
+  the supply rows that the budget protects are met at ss_hot, and wider switches would slow
+  band 0, so they stay.
 - **Ring limited by its inverters.** Fitting 1/f = a/I + b to the ring-alone staircase
   (`ring_tune`) gives b = 0.95 ns at tt and 1.27 ns at ss_cold in band 0. This part of each
   delay is the inverters' own on-resistance times the node capacitance (about 114 fF in band 0,
