@@ -5,6 +5,12 @@ VD d 0 10m
 XSW d g 0 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
 VC c 0 DC 0 AC 1
 XCU c 0 cap_cmim w=6u l=6u
+* off switches, drain at the off plate's mean level (0.6 V): their capacitance from .ac, since
+* the model's cdd leaves out the drain junction
+VSU su 0 DC 0.6 AC 1
+XSWU su 0 0 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
+VS2U s2u 0 DC 0.6 AC 1
+XSW2U s2u 0 0 0 sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.12p as=6.12p pd=39.06u ps=39.06u
 * copies of the plate bias devices, band off: node at the rail's 1.0 V, plate 50 mV below, gate
 * at 0; and band on: gate at VDD, plate at VSS
 VPN pn 0 1.0
@@ -34,11 +40,9 @@ op
 let ron = 10m/(-i(VD))
 echo "ron_ohm = $&ron"
 set ronv = "$&ron"
-let cdrain = 1e15*(@n.xr.xmpi2.nsg13_lv_pmos[cdd] + @n.xr.xmni2.nsg13_lv_nmos[cdd])
 let cgate = 1e15*(@n.xr.xmpi3.nsg13_lv_pmos[cgg] + @n.xr.xmni3.nsg13_lv_nmos[cgg])
 let cdummy = 1e15*(@n.xr.xmdp2.nsg13_lv_pmos[cgg] + @n.xr.xmdn2.nsg13_lv_nmos[cgg])
-let cswu = 1e15*@n.xr.xmsu2.nsg13_lv_nmos[cdd]
-let csw2u = 1e15*@n.xr.xms2u2.nsg13_lv_nmos[cdd]
+* inner nodes from the model's intrinsic charges alone (cdd, css), junctions left out
 let cpnode = 1e15*(@n.xr.xmps2.nsg13_lv_pmos[cdd] + @n.xr.xmpi2.nsg13_lv_pmos[css])
 let csnode = 1e15*(@n.xr.xmns2.nsg13_lv_nmos[cdd] + @n.xr.xmni2.nsg13_lv_nmos[css])
 let rpu = 50m/i(VPU)/1e3
@@ -47,11 +51,8 @@ let ileak = i(VPUOFF)*1e12
 echo "plate_u_r_kohm = $&rpu"
 echo "plate_t_r_kohm = $&rpt"
 echo "plate_u_off_pa = $&ileak"
-echo "load_drains_ff = $&cdrain"
 echo "load_next_gates_ff = $&cgate"
 echo "load_dummy_ff = $&cdummy"
-echo "switch_u_off_ff = $&cswu"
-echo "switch_2u_off_ff = $&csw2u"
 echo "inner_p_ff = $&cpnode"
 echo "inner_s_ff = $&csnode"
 ac lin 1 1e6 1e6
@@ -62,5 +63,9 @@ echo "cu_ff = $&cu_ff"
 echo "ron_cu_ps = $&tau"
 let cn2 = 1e15*abs(imag(i(VN2)))/(2*pi*1e6)
 echo "load_n2_total_ff = $&cn2"
+let cswu = 1e15*abs(imag(i(VSU)))/(2*pi*1e6)
+let csw2u = 1e15*abs(imag(i(VS2U)))/(2*pi*1e6)
+echo "switch_u_off_ff = $&cswu"
+echo "switch_2u_off_ff = $&csw2u"
 .endc
 .end
