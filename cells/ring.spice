@@ -11,9 +11,10 @@ XCBP VRING VBP cap_cmim w=24u l=24u
 
 * STAGE 1
 * PMOS starvers 16:1 to MBP, which carries ICTL/2; NMOS starvers 8:1 to MBN.
-* I_S = 8*ICTL holds only as a mean over the period. At mid-rise the PMOS starver keeps about
-* 95 mV (tt and ss_cold), under its saturation voltage near 150 mV: its large drain P shares
-* charge with the stage node at each edge and the starver refills P between edges. At L = 0.3 um
+* I_S = 8*ICTL holds only as a mean over the period. At mid-rise the PMOS starver keeps 69 to
+* 116 mV (tt, band 0's top to band 3's bottom), under its saturation voltage of 135 to 162 mV:
+* its large drain P shares charge with the stage node at each edge and the starver refills P
+* between edges. At L = 0.3 um
 * the NMOS starver's current rises 14% from 0.25 to 0.4 V of drain (tt, ICTL 100 uA), so drain
 * voltage moves the ratios; the tune bench's linearity shows the net effect.
 XMPS1 P1 VBP VRING VRING sg13_lv_pmos w=480u l=0.3u ng=96 ad=82.45p as=82.45p pd=517.98u ps=517.98u

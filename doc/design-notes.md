@@ -258,8 +258,16 @@ benches run with `signoff sim` at the corner named.
 - **Starver comments.** The cell said "L = 0.3 um keeps DIBL off the ratios"; the NMOS starver's
   current rises 14% from 0.25 to 0.4 V of drain (DC sweep, tt, 100 uA into the diode; 15% at
   ss_cold), and at mid-rise the PMOS starver keeps about 95 mV against a saturation voltage near
-  150 mV (P6). The comments now say that I_S = 8·ICTL holds only as a mean. The starvers are
-  unchanged.
+  150 mV (P6); the tune bench now reads 69 mV against a vdss of 162 mV at band 0's top and 116
+  against 135 mV at band 3's bottom (stage 3, tt). The comments now say that I_S = 8·ICTL holds
+  only as a mean. The starvers are unchanged.
+- **Lesson for the next ring.** A starver wide enough for band 0's top at the slow corners has a
+  drain of several hundred femtofarads, which shares charge with the stage node at each edge; the
+  starver then works in triode through the edge and the inverter's own delay sets T0, 58% of
+  band 0's top period at tt. The next ring (the quadrature variant) gets starvers sized from
+  their margin at mid-edge, read in the first characterisation at ss_cold, and a bypass of the
+  starver's drain (its own MIM to the rail) so the edge draws its charge from the bypass and not
+  through the starver.
 - **R_on·Cu at ss_hot.** `ring_switch --schematic` reads 2.18 ps at tt, 2.83 at ss_cold, 1.63
   at ff_cold and 3.32 ps at ss_hot, where Cu is 10% high and the switch slowest; the switches
   were sized at ss_cold. Not changed: the supply rows, which the 3 ps budget protects, are met
