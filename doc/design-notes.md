@@ -265,9 +265,7 @@ benches run with `signoff sim` at the corner named.
   drain of several hundred femtofarads, which shares charge with the stage node at each edge; the
   starver then works in triode through the edge and the inverter's own delay sets T0, 58% of
   band 0's top period at tt. The next ring (the quadrature variant) gets starvers sized from
-  their margin at mid-edge, read in the first characterisation at ss_cold, and a bypass of the
-  starver's drain (its own MIM to the rail) so the edge draws its charge from the bypass and not
-  through the starver.
+  their margin at mid-edge, read in its first characterisation at ss_cold, before its band plan.
 - **R_on·Cu at ss_hot.** `ring_switch --schematic` reads 2.18 ps at tt, 2.83 at ss_cold, 1.63
   at ff_cold and 3.32 ps at ss_hot, where Cu is 10% high and the switch slowest; the switches
   were sized at ss_cold. Not changed: the supply rows, which the 3 ps budget protects, are met
