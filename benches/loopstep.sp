@@ -1,6 +1,7 @@
 hagvco regulator step: 5 mV on VREF with the VCO running, band 2, control 0.15 and 0.45 V
 .include benches/vco.inc
-.param vctl=0.15 dref=5m tref=250n
+.include benches/running.inc
+.param vctl=0.15 dref=5m tref=160n
 vctl vctrl_src 0 {vctl}
 
 .control
@@ -8,7 +9,7 @@ save out xdut.vring
 * Each run ends once 16 ring periods have followed the step's settling (about 100 ns); the
 * slower control needs the longer tail.
 set controls = ( 0.15 0.45 )
-set stops = ( 430n 380n )
+set stops = ( 340n 290n )
 let k = 1
 foreach control $controls
   set stop = $stops[$&k]

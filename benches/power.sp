@@ -1,6 +1,7 @@
 * Power deck body. The power command puts the header and the cells ahead of it, and after it
 * the band's parameters (b0 b1 tstop) and the control source on vctrl_src.
 .include benches/vco.inc
+.include benches/running.inc
 
 .tran 10p {tstop}
 

@@ -1,5 +1,6 @@
 hagvco supply: bands 0 and 3, control 0.30 V, VDD 1.08, 1.20 and 1.32 V with B and EN on VDD
 .include benches/vco.inc
+.include benches/running.inc
 .param vsup=1.2
 vctl vctrl_src 0 0.30
 
@@ -16,8 +17,9 @@ foreach band 0 3
   foreach volts 1.08 1.20 1.32
     alterparam vsup=$volts
     alterparam vsup0=$volts
+    alterparam en0=$volts
     reset
-    tran 20p 270n
+    tran 20p 180n
     wrdata supply_b{$band}_{$volts}.txt v(out) v(xdut.vring) v(xdut.xvtoi.xcore.sense)
   end
 end

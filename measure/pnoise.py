@@ -34,6 +34,7 @@ from . import edges, ngspice, power
 from .spiceout import SimulationError, figures, logged, read_table
 
 OFFSET = 1e6
+TRAIN_AT = 160e-9    # the pulse train begins twice the running start's settling after it
 STAGES = 5
 
 # CHARGE INJECTION
@@ -359,7 +360,7 @@ def inject(runner, band, control, times, ends, dq):
     body = Path("benches/pnoise_inject.sp").read_text()
     decks = []
     for size, end in zip(SIZES, ends):
-        lines = [f".param b0={band & 1} b1={band >> 1} ten={power.EN_AT} tstop={end:.6e} "
+        lines = [f".param b0={band & 1} b1={band >> 1} tstop={end:.6e} "
                  f"ainj={size * dq / HALF_WIDTH:.6e}", f"vctl vctrl_src 0 {control:.5f}", source]
         decks.append(ngspice.write_deck(runner.folder / f"inject{size:+d}", f"hagvco charge injection, {size:+d} dq",
                                         runner.header, runner.netlist, lines, body))
@@ -403,7 +404,7 @@ def main():
     band, control, search_mhz, _, folder = power.search(runner)
     time, _, _, ring_out = read_table(folder / "power.txt", 4).T
     level = 0.5 * (ring_out.max() + ring_out.min())
-    window = edges.settled_window(edges.crossings(time, ring_out, level), power.EN_AT + power.SETTLE_AT)
+    window = edges.settled_window(edges.crossings(time, ring_out, level), 0.0, settle=power.SETTLED)
     swing = edges.swing(time, ring_out, level, window)
 
     # bias points, the control path's noise, the node's capacitance
@@ -419,7 +420,7 @@ def main():
 
     # the pulse train, side by side at every size; the linearity pair covers its first half
     period = 1e-6 / search_mhz
-    times = schedule(power.EN_AT + power.SETTLE_AT, period, slot_phases())
+    times = schedule(TRAIN_AT, period, slot_phases())
     stops = reading_times(times, period)
     half = len(times) // 2
     ends = [(stops[-1] if abs(size) < 2 else stops[half]) + 0.1 * period for size in SIZES]

@@ -73,7 +73,7 @@ def settle(folder, vsup):
     return result
 
 
-SUPPLY_FROM = 150e-9   # supply deck: frequency from 150 ns after EN
+SUPPLY_FROM = 80e-9    # supply deck: frequency from 80 ns after its running start
 SUPPLY_PERIODS = 8
 
 
@@ -89,7 +89,7 @@ def supply(folder, vsup):
         for volts in (1.08, 1.20, 1.32):
             time, out, ring_rail, sense = read_table(folder / f"supply_b{band}_{volts:.2f}.txt", 4).T
             rises = edges.crossings(time, out, VSUP_MID * volts)
-            window = edges.settled_window(rises, EN_RISE + SUPPLY_FROM, periods=SUPPLY_PERIODS)
+            window = edges.settled_window(rises, 0.0, periods=SUPPLY_PERIODS, settle=SUPPLY_FROM)
             found.append(edges.frequency(window))
             rail.append(edges.mean(time, ring_rail, window[0], window[-1]))
             drive.append(edges.mean(time, sense, window[0], window[-1]))
@@ -105,7 +105,7 @@ def supply(folder, vsup):
     return result
 
 
-STEP_AT = 250e-9     # loopstep deck: VREF steps here
+STEP_AT = 160e-9     # loopstep deck: VREF steps here
 
 
 def loopstep(folder, vsup):

@@ -18,16 +18,15 @@ TARGET_MHZ = 800.0
 TOLERANCE = 0.005    # frequency within 0.5% of the target
 STAIRCASE = (0.30, 0.375, 0.45)
 CONFIRMS = 2         # the confirming run and one correction
-EN_AT = 20e-9
-SETTLE_AT = 200e-9   # window begins 200 ns after EN, as in func
-STOP = 330e-9
+SETTLED = tune.START_SETTLE   # window begins once the running start has settled
+STOP = 190e-9
 CONTROL_RANGE = (0.15, 0.45)
 
 
 def measure(folder, vsup):
     """(frequency in MHz, supply power in mW) over the settled window of one run."""
     time, out, supply, _ = read_table(folder / "power.txt", 4).T
-    window = edges.settled_window(edges.crossings(time, out, 0.5 * vsup), EN_AT + SETTLE_AT)
+    window = edges.settled_window(edges.crossings(time, out, 0.5 * vsup), 0.0, settle=SETTLED)
     current = -edges.mean(time, supply, window[0], window[-1])
     return edges.frequency(window) / 1e6, vsup * current * 1e3
 
@@ -74,7 +73,7 @@ class Runner:
         """Each (band, controls) case's frequencies at its controls, one staircase run a case, side
         by side."""
         body = Path("benches/tune.sp").read_text()
-        decks = [self.deck("staircase", band, [f".param b0={band & 1} b1={band >> 1} ten={tune.EN_AT} "
+        decks = [self.deck("staircase", band, [f".param b0={band & 1} b1={band >> 1} "
                                                f"tstop={tune.stop_time(band, len(control)):.4g}",
                                                tune.staircase(band, control)], body)
                  for band, control in cases]
@@ -88,7 +87,7 @@ class Runner:
 
     def point(self, band, control):
         """(MHz, mW) at one control, and the run's folder."""
-        lines = [f".param b0={band & 1} b1={band >> 1} ten={EN_AT} tstop={STOP}", f"vctl vctrl_src 0 {control:.5f}"]
+        lines = [f".param b0={band & 1} b1={band >> 1} tstop={STOP}", f"vctl vctrl_src 0 {control:.5f}"]
         deck = self.deck("run", band, lines, self.body)
         ngspice.run([deck])
         return measure(deck.parent, self.vsup), deck.parent

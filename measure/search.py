@@ -212,7 +212,7 @@ def main():
                                 [params], Path("benches/search.sp").read_text())]
     body = Path("benches/tune.sp").read_text()
     for band in range(BANDS):
-        params = f".param b0={band & 1} b1={band >> 1} ten={tune.EN_AT} tstop={tune.stop_time(band, 1):.4g}"
+        params = f".param b0={band & 1} b1={band >> 1} tstop={tune.stop_time(band, 1):.4g}"
         decks.append(ngspice.write_deck(folder / f"band{band}", f"hagvco band {band} at mid control", header,
                                         netlist, [params, tune.staircase(band, (CONTROL,))], body))
     run_lanes(decks)

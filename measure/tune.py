@@ -19,8 +19,7 @@ from .spiceout import SimulationError, figures, read_table
 
 CONTROL = (0.15, 0.225, 0.30, 0.375, 0.45)
 BANDS = 4
-EN_AT = 10e-9
-EN_SETTLE = 200e-9    # the first point is measured from 200 ns after EN
+START_SETTLE = 80e-9  # the first point settles at least 80 ns after the running start
 STEP_SETTLE = 80e-9   # each later point settles at least 80 ns after its control step
 CHAR_SETTLE = 30e-9   # the ring alone on its ideal sources settles faster
 PERIODS = 8           # periods averaged for one point
@@ -42,7 +41,7 @@ def schedule(band, count=len(CONTROL)):
     """Start time of each of count control points of a band: the first from zero, the later ones
     at their steps."""
     step = dwell(band)
-    first = EN_AT + EN_SETTLE - STEP_SETTLE + step
+    first = START_SETTLE - STEP_SETTLE + step
     return [first + step * (k - 1) if k else 0.0 for k in range(count)]
 
 
@@ -58,7 +57,7 @@ def staircase(band, control=CONTROL):
 
 def stop_time(band, count=len(CONTROL)):
     """End of a band's run of count control points: the first point's end, then a dwell a point."""
-    return EN_AT + EN_SETTLE - STEP_SETTLE + dwell(band) * count
+    return START_SETTLE - STEP_SETTLE + dwell(band) * count
 
 
 def windows(time, out, vsup, band, count=len(CONTROL)):
@@ -68,7 +67,7 @@ def windows(time, out, vsup, band, count=len(CONTROL)):
     ends = starts[1:] + [stop_time(band, count)]
     found = []
     for k, (start, end) in enumerate(zip(starts, ends)):
-        settle_from = EN_AT + EN_SETTLE - STEP_SETTLE if k == 0 else start
+        settle_from = START_SETTLE - STEP_SETTLE if k == 0 else start
         found.append(edges.settled_window(rises, settle_from, end, periods=PERIODS, settle=STEP_SETTLE))
     return found
 
@@ -453,7 +452,7 @@ def main():
     decks, char_decks = [], []
     for band, indices in enumerate(measured):
         control = [CONTROL[k] for k in indices]
-        params = f".param b0={band & 1} b1={band >> 1} ten={EN_AT} tstop={stop_time(band, len(control)):.4g}"
+        params = f".param b0={band & 1} b1={band >> 1} tstop={stop_time(band, len(control)):.4g}"
         probed = characterising and band in MARGIN_POINTS
         decks.append(ngspice.write_deck(folder / f"band{band}", f"hagvco tune, band {band}", header, netlist,
                                         [params, staircase(band, control)],

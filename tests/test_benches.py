@@ -104,9 +104,10 @@ def test_settle_slow_tail_is_not_averaged_away(tmp_path):
     assert 0.7 < mean_error < 1.0
 
 
-def supply_case(folder, band, hertz, rails, drives, stop=270e-9):
+def supply_case(folder, band, hertz, rails, drives, stop=180e-9):
+    # the supply deck's runs start running at t = 0
     for volts, value, rail, drive in zip((1.08, 1.20, 1.32), hertz, rails, drives):
-        time, out = clock([(0, 0), (post.EN_RISE, value)], stop, vsup=volts)
+        time, out = clock([(0, value)], stop, vsup=volts)
         write(folder / f"supply_b{band}_{volts:.2f}.txt", time, out, np.full_like(time, rail),
               np.full_like(time, drive))
 
@@ -129,7 +130,7 @@ def test_supply_missing_or_short_fails(tmp_path):
     supply_case(tmp_path, 0, (1e9, 1e9, 1e9), (1, 1, 1), (0.3, 0.3, 0.3))
     with pytest.raises(SimulationError):
         post.supply(tmp_path, 1.2)
-    supply_case(tmp_path, 3, (1e9, 1e9, 1e9), (1, 1, 1), (0.3, 0.3, 0.3), stop=180e-9)
+    supply_case(tmp_path, 3, (1e9, 1e9, 1e9), (1, 1, 1), (0.3, 0.3, 0.3), stop=85e-9)
     with pytest.raises(SimulationError):
         post.supply(tmp_path, 1.2)
 
@@ -146,7 +147,7 @@ def test_tune_staircase_known(band, scale):
     floor = tune.FLOOR_MHZ[band] * 1e6 * scale
     want = [floor * (1 + 0.5 * k) for k in range(5)]
     starts = tune.schedule(band)
-    segments = [(0, 0), (tune.EN_AT, want[0])] + [(start, hertz) for start, hertz in zip(starts[1:], want[1:])]
+    segments = [(0, want[0])] + [(start, hertz) for start, hertz in zip(starts[1:], want[1:])]
     time, out = clock(segments, tune.stop_time(band))
     found = tune.band_frequencies(time, out, 1.2, band)
     assert found == pytest.approx([hertz / 1e6 for hertz in want], rel=1e-3)
@@ -155,7 +156,7 @@ def test_tune_staircase_known(band, scale):
 def test_tune_staircase_below_its_floor_fails():
     slow = tune.FLOOR_MHZ[3] * 1e6 * 0.8
     starts = tune.schedule(3)
-    segments = [(0, 0), (tune.EN_AT, slow)] + [(start, slow) for start in starts[1:]]
+    segments = [(0, slow)] + [(start, slow) for start in starts[1:]]
     time, out = clock(segments, tune.stop_time(3))
     with pytest.raises(SimulationError):
         tune.band_frequencies(time, out, 1.2, 3)
@@ -209,8 +210,8 @@ def test_tune_sample_runs_the_outer_bands_at_their_ends():
 def test_tune_single_point_known(band):
     want = tune.FLOOR_MHZ[band] * 1e6 * 1.7
     stop = tune.stop_time(band, 1)
-    assert stop > tune.EN_AT + tune.EN_SETTLE + (tune.PERIODS + 1) / want
-    time, out = clock([(0, 0), (tune.EN_AT, want)], stop)
+    assert stop > tune.START_SETTLE + (tune.PERIODS + 1) / want
+    time, out = clock([(0, want)], stop)
     found = tune.windows(time, out, 1.2, band, 1)
     assert len(found) == 1 and tune.edges.frequency(found[0]) == pytest.approx(want, rel=1e-3)
 
@@ -220,7 +221,7 @@ def test_tune_ends_staircase_known(band):
     floor = tune.FLOOR_MHZ[band] * 1e6
     want = [floor * 1.1, floor * 2.3]
     starts = tune.schedule(band, 2)
-    time, out = clock([(0, 0), (tune.EN_AT, want[0]), (starts[1], want[1])], tune.stop_time(band, 2))
+    time, out = clock([(0, want[0]), (starts[1], want[1])], tune.stop_time(band, 2))
     found = [tune.edges.frequency(window) / 1e6 for window in tune.windows(time, out, 1.2, band, 2)]
     assert found == pytest.approx([hertz / 1e6 for hertz in want], rel=1e-3)
 
