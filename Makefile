@@ -36,8 +36,8 @@ GDS := $(BLOCKS:%=build/layout/%.gds)
 layout: $(GDS) build/layout/ring_merged.spice
 
 # Magic's extraction of the ring with its fingers merged, which every row of the VCO simulates
-build/layout/ring_merged.spice: build/layout/ring.gds layout/merge_fingers.py cells/ring.spice
-	signoff extract signoff/ring.toml ring
+build/layout/ring_merged.spice: build/layout/ring.gds layout/merge_fingers.py cells/ring.spice layout/extract.toml
+	signoff extract layout/extract.toml ring
 	python3 layout/merge_fingers.py build/extracted/ring.spice $@
 
 build/layout/%.gds: layout/%.py

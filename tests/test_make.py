@@ -38,7 +38,7 @@ def test_typical_builds_what_it_simulates_in_a_fresh_clone(tmp_path):
     assert not (tmp_path / "build").exists()
     commands = planned(tmp_path, "typical")
     simulation = first(commands, "signoff sim")
-    for step in ("-m venv", "layout/ring.py", "layout/lshift.py", "signoff extract signoff/ring.toml",
+    for step in ("-m venv", "layout/ring.py", "layout/lshift.py", "signoff extract layout/extract.toml",
                  "layout/merge_fingers.py"):
         assert first(commands, step) < simulation, step
 
@@ -48,3 +48,13 @@ def test_plan_check_fails_on_a_missing_step(tmp_path):
     with pytest.raises(AssertionError):
         first(commands, "signoff extract")
     assert first(commands, "signoff sim") == 1
+
+
+def test_layout_builds_in_a_fresh_clone(tmp_path):
+    # the steps that make runs before its first simulation, run for real: both layouts, Magic's
+    # extraction and the finger merge (about 10 s)
+    fresh_copy(tmp_path)
+    done = subprocess.run(["make", "layout"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
+    merged = tmp_path / "build" / "layout" / "ring_merged.spice"
+    assert merged.is_file() and ".subckt ring" in merged.read_text().lower()
