@@ -74,7 +74,7 @@ class Runner:
         by side."""
         body = Path("benches/tune.sp").read_text()
         decks = [self.deck("staircase", band, [f".param b0={band & 1} b1={band >> 1} "
-                                               f"tstop={tune.stop_time(band, len(control)):.4g}",
+                                               f"tstop={tune.stop_time(band, control):.4g}",
                                                tune.staircase(band, control)], body)
                  for band, control in cases]
         ngspice.run(decks)
@@ -82,7 +82,7 @@ class Runner:
         for (band, control), deck in zip(cases, decks):
             time, out, _ = read_table(deck.parent / "tune.txt", 3).T
             found.append([edges.frequency(window) / 1e6
-                          for window in tune.windows(time, out, self.vsup, band, len(control))])
+                          for window in tune.windows(time, out, self.vsup, band, control)])
         return found
 
     def point(self, band, control):

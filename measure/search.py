@@ -212,14 +212,14 @@ def main():
                                 [params], Path("benches/search.sp").read_text())]
     body = Path("benches/tune.sp").read_text()
     for band in range(BANDS):
-        params = f".param b0={band & 1} b1={band >> 1} tstop={tune.stop_time(band, 1):.4g}"
+        params = f".param b0={band & 1} b1={band >> 1} tstop={tune.stop_time(band, (CONTROL,)):.4g}"
         decks.append(ngspice.write_deck(folder / f"band{band}", f"hagvco band {band} at mid control", header,
                                         netlist, [params, tune.staircase(band, (CONTROL,))], body))
     run_lanes(decks)
     mhz = []
     for band, deck in enumerate(decks[1:]):
         time, out, _ = read_table(deck.parent / "tune.txt", 3).T
-        mhz.append(edges.frequency(tune.windows(time, out, vsup, band, 1)[0]) / 1e6)
+        mhz.append(edges.frequency(tune.windows(time, out, vsup, band, (CONTROL,))[0]) / 1e6)
     table = read_table(decks[0].parent / "search.txt", 7)
     check_hold(table, start)
     logic = logic_result(decks[0].with_suffix(".log").read_text(errors="replace"))

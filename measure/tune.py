@@ -26,28 +26,45 @@ PERIODS = 8           # periods averaged for one point
 EDGE = 1e-9           # control steps, through the 1 kohm source
 
 # Slowest frequency, at 0.15 V, that each band's windows must hold (MHz): 0.8 times the slowest
-# corner's (ss_cold) on the schematic, room for the extracted ring. Each window is sized to its
-# band's floor, so a corner or sample below it makes the bench fail, never read short.
+# corner's (ss_cold) on the schematic, room for the extracted ring. Each later point's floor is
+# raised by FLOOR_RISE a step of 75 mV, to 1.8 times at 0.45 V; at tt the bands rise 1.82 (band 0)
+# to 2.02 times (band 3) from 0.15 to 0.45 V, and the floor's 0.8 leaves room below that. Each
+# window is sized to its point's floor, so a corner or sample below it makes the bench fail,
+# never read short.
 FLOOR_MHZ = (358.0, 246.0, 186.0, 150.0)
+FLOOR_RISE = 0.2
+FLOOR_STEP = 0.075
 
 
-def dwell(band, settle=STEP_SETTLE):
+def floor_mhz(band, volts):
+    """The slowest frequency that the window of a band's point at volts must hold."""
+    return FLOOR_MHZ[band] * (1 + FLOOR_RISE * (volts - CONTROL[0]) / FLOOR_STEP)
+
+
+def dwell(band, volts=CONTROL[0], settle=STEP_SETTLE):
     """Length of one control point of a band: its settling, then PERIODS periods and one spare."""
-    period = 1e-6 / FLOOR_MHZ[band]
+    period = 1e-6 / floor_mhz(band, volts)
     return max(settle, edges.SETTLE_PERIODS * period) + (PERIODS + 1) * period
 
 
-def schedule(band, count=len(CONTROL)):
-    """Start time of each of count control points of a band: the first from zero, the later ones
-    at their steps."""
-    step = dwell(band)
-    first = START_SETTLE - STEP_SETTLE + step
-    return [first + step * (k - 1) if k else 0.0 for k in range(count)]
+def ends_of(band, control):
+    """End time of each control point of a band's run: the first from the running start."""
+    found, end = [], START_SETTLE - STEP_SETTLE
+    for volts in control:
+        end += dwell(band, volts)
+        found.append(end)
+    return found
+
+
+def schedule(band, control=CONTROL):
+    """Start time of each control point of a band: the first from zero, the later ones at their
+    steps."""
+    return [0.0] + ends_of(band, control)[:-1]
 
 
 def staircase(band, control=CONTROL):
     """The control source: a PWL staircase over the control points."""
-    starts = schedule(band, len(control))
+    starts = schedule(band, control)
     points = [f"0 {control[0]}"]
     for start, before, after in zip(starts[1:], control, control[1:]):
         points.append(f"{start:.4g} {before}")
@@ -55,16 +72,16 @@ def staircase(band, control=CONTROL):
     return f"vctl vctrl_src 0 pwl({' '.join(points)})"
 
 
-def stop_time(band, count=len(CONTROL)):
-    """End of a band's run of count control points: the first point's end, then a dwell a point."""
-    return START_SETTLE - STEP_SETTLE + dwell(band) * count
+def stop_time(band, control=CONTROL):
+    """End of a band's run over its control points."""
+    return ends_of(band, control)[-1]
 
 
-def windows(time, out, vsup, band, count=len(CONTROL)):
-    """The settled window of edges of each of count control points of one band's run."""
+def windows(time, out, vsup, band, control=CONTROL):
+    """The settled window of edges of each control point of one band's run."""
     rises = edges.crossings(time, out, 0.5 * vsup)
-    starts = schedule(band, count)
-    ends = starts[1:] + [stop_time(band, count)]
+    starts = schedule(band, control)
+    ends = ends_of(band, control)
     found = []
     for k, (start, end) in enumerate(zip(starts, ends)):
         settle_from = START_SETTLE - STEP_SETTLE if k == 0 else start
@@ -112,7 +129,7 @@ def ring_wire(top=TOP):
 
 def char_dwell(band):
     """Length of one characterisation point: its settling, then PERIODS periods and one spare."""
-    return dwell(band, CHAR_SETTLE)
+    return dwell(band, settle=CHAR_SETTLE)
 
 
 def char_source(band, currents):
@@ -452,7 +469,7 @@ def main():
     decks, char_decks = [], []
     for band, indices in enumerate(measured):
         control = [CONTROL[k] for k in indices]
-        params = f".param b0={band & 1} b1={band >> 1} tstop={stop_time(band, len(control)):.4g}"
+        params = f".param b0={band & 1} b1={band >> 1} tstop={stop_time(band, control):.4g}"
         probed = characterising and band in MARGIN_POINTS
         decks.append(ngspice.write_deck(folder / f"band{band}", f"hagvco tune, band {band}", header, netlist,
                                         [params, staircase(band, control)],
@@ -468,7 +485,7 @@ def main():
     bands, more, margins = [], {}, {}
     for band, (deck, indices) in enumerate(zip(decks, measured)):
         time, out, sense = read_table(deck.parent / "tune.txt", 3).T
-        found = windows(time, out, vsup, band, len(indices))
+        found = windows(time, out, vsup, band, [CONTROL[k] for k in indices])
         bands.append([edges.frequency(window) / 1e6 for window in found])
         if len(indices) == len(CONTROL):
             drive = [edges.mean(time, sense, window[0], window[-1]) for window in found]

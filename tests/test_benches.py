@@ -209,20 +209,40 @@ def test_tune_sample_runs_the_outer_bands_at_their_ends():
 @pytest.mark.parametrize("band", [0, 3])
 def test_tune_single_point_known(band):
     want = tune.FLOOR_MHZ[band] * 1e6 * 1.7
-    stop = tune.stop_time(band, 1)
+    stop = tune.stop_time(band, tune.CONTROL[:1])
     assert stop > tune.START_SETTLE + (tune.PERIODS + 1) / want
     time, out = clock([(0, want)], stop)
-    found = tune.windows(time, out, 1.2, band, 1)
+    found = tune.windows(time, out, 1.2, band, tune.CONTROL[:1])
     assert len(found) == 1 and tune.edges.frequency(found[0]) == pytest.approx(want, rel=1e-3)
+
+
+ENDS = (tune.CONTROL[0], tune.CONTROL[-1])
+
+
+def test_point_floor_rises_with_control():
+    assert tune.floor_mhz(3, 0.15) == pytest.approx(150.0)
+    assert tune.floor_mhz(3, 0.45) == pytest.approx(270.0)
+    assert tune.floor_mhz(0, 0.30) == pytest.approx(358.0 * 1.4)
+    # the step's settling bounds a point's length; the periods shrink with the floor
+    assert tune.dwell(3, 0.45) == pytest.approx(80e-9 + 9 / 270e6)
+    assert tune.dwell(3, 0.45) < tune.dwell(3, 0.15)
+
+
+def test_top_point_at_the_bottom_floor_fails():
+    # band 3 stuck at its 0.15 V floor: the top point's shorter window cannot hold its periods
+    slow = tune.FLOOR_MHZ[3] * 1e6
+    time, out = clock([(0, slow)], tune.stop_time(3))
+    with pytest.raises(SimulationError):
+        tune.band_frequencies(time, out, 1.2, 3)
 
 
 @pytest.mark.parametrize("band", [0, 3])
 def test_tune_ends_staircase_known(band):
     floor = tune.FLOOR_MHZ[band] * 1e6
     want = [floor * 1.1, floor * 2.3]
-    starts = tune.schedule(band, 2)
-    time, out = clock([(0, want[0]), (starts[1], want[1])], tune.stop_time(band, 2))
-    found = [tune.edges.frequency(window) / 1e6 for window in tune.windows(time, out, 1.2, band, 2)]
+    starts = tune.schedule(band, ENDS)
+    time, out = clock([(0, want[0]), (starts[1], want[1])], tune.stop_time(band, ENDS))
+    found = [tune.edges.frequency(window) / 1e6 for window in tune.windows(time, out, 1.2, band, ENDS)]
     assert found == pytest.approx([hertz / 1e6 for hertz in want], rel=1e-3)
 
 
