@@ -34,7 +34,8 @@ from . import edges, ngspice, power
 from .spiceout import SimulationError, figures, logged, read_table
 
 OFFSET = 1e6
-TRAIN_AT = 160e-9    # the pulse train begins twice the running start's settling after it
+EN_AT = 20e-9        # the injection runs start from EN
+TRAIN_AT = 220e-9    # the pulse train begins 200 ns after EN
 STAGES = 5
 
 # CHARGE INJECTION
@@ -360,7 +361,7 @@ def inject(runner, band, control, times, ends, dq):
     body = Path("benches/pnoise_inject.sp").read_text()
     decks = []
     for size, end in zip(SIZES, ends):
-        lines = [f".param b0={band & 1} b1={band >> 1} tstop={end:.6e} "
+        lines = [f".param b0={band & 1} b1={band >> 1} ten={EN_AT} tstop={end:.6e} "
                  f"ainj={size * dq / HALF_WIDTH:.6e}", f"vctl vctrl_src 0 {control:.5f}", source]
         decks.append(ngspice.write_deck(runner.folder / f"inject{size:+d}", f"hagvco charge injection, {size:+d} dq",
                                         runner.header, runner.netlist, lines, body))

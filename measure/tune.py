@@ -27,10 +27,10 @@ EDGE = 1e-9           # control steps, through the 1 kohm source
 
 # Slowest frequency, at 0.15 V, that each band's windows must hold (MHz): 0.8 times the slowest
 # corner's (ss_cold) on the schematic, room for the extracted ring. Each later point's floor is
-# raised by FLOOR_RISE a step of 75 mV, to 1.8 times at 0.45 V; at tt the bands rise 1.82 (band 0)
-# to 2.02 times (band 3) from 0.15 to 0.45 V, and the floor's 0.8 leaves room below that. Each
-# window is sized to its point's floor, so a corner or sample below it makes the bench fail,
-# never read short.
+# raised by FLOOR_RISE a step of 75 mV, to 1.8 times at 0.45 V; from 0.15 to 0.45 V the bands rise
+# 1.82 (band 0, ss_hot) to 2.15 times (band 3, ss_cold) at the four corners of the full run of
+# 6b5b289, and the floor's 0.8 leaves room below that. Each window is sized to its point's floor,
+# so a corner or sample below it makes the bench fail, never read short.
 FLOOR_MHZ = (358.0, 246.0, 186.0, 150.0)
 FLOOR_RISE = 0.2
 FLOOR_STEP = 0.075

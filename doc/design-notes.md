@@ -493,6 +493,40 @@ benches run with `signoff sim` at the corner named.
   band 0's top 0.39% low; a cap on the step (20, 35, 50 ps or none) changed nothing, since the
   ring's own edges set the step (about 14 ps on average at tt).
 
+- **CI over its CPU budget again.** With the plates biased, the injected phase-noise estimate and
+  band 3 in the ring's own rows, `.ci/run` on a clean clone of 081776b ended SIGNOFF PASS in 35 min
+  19 s and 215.5 CPU-minutes, against 180. Per whole-VCO run the ten plate devices cost 9% (func at
+  tt: 59.0 against 54.1 s at 2764832); pnoise grew from 3.3 to 9.3 CPU-minutes, and
+  `signoff/ring.toml` simulated Magic's extraction finger by finger, 18.5 CPU-minutes. Measured at
+  tt, one bench at a time (`/usr/bin/time signoff sim ... --corner tt --samples 0`, CPU-seconds):
+  func 59, tune 542, supply 253, settle 172, startup 185, startup_zero 6, loopstep 116, loops 7,
+  search 529, power 254, pnoise 557, and 1106 for tune with two mismatch samples. Three changes:
+  - `signoff/ring.toml` names the merged extraction, as the main configuration does: the same
+    six figures to the printed digit, 1.8 CPU-minutes for the whole configuration. `make layout`
+    then extracts through `layout/extract.toml`, since a configuration that names the merged
+    netlist cannot make it.
+  - Running start (`benches/running.inc`): a bench that reads a settled VCO starts it with EN high
+    through the operating point and the stage nodes held there at alternate levels. From EN the
+    VCO needs about 180 ns to come within 0.05% (band 3 at 0.15 V, tt; most of it the V-to-I
+    converter leaving its off state); from the running start 34 to 54 ns at tt and 49 to 62 ns at
+    ss_cold (bands 0 and 3 at the control's ends, period by period against the last 16). Tune,
+    supply, loopstep, power and the search's band runs use it, with 80 ns of settling; func,
+    settle, startup, the search's own run and the phase-noise injection runs (below) start from
+    EN. At tt against
+    the same tree from EN: every tune frequency within 0.02%, linearity within 0.007 points;
+    supply 0.186 and 0.057% against 0.179 and 0.055%; loopstep 0.006 and 0.220% against 0.005 and
+    0.204%; power and the search's figures the same to the printed digit. pnoise read -80.09
+    dBc/Hz as before and Gamma_rms within 0.1%, but its linearity figure (dq against 2 dq) rose
+    from 1.2% to 2.5% with the pulse train at 80 ns and to 4.1% at 160 ns (the full run of
+    6b5b289), close to the 5% at which the bench fails. The injection runs therefore start from
+    EN again, the train 200 ns after it: 1.96% at tt, 7.3 CPU-minutes for the whole bench.
+  - Each tune point's window is sized to its own floor, the band's floor at 0.15 V raised 20% a
+    75 mV step, so the upper points stop sooner: at tt every frequency within 0.01% and linearity
+    within 0.005 points of the running-start run.
+  At tt tune then took 445 CPU-seconds, supply 211, loopstep 105, power 144, search 448 and
+  pnoise 438. `.ci/run` on a clean clone of 6b5b289 ended SIGNOFF PASS on all three
+  configurations in 25 min 32 s and 162.2 CPU-minutes.
+
 - **Crossings on a ring with no wiring.** `signoff/crossings/crossings.toml` had no `[[cell]]`
   keys. Since the ring dropped its wire estimates for its extraction, `make crossings` therefore
   simulated the schematic ring with no wiring at all, and the schematic level shifter (the cells
