@@ -1,11 +1,22 @@
 # hagvco
 
 hagvco is a ratiometric ring VCO on IHP SG13G2 for the LO PLL of a sub-GHz radio. It tunes 400 to
-800 MHz in four bands within 2 mW, on a tuning curve that is straight and ignores the supply. The
-frequency follows f = I/(N·C·V) with each term set on purpose: I = Vctrl/R_V from a V-to-I
-converter, V a ring rail regulated to 1.25 times a 0.8 V reference (1.0 V, the ratio set by five
-equal rppd units), C the kit's MIM capacitors, and N = 5 starved stages. The frequency then tracks
-R·C and a resistor ratio, and a 2-bit band bank absorbs the spread of R·C.
+800 MHz in four bands within 2 mW, on a tuning curve that is straight and ignores the supply. Five
+current-starved stages run on a rail regulated to 1.25 times a 0.8 V reference (1.0 V, the ratio
+set by five equal rppd units), and a V-to-I converter sets their current, I_S = 8·Vctrl/R_V. Each
+period is then
+
+    T = N·C_eff·V_eff/I_S + T0,   N = 5,
+
+and the tune bench measures every term at every corner. In the full run (below) C_eff is the stage
+node's whole capacitance, the devices' and the wiring's plus the band's switched MIM: 194, 245, 298
+and 344 fF in bands 0 to 3 at tt, of which the MIM is 0, 22, 37 and 48% (0 to 54% over the corners).
+V_eff, the swing that I_S charges, is 0.43 to 0.56 V at tt and 0.38 to 0.82 V over bands and
+corners, not the 1.0 V rail, because the starvers leave saturation at each edge. T0, the inverters'
+own delay that the current does not set, is 0.54 ns in band 0 at tt, 58% of band 0's top period. The
+frequency therefore tracks R_V·C only in part: band 0's top spans 1.62:1 over the corners, where the
+spread of R·C alone is about 1.5:1, and the 2-bit band bank absorbs it. The fixed part T0 is what
+bends each band (linearity at most 4.2%).
 
 ```
           VREF 0.8 V                          VCTRL 0.15..0.45 V
@@ -22,8 +33,8 @@ R·C and a resistor ratio, and a 2-bit band bank absorbs the spread of R·C.
              | VRING 1.0 V                         | ICTL = Vctrl/R_V
     +--------v-------------------------------------v--------+
     |  ring: VBN/VBP bias, 5 current-starved inverters,     |<-- B1 B0
-    |  8:1 starvers, per stage B0·Cu + B1·2Cu (MIM,         |
-    |  NMOS switches); drawn, folded 1-3-5-4-2              |
+    |  8:1 starvers, per stage B0·Cu + B1·2Cu (MIM, NMOS    |
+    |  switches, plates held while off); drawn, 1-3-5-4-2   |
     +---------------------------+---------------------------+
                                 | RO (0..1.0 V)
                        +--------v--------+
@@ -34,31 +45,31 @@ R·C and a resistor ratio, and a 2-bit band bank absorbs the spread of R·C.
 ## Results
 
 Every figure below is from the whole `signoff run signoff/hagvco.toml` inside `.ci/run` on a clean
-clone of commit 53aef0a (the full run). The ring and the level shifter are drawn, and every row
-simulates them extracted (capacitance only, the ring's fingers merged as `layout/merge_fingers.py`
-says); vtoi, ringreg and the top's wires between blocks are the schematic with estimated wire
-loads. tt is 1.2 V and 27 C; ss_cold, ss_hot and ff_cold are the lock's corners. Mismatch is 8
-samples at tt. Rows not met stand in `signoff/pending`.
+clone of commit 6955b11 with an empty HOME (the full run). The ring and the level shifter are
+drawn, and every row simulates them extracted (capacitance only, the ring's fingers merged as
+`layout/merge_fingers.py` says); vtoi, ringreg and the top's wires between blocks are the
+schematic with estimated wire loads. tt is 1.2 V and 27 C; ss_cold, ss_hot and ff_cold are the
+lock's corners. Mismatch is 8 samples at tt. Rows not met stand in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| function_tt: frequency at 0.30 V, band 2 (MHz) | 400 to 800 | 527.0 | | | | met |
+| function_tt: frequency at 0.30 V, band 2 (MHz) | 400 to 800 | 521.5 | | | | met |
 | function: settled swing at the divider input (% of VDD) | at least 90 | 100.0 | 100.0 | 100.0 | 100.0 | met |
-| coverage_low: lowest frequency (MHz) | at most 400 | 279.4 | 189.5 | 221.3 | 358.3 | met |
-| coverage_high: highest frequency (MHz) | at least 800 | 1097 | 831.4 | 892.2 | 1355 | met |
-| overlap_01 / 12 / 23 (%) | at least 10 | 58.7 / 71.8 / 79.6 | 62.5 / 74.1 / 81.2 | 54.5 / 69.2 / 77.9 | 62.4 / 74.1 / 81.2 | met |
-| linearity_b0 / b1 / b2 / b3 (%) | at most 5 | 3.92 / 3.84 / 3.58 / 3.45 | 3.49 / 3.35 / 3.16 / 3.03 | 4.13 / 3.99 / 3.84 / 3.68 | 3.78 / 3.84 / 3.57 / 3.38 | met |
-| model: model against transistors, largest of the twenty points (%) | at most 3 | 1.42 | 1.64 | 1.42 | 1.48 | met |
-| mm_coverage_low / high (MHz), worst sample | 400 / 800 | 291.3 / 1075 | | | | met |
-| mm_overlap_01 / 12 / 23 (%), worst sample | at least 10 | 57.4 / 70.7 / 78.8 | | | | met |
-| mm_linearity_b1 / b2 (%), worst sample | at most 5 | 3.96 / 3.69 | | | | met |
-| supply_b0 / b3: frequency over 1.08 to 1.32 V (%) | at most 1 | 0.183 / 0.054 | 0.267 / 0.152 | 0.219 / 0.096 | 0.164 / 0.045 | met |
+| coverage_low: lowest frequency (MHz) | at most 400 | 278.2 | 188.7 | 220.4 | 356.7 | met |
+| coverage_high: highest frequency (MHz) | at least 800 | 1084 | 824.4 | 881.8 | 1339 | met |
+| overlap_01 / 12 / 23 (%) | at least 10 | 59.8 / 71.2 / 80.4 | 63.0 / 73.5 / 81.8 | 55.5 / 68.6 / 78.7 | 63.6 / 73.5 / 82.0 | met |
+| linearity_b0 / b1 / b2 / b3 (%) | at most 5 | 3.94 / 3.84 / 3.57 / 3.45 | 3.46 / 3.33 / 3.14 / 3.01 | 4.17 / 4.01 / 3.84 / 3.68 | 3.79 / 3.84 / 3.57 / 3.38 | met |
+| model: model against transistors, largest of the twenty points (%) | at most 3 | 1.64 | 1.22 | 1.42 | 1.67 | met |
+| mm_coverage_low / high (MHz), worst sample | 400 / 800 | 288.3 / 1052 | | | | met |
+| mm_overlap_01 / 12 / 23 (%), worst sample | at least 10 | 58.9 / 70.4 / 79.8 | | | | met |
+| mm_linearity_b1 / b2 (%), worst sample | at most 5 | 3.94 / 3.68 | | | | met |
+| supply_b0 / b3: frequency over 1.08 to 1.32 V (%) | at most 1 | 0.186 / 0.057 | 0.279 / 0.153 | 0.279 / 0.117 | 0.181 / 0.048 | met |
 | pm_vtoi_low / high (deg) | at least 50 | 74.0 / 71.4 | 76.6 / 71.9 | 79.2 / 76.2 | 66.8 / 65.4 | met |
 | pm_reg_low / high (deg) | at least 50 | 76.7 / 77.2 | 77.4 / 77.6 | 79.4 / 79.6 | 75.2 / 75.6 | met |
-| settle_low / high: error 200 ns after EN (%) | at most 1 | 0.012 / 0.064 | 0.137 / 0.113 | 0.092 / 0.089 | 0.008 / 0.061 | met |
-| startup: rail 1 us after the ramp (%) | at most 2 | 0.157 | 0.134 | 0.049 | 0.193 | met |
-| power at 800 MHz, band 1 at 0.418 V (mW) | at most 2 | 1.868 | | | | met |
-| phase_noise at 1 MHz (dBc/Hz), stretch, estimate | at most -90 | -78.6 | | | | missed, in `signoff/pending` (ISF term -84.0, FM term -80.1) |
+| settle_low / high: error 200 ns after EN (%) | at most 1 | 0.015 / 0.001 | 0.131 / 0.025 | 0.108 / 0.039 | 0.010 / 0.002 | met |
+| startup: rail 1 us after the ramp (%) | at most 2 | 0.157 | 0.135 | 0.049 | 0.193 | met |
+| power at 800 MHz, band 1 at 0.423 V (mW) | at most 2 | 1.879 | | | | met |
+| phase_noise at 1 MHz (dBc/Hz), stretch, estimate | at most -90 | -80.1 | | | | missed, in `signoff/pending` (FM term -80.1, ring term -100.9) |
 | duty at the divider input (%), stretch | 47 to 53 | 48.2 | 47.4 | 47.2 | 49.0 | met |
 | logic_bench: failed checks of the band search's bench (see Band search) | 0 | 0 | | | | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | | met |
@@ -70,33 +81,49 @@ The project's own rows, from the same run:
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | startup_zero: rail 1 us after release from the zero-current state (%) | at most 2 | 0.43 | 0.07 | 0.40 | 0.41 |
-| reg_overshoot_low / high: rail after a 5 mV VREF step (%), stretch | at most 20 | 0.00 / 0.00 | 0.00 / 0.06 | 0.05 / 0.08 | 0.03 / 0.07 |
-| ring alone, band 0 at 100 uA (`signoff/ring.toml`, MHz) | within 25% of the schematic | 955.6 | 755.7 | | 1105.8 |
+| reg_overshoot_low / high: rail after a 5 mV VREF step (%), stretch | at most 20 | 0.01 / 0.22 | 0.01 / 0.06 | 0.05 / 0.09 | 0.00 / 0.00 |
+| ring alone, band 0 at 100 uA (`signoff/ring.toml`, MHz) | within 15% of the schematic's 1032.9 / 839.5 / 1162.1 | 942.9 | 746.9 | | 1090.2 |
+| ring alone, band 3 at 100 uA (`signoff/ring.toml`, MHz) | within 4% of the schematic's 481.3 / 369.6 / 571.7 | 479.2 | 364.0 | | 576.9 |
 | level shifter alone at band 0's top (`signoff/lshift.toml`, settled swing %) | at least 90 | 99.99 | 99.96 | | 99.89 |
 | closed_loop_search: band search through d_cosim on the transistor VCO, W = 32, 600 MHz; final code against the band nearest 600 MHz at 0.30 V (codes) | 0 | 0 (code 1) | 0 (code 0) | 0 (code 1) | 0 (code 3) |
 
-The whole configuration ends SIGNOFF PASS in the full run (every row met, the phase-noise stretch
-row missed and printed), with its five planted faults caught: `no_startup` and `divider_slip`
-(startup_zero), `vtoi_rv_width` (function_tt; it halves the model's G), `search_early_read` and
-`search_plain_sar` (logic_bench). The search bench's codes and frequencies are in
-`doc/review.md` (R2).
+The ring's own windows are argued in `signoff/ring.toml`: the extracted ring sits 6 to 11% under
+the schematic in band 0 and within 2% in band 3, and a ring with each stage node's wiring doubled
+falls outside both windows. The whole configuration ends SIGNOFF PASS in the full run (every row
+met, the phase-noise stretch row missed and printed), with its five planted faults caught:
+`no_startup` and `divider_slip` (startup_zero), `vtoi_rv_width` (function_tt; it halves the
+model's G), `search_early_read` and `search_plain_sar` (logic_bench). The search bench's codes and
+frequencies are in `doc/review.md` (R2).
 
 Tuning table at tt (MHz, same run, extracted ring):
 
 ```
 band     0.150 V    0.225 V    0.300 V    0.375 V    0.450 V
-   0     597.3      752.7      884.5      998.8     1097.4
-   1     431.6      555.9      661.6      752.9      833.2
-   2     337.7      439.3      526.8      603.4      670.4
-   3     279.4      365.9      440.7      506.5      564.5
+   0     589.3      743.5      873.6      986.6     1084.4
+   1     429.0      552.5      657.5      748.0      827.9
+   2     333.9      434.6      521.1      597.0      663.5
+   3     278.2      364.3      438.7      504.2      562.0
 ```
 
-The fixed part of the period (the fit 1/f = a/I + b over each band's five points) is 0.54 ns in
-band 0 at tt, 0.62 ns at ss_cold and 0.68 ns at ss_hot, over the plan's 0.45 ns target; the ring's
-own delay on the 1.0 V rail sets it (`doc/design-notes.md`, ring attempts). Over the supply range
-the rail moves 0.34 to 0.92 mV and the control current 0.18 to 0.24%, most of each supply row.
-Standby current with EN low is 91 uA at tt (77 to 107 uA over the corners). The drawn ring is
-13,831 um2 and the level shifter 503 um2.
+The law's terms, as the tune bench of the full run prints them (C_eff, V_eff and T0 from the ring
+alone at two currents a band, loaded as in the top; the MIM from the kit's cap_cmim at the
+corner's cap setting):
+
+| corner | C_eff, bands 0 to 3 (fF) | MIM share, bands 1 / 2 / 3 (%) | V_eff, bands 0 to 3 (V) | T0, band 0 / 3 (ns) | T0 over band 0's top period (%) |
+|---|---|---|---|---|---|
+| tt | 194 / 245 / 298 / 344 | 22.4 / 36.9 / 47.8 | 0.43 / 0.49 / 0.53 / 0.56 | 0.537 / 0.873 | 58 |
+| ss_cold | 183 / 232 / 285 / 333 | 26.0 / 42.3 / 54.4 | 0.64 / 0.73 / 0.79 / 0.82 | 0.614 / 1.042 | 51 |
+| ss_hot | 191 / 245 / 301 / 352 | 24.7 / 40.0 / 51.4 | 0.47 / 0.54 / 0.58 / 0.61 | 0.674 / 1.161 | 59 |
+| ff_cold | 200 / 250 / 301 / 344 | 19.8 / 32.9 / 43.1 | 0.38 / 0.43 / 0.47 / 0.50 | 0.432 / 0.655 | 58 |
+
+At the instant stage 3's node crosses mid-rail rising, its PMOS starver keeps 69 mV against a
+saturation voltage of 162 mV in band 0 at 0.45 V, and 116 against 135 mV in band 3 at 0.15 V
+(tt; 66 to 70 mV in band 0 at every corner): it works in triode through the edge, which is why
+V_eff sits under the rail and T0 is large (`doc/design-notes.md`, ring). The fit 1/f = a/I + b over
+each band's five points gives b = 0.55 ns in band 0 at tt, 0.63 ns at ss_cold and 0.68 ns at
+ss_hot, over the plan's 0.45 ns target. Over the supply range the rail moves 0.34 to 0.99 mV and
+the control current 0.18 to 0.23%, most of each supply row. Standby current with EN low is 91 uA at
+tt (77 to 107 uA over the corners). The drawn ring is 14,306 um2 and the level shifter 503 um2.
 
 ## Model
 
@@ -113,16 +140,16 @@ figures, copied by `make corners`; their first line names the run and its commit
 
 | corner | G (uA/V) | I0 (uA) | T0 band 0 / 3 (ns) | model_err_pct, worst point |
 |---|---|---|---|---|
-| tt | 288.4 | 0.49 | 0.532 / 0.869 | 1.42, band 0 at 0.15 V |
-| ss_cold | 264.8 | 0.09 | 0.610 / 1.035 | 1.64, band 0 at 0.225 V |
-| ss_hot | 259.2 | 0.42 | 0.666 / 1.156 | 1.42, band 0 at 0.225 V |
-| ff_cold | 322.4 | 0.61 | 0.428 / 0.652 | 1.48, band 0 at 0.45 V |
+| tt | 288.4 | 0.49 | 0.537 / 0.873 | 1.64, band 0 at 0.15 V |
+| ss_cold | 264.8 | 0.09 | 0.614 / 1.042 | 1.22, band 0 at 0.225 V |
+| ss_hot | 259.2 | 0.42 | 0.674 / 1.161 | 1.42, band 0 at 0.15 V |
+| ff_cold | 322.4 | 0.61 | 0.432 / 0.655 | 1.67, band 0 at 0.15 V |
 
-From the full run of 53aef0a (the same figures as `signoff sim signoff/hagvco.toml tune --corner C
---samples 0` at b5cbf8a, one corner at a time).
-The planted fault `tests/faults/vtoi_rv_width.patch` draws R_V 1 um wide instead of 2 um: G halves
-(g_ua_per_v 162.9 against 322.4 at ff_cold) and function_tt reads 339.7 MHz at tt, outside 400 to
-800 MHz.
+From the full run; `model/corners/` holds the same files, copied from the tune runs of the full
+run of 6b5b289, whose figures are the same to the printed digit.
+The planted fault `tests/faults/vtoi_rv_width.patch` draws R_V 1 um wide instead of 2 um: in the
+full run of 53aef0a G halved (g_ua_per_v 162.9 against 322.4 at ff_cold) and function_tt read
+339.7 MHz at tt, outside 400 to 800 MHz; the full run catches it again.
 
 ## Using it
 
@@ -130,7 +157,7 @@ The commands, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make` | runs the whole VCO at typical (function, then the tuning staircase of all four bands) and prints its tuning table in MHz |
+| `make` | draws both layouts and extracts the ring (as every row simulates them), then runs the whole VCO at typical (function, then the tuning staircase of all four bands) and prints its tuning table in MHz |
 | `make check` | runs the pytest tests, draws both layouts and runs the project's kit-rule script on them, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 | `make logic` | runs the band search's Icarus benches (the search around the VCO model at each corner's figures, then the reset test) and prints `failures` and `reset_unknowns` |
 | `make flow` | runs the band search through the kit's stock OpenROAD flow into `build/flow` and prints the router's violations and the slack at the slow and fast corners |
@@ -146,7 +173,8 @@ python3-venv, runs `make check` and prints its wall and CPU time.
 While designing, one bench at one corner is run as
 `signoff sim signoff/hagvco.toml BENCH --corner tt --samples 0`. The block benches (`vtoi_dc`,
 `reg_dc`, `ring_tune` and the others at the end of `signoff/hagvco.toml`) are run this way; no row
-reads them. Outside CI, `make slowramp` runs the regulator alone on a 20 us supply ramp at every
+reads them. Among them, `plates` starts band 0 from EN and from a held node and changes
+bands while the VCO runs (1 to 0, 0 to 3), the figures of the band plates' bias in `doc/review.md` (P1). Outside CI, `make slowramp` runs the regulator alone on a 20 us supply ramp at every
 corner, and `make crossings` each block's shortest bench at the crossings of the specification's
 ranges (`signoff/crossings/crossings.toml`, results in `doc/review.md`). `make sweep` runs the
 model over 61 control points a band from each corner's model file of the last tune runs into
@@ -179,7 +207,7 @@ windows, or three, each with its settling.
 | `ref_clk` | in | 40 MHz reference |
 | `rst_n` | in | reset, asynchronous assert, released per domain through a synchroniser |
 | `start` | in | a rising edge, synchronous to `ref_clk`, starts a search |
-| `vco_clk` | in | OUT of the VCO, up to 1355 MHz (band 0's top at ff_cold) |
+| `vco_clk` | in | OUT of the VCO, up to 1339 MHz (band 0's top at ff_cold) |
 | `window_cycles[9:0]` | in | W; 256 in use, 32 in the closed-loop ngspice run; 0 reads 1024 |
 | `settle_cycles[7:0]` | in | a band change waits `settle_cycles` + 1 reference cycles before its window |
 | `target[15:0]` | in | count of the wanted frequency, f·W/(16·40 MHz) |
@@ -202,24 +230,23 @@ each such tie. `benches/band_search_reset_tb.sv` checks the five outputs at 324 
 reset with no clock and every input unknown, under reset with clocks, after release, after a
 reset in mid-search, and through a search with the VCO stopped.
 
-On the tune bench's model figures of each corner (`model/corners/`, from `signoff sim` runs of
-tune at commit b5cbf8a), `signoff sim signoff/hagvco.toml logic_sim --corner tt --samples 0` at
-commit 60ad934 gives failures = 0 and reset_unknowns = 0, with 0, 1, 1 and 2 ties at tt,
-ss_cold, ss_hot and ff_cold and none at W = 32, in 0.16 CPU-minutes. Two planted faults are
-entries of the configuration; on a patched copy of 60ad934 (`patch -p1`, then
-`benches/logic_sim.sh model/corners`) the bench printed:
+On the tune bench's model figures of each corner (`model/corners/`, from the tune runs of the
+full run of 6b5b289), `benches/logic_sim.sh model/corners` at commit 6955b11 gives failures = 0
+and reset_unknowns = 0, with 1, 1, 0 and 1 ties at tt, ss_cold, ss_hot and ff_cold and none at
+W = 32; the full run's logic rows read 0 and 0 as well. Two planted faults are entries of the
+configuration; on a patched copy of 6955b11 (`patch -p1`, then `benches/logic_sim.sh
+model/corners`) the bench printed:
 
 | fault | what it does | failures (tt, ss_cold, ss_hot, ff_cold, tt at W = 32) |
 |---|---|---|
-| `tests/faults/search_early_read.patch` | reads the count one reference cycle after the window closes, before the synchronised done | 160 (28, 40, 38, 25, 29) |
-| `tests/faults/search_plain_sar.patch` | a plain two-step search, no comparison of the crossing's neighbours | 104 (19, 22, 19, 22, 22) |
+| `tests/faults/search_early_read.patch` | reads the count one reference cycle after the window closes, before the synchronised done | 182 (23, 45, 40, 23, 51) |
+| `tests/faults/search_plain_sar.patch` | a plain two-step search, no comparison of the crossing's neighbours | 101 (21, 19, 21, 21, 19) |
 
 `flow/run.sh` (the `logic_flow` bench) runs the stock flow with `flow/config.mk` and
 `flow/band_search.sdc` on two cores, then reads the routed design once for each corner with that
 corner's Liberty alone (`flow/report.tcl`). The first prescaler flop is timed at 2 GHz at the
-fast corner, where OUT's measured top is 1355 MHz, so the constraint keeps about 50% margin, and at
-1 GHz at the slow one, where the VCO stays under 892 MHz. In the full run of
-53aef0a: no router DRC marker and no antenna violation; setup and hold slack 0.491 and 0.259 ns
+fast corner, where OUT's measured top is 1339 MHz, so the constraint keeps about 50% margin, and at
+1 GHz at the slow one, where the VCO stays under 882 MHz. In the full run: no router DRC marker and no antenna violation; setup and hold slack 0.491 and 0.259 ns
 at the slow corner, 0.290 and 0.104 ns at the fast corner, with a 5% derate; 15,461 um2 of cells
 at 35% utilisation. At commit 5049793 it took 4.1 CPU-minutes and 2 min 55 s (`/usr/bin/time signoff sim signoff/hagvco.toml
 logic_flow --corner tt --samples 0`).
@@ -234,40 +261,47 @@ with its fingers merged. `signoff/ring.toml` and `signoff/lshift.toml` hold thei
 row on each block alone, and the ring's two layout faults (a stage slice drawn with the wrong MIM,
 caught by LVS, and a substrate-tie row left out, caught by the rule script). `make rules` runs
 `layout/rules.py`, the project's own check of LU.b and of the spacing beside wide Metal1 to
-TopMetal2 lines, on both GDS.
+TopMetal2 lines, on both GDS; its tests break each of its twelve rules and hold a legal twin at
+each wide-line limit. Each stage slice holds its starvers, its inverter pair with the level
+shifter's input copy, its band switches with their MIMs, and the two plate-bias PMOS in a well of
+their own; a dummy slice closes each end.
 
 ![ring layout](doc/layout_ring.png)
 
 ## Simulation time
 
-Each corner of the full run simulates the benches below, each a single-thread ngspice run.
-CPU-minutes are user and system time of `signoff sim signoff/hagvco.toml BENCH --corner C
---samples 0` at commit efb710d, with up to four such commands side by side on eight cores; inside
-the full run the eight cores are shared by up to thirty runs.
+Each corner of the full run simulates the benches below, each a single-thread ngspice run. A bench
+that reads a settled VCO starts it running (`benches/running.inc`: EN high and the stage nodes held
+at alternate levels through the operating point), which settles in 80 ns where a start from EN
+takes 200 ns; func, settle, startup, the search's own run and the phase-noise injection runs start
+from EN. CPU-minutes are user and system time of `signoff sim signoff/hagvco.toml BENCH --corner tt
+--samples 0`, a few such commands side by side on eight cores, at commit 637a8b6 for func, settle,
+startup, startup_zero and loops, 44023b2 for supply and loopstep, and 6b5b289 or 6955b11 for the
+rest (the same benches as the full run).
 
-| bench | simulated time per corner | CPU-minutes | measured at |
-|---|---|---|---|
-| func | 0.33 us | 0.9 | ff_cold |
-| tune | 2.97 us of the whole VCO (one run a band) and 0.66 us of the ring alone (its characterisation, corners only), a DC sweep of vtoi and the model's Icarus run (corners only) | 6.8 at tt, 5.8 at ss_cold; with the model 7.2 to 7.8 at tt, 5.3 to 5.95 at ss_cold, 9.5 at ff_cold (9.37 before) (design notes, Model) | tt, ss_cold, ff_cold |
-| tune, a mismatch sample | 2.24 us (bands 0 and 3 at their ends alone) | 4.6 | tt, `--samples 2` |
-| supply | 6 x 0.27 us | 2.6 | ss_hot |
-| settle | 2 x 0.5 us | 1.8 | ss_cold |
-| startup | 2 us | 2.3 | tt |
-| startup_zero | 1 us, with EN low so the ring does not run | under 1 | |
-| loopstep | 0.43 and 0.38 us | 1.2 | ss_cold |
-| loops | .ac only | under 1 | |
-| power (tt only) | 0.25 to 0.27 us at the top control in each of three bands, a 0.36 us two-point staircase of the chosen band, then one or two 0.33 us runs | 3.3 | tt |
-| pnoise (tt only) | the power search, then one .noise run | 3.3 | tt |
-| search | 2.08 us (two windows, tt and ff_cold) or 3.05 us (three, ss_cold and ss_hot) of the search with its logic through d_cosim, beside four 0.25 to 0.27 us runs of the bands at 0.30 V | 7.1 at tt, 6.9 at ss_cold, 7.3 at ss_hot, 8.7 at ff_cold | every corner, commit 93a3b69 |
+| bench | simulated time per corner | CPU-minutes at tt |
+|---|---|---|
+| func | 0.33 us | 1.0 |
+| tune | 2.23 us of the whole VCO (one run a band, 0.49 to 0.62 us) and 0.66 us of the ring alone (its characterisation, corners only), a DC sweep of vtoi, one .ac run of the band MIMs and the model's Icarus run (corners only) | 7.4 |
+| tune, a mismatch sample | 1.57 us (bands 0 and 3 at their ends alone) | 4.3 (`--samples 2`, less the nominal run) |
+| supply | 6 x 0.18 us | 3.5 |
+| settle | 2 x 0.5 us | 2.9 |
+| startup | 2 us | 3.1 |
+| startup_zero | 1 us, with EN low so the ring does not run | 0.1 |
+| loopstep | 0.34 and 0.29 us | 1.75 |
+| loops | .ac only | 0.1 |
+| power (tt only) | about 0.1 us at the top control in each of three bands, a 0.2 us two-point staircase of the chosen band, then one or two 0.19 us runs | 2.4 |
+| pnoise (tt only) | the power search, a .noise deck, five injection runs side by side (0.33 us for the reference and the dq pair, 0.27 us for the 2 dq pair) and 37 .noise points along the waveform | 7.3 |
+| search | 2.08 us (two windows, tt and ff_cold) or 3.05 us (three, ss_cold and ss_hot) of the search with its logic through d_cosim, beside four 0.1 to 0.12 us runs of the bands at 0.30 V | 7.5 |
 
 The logic benches run once: logic_sim 0.16 CPU-minutes and logic_flow 4.1 (the stock flow on two
-cores); the two logic faults rerun logic_sim. The full run (`.ci/run` on a clean clone of commit
-53aef0a, eight cores) took 25 min 22 s and 158.4 CPU-minutes, under the 180 CPU-minutes that a
-two-core machine allows within CI's 120 minutes, and over the 120 aimed at (125.4 at efb710d,
-before the model, the search and the flow; 172.2 at 55d9901 with the same benches, so two whole
-runs of the same work differed by 14 CPU-minutes). Tune at the four corners and eight samples takes the largest part, and in it the 200 ns
-from EN to each band's first point and the 80 ns after each control step; then the closed-loop
-search, about 30 CPU-minutes over the four corners.
+cores); the two logic faults rerun logic_sim. `signoff/ring.toml` simulates the ring's merged
+extraction too, 1.8 CPU-minutes for the whole configuration. The full run (`.ci/run` on a clean
+clone, eight cores) took 26 min 49 s and 162.8 CPU-minutes, under the 180 CPU-minutes that a two-core
+machine allows within CI's 120 minutes. The first full run of these benches, on 081776b before the
+running start and with the ring's rows finger by finger, took 215.5 (`doc/design-notes.md`,
+Benches); 6b5b289 took 162.2. Tune at the four corners and eight samples and the closed-loop
+search take the largest parts.
 
 ## Layout of the project
 

@@ -3,17 +3,20 @@
 ## What it is
 
 hagvco is the oscillator of the local-oscillator PLL of a sub-GHz radio. A current-starved
-five-stage ring runs on a regulated rail, so its frequency follows f = I/(N·C·V) with each term
-set on purpose: the starving current I is VCTRL/R_V from a V-to-I converter (times 8 in the
-starvers), the swing V is a rail regulated to 1.25·VREF (1.0 V from a 0.8 V reference), and C is
-the kit's MIM capacitance. The frequency then tracks R_V·C and a resistor ratio, not the supply;
-a 2-bit band bank absorbs the spread of R·C. The output is 1.2 V CMOS for the divider's first
-flip-flop. A band search in SystemVerilog (below) picks the band before the PLL locks.
+five-stage ring runs on a rail regulated to 1.25·VREF (1.0 V from a 0.8 V reference), and a V-to-I
+converter sets the starving current, I_S = 8·VCTRL/R_V. The period is T = N·C_eff·V_eff/I_S + T0
+with N = 5, each term measured by the tune bench at every corner (Tuning, below): C_eff is the
+stage node's whole capacitance, of which the band's switched MIM is 0 to 48% at tt; V_eff, the
+swing that I_S charges, is 0.43 to 0.56 V at tt, under the rail because the starvers leave
+saturation at each edge; T0, the inverters' own delay, is 58% of band 0's top period at tt. The
+frequency follows the regulated rail and R_V, not the supply, and tracks R_V·C only in part; a
+2-bit band bank absorbs the spread. The output is 1.2 V CMOS for the divider's first flip-flop. A
+band search in SystemVerilog (below) picks the band before the PLL locks.
 
 Every figure in this datasheet names its source:
 
-- **full run**: `.ci/run` on a clean clone of commit 53aef0a: `signoff run signoff/hagvco.toml`
-  at four corners and eight mismatch samples; it ends SIGNOFF PASS. The ring with its band bank and the level shifter
+- **full run**: `.ci/run` on a clean clone of commit 6955b11 with an empty HOME: `signoff run
+  signoff/hagvco.toml` at four corners and eight mismatch samples; it ends SIGNOFF PASS. The ring with its band bank and the level shifter
   are drawn and every row simulates them extracted (capacitance only); vtoi, ringreg and the wires
   between blocks are the schematic with estimated wire loads. Marked **(ext)** below.
 - **model**: the real-number model `model/hagvco_model.sv` with the figures that the tune bench
@@ -37,7 +40,8 @@ Every figure in this datasheet names its source:
              | VRING 1.0 V                         | ICTL = VCTRL/R_V
     +--------v-------------------------------------v--------+
     |  ring: 5 current-starved inverters, 8:1 starvers,     |<-- B1 B0
-    |  band bank per stage B0·Cu + B1·2Cu (MIM)             |
+    |  band bank per stage B0·Cu + B1·2Cu (MIM), off plates |
+    |  held by a PMOS from the stage node                   |
     +---------------------------+---------------------------+
                                 | RO (0..1.0 V)
                        +--------v--------+
@@ -76,23 +80,23 @@ All from the full run **(ext)**; "mm" is the worst of the eight mismatch samples
 
 | parameter | conditions | tt | ss_cold | ss_hot | ff_cold | mm | limit |
 |---|---|---|---|---|---|---|---|
-| lowest frequency (MHz) | band 3, 0.15 V | 279.4 | 189.5 | 221.3 | 358.3 | 291.3 | at most 400 |
-| highest frequency (MHz) | band 0, 0.45 V | 1097 | 831.4 | 892.2 | 1355 | 1075 | at least 800 |
-| band overlap 0-1 / 1-2 / 2-3 (% of the lower band's span) | | 58.7 / 71.8 / 79.6 | 62.5 / 74.1 / 81.2 | 54.5 / 69.2 / 77.9 | 62.4 / 74.1 / 81.2 | 57.4 / 70.7 / 78.8 | at least 10 |
-| linearity, bands 0 / 1 / 2 / 3 (% of span from a line over 5 points) | untrimmed | 3.92 / 3.84 / 3.58 / 3.45 | 3.49 / 3.35 / 3.16 / 3.03 | 4.13 / 3.99 / 3.84 / 3.68 | 3.78 / 3.84 / 3.57 / 3.38 | bands 1 / 2: 3.96 / 3.69 | at most 5 |
-| frequency over 1.08 to 1.32 V (%), band 0 / band 3 | 0.30 V | 0.183 / 0.054 | 0.267 / 0.152 | 0.219 / 0.096 | 0.164 / 0.045 | | at most 1 |
-| frequency error 200 ns after EN (%), band 3 at 0.15 V / band 0 at 0.45 V | | 0.012 / 0.064 | 0.137 / 0.113 | 0.092 / 0.089 | 0.008 / 0.061 | | at most 1 |
+| lowest frequency (MHz) | band 3, 0.15 V | 278.2 | 188.7 | 220.4 | 356.7 | 288.3 | at most 400 |
+| highest frequency (MHz) | band 0, 0.45 V | 1084 | 824.4 | 881.8 | 1339 | 1052 | at least 800 |
+| band overlap 0-1 / 1-2 / 2-3 (% of the lower band's span) | | 59.8 / 71.2 / 80.4 | 63.0 / 73.5 / 81.8 | 55.5 / 68.6 / 78.7 | 63.6 / 73.5 / 82.0 | 58.9 / 70.4 / 79.8 | at least 10 |
+| linearity, bands 0 / 1 / 2 / 3 (% of span from a line over 5 points) | untrimmed | 3.94 / 3.84 / 3.57 / 3.45 | 3.46 / 3.33 / 3.14 / 3.01 | 4.17 / 4.01 / 3.84 / 3.68 | 3.79 / 3.84 / 3.57 / 3.38 | bands 1 / 2: 3.94 / 3.68 | at most 5 |
+| frequency over 1.08 to 1.32 V (%), band 0 / band 3 | 0.30 V | 0.186 / 0.057 | 0.279 / 0.153 | 0.279 / 0.117 | 0.181 / 0.048 | | at most 1 |
+| frequency error 200 ns after EN (%), band 3 at 0.15 V / band 0 at 0.45 V | | 0.015 / 0.001 | 0.131 / 0.025 | 0.108 / 0.039 | 0.010 / 0.002 | | at most 1 |
 | phase margin, V-to-I loop (deg), 0.15 / 0.45 V | .ac, loop-gain probe | 74.0 / 71.4 | 76.6 / 71.9 | 79.2 / 76.2 | 66.8 / 65.4 | | at least 50 |
 | phase margin, rail regulator (deg), lowest / highest ring current | | 76.7 / 77.2 | 77.4 / 77.6 | 79.4 / 79.6 | 75.2 / 75.6 | | at least 50 |
-| rail 1 us after a 1 us supply ramp, error against 1.25·VREF (%) | EN on VDD | 0.157 | 0.134 | 0.049 | 0.193 | | at most 2 |
+| rail 1 us after a 1 us supply ramp, error against 1.25·VREF (%) | EN on VDD | 0.157 | 0.135 | 0.049 | 0.193 | | at most 2 |
 | rail 1 us after release from the zero-current state (%) | EN low | 0.43 | 0.07 | 0.40 | 0.41 | | at most 2 |
-| supply power at 800 MHz (mW) | band 1, 0.418 V | 1.868 | | | | | at most 2 |
-| phase noise at 1 MHz offset, 800 MHz (dBc/Hz), estimate | | -78.6 | | | | | -90 (stretch, missed) |
+| supply power at 800 MHz (mW) | band 1, 0.423 V | 1.879 | | | | | at most 2 |
+| phase noise at 1 MHz offset, 800 MHz (dBc/Hz), estimate | | -80.1 | | | | | -90 (stretch, missed) |
 | duty cycle at OUT (%) | band 2, 0.30 V | 48.2 | 47.4 | 47.2 | 49.0 | | 47 to 53 (stretch) |
 | settled swing at OUT (% of VDD) | band 2, 0.30 V | 100.0 | 100.0 | 100.0 | 100.0 | | at least 90 |
-| frequency at 0.30 V, band 2 (MHz) | | 527.0 | | | | | 400 to 800 |
+| frequency at 0.30 V, band 2 (MHz) | | 521.5 | | | | | 400 to 800 |
 | standby current, EN low (uA) | | 91 | 77 | 79 | 107 | | |
-| model against transistors, largest of the 20 points (%) | tune bench | 1.42 | 1.64 | 1.42 | 1.48 | | at most 3 |
+| model against transistors, largest of the 20 points (%) | tune bench | 1.64 | 1.22 | 1.42 | 1.67 | | at most 3 |
 
 ## Tuning
 
@@ -100,43 +104,78 @@ Tuning table at tt **(ext)**, MHz:
 
 | band | 0.150 V | 0.225 V | 0.300 V | 0.375 V | 0.450 V |
 |---|---|---|---|---|---|
-| 0 | 597.3 | 752.7 | 884.5 | 998.8 | 1097.4 |
-| 1 | 431.6 | 555.9 | 661.6 | 752.9 | 833.2 |
-| 2 | 337.7 | 439.3 | 526.8 | 603.4 | 670.4 |
-| 3 | 279.4 | 365.9 | 440.7 | 506.5 | 564.5 |
+| 0 | 589.3 | 743.5 | 873.6 | 986.6 | 1084.4 |
+| 1 | 429.0 | 552.5 | 657.5 | 748.0 | 827.9 |
+| 2 | 333.9 | 434.6 | 521.1 | 597.0 | 663.5 |
+| 3 | 278.2 | 364.3 | 438.7 | 504.2 | 562.0 |
 
-The gain K_VCO at 0.30 V is about 1.6 GHz/V in band 0 and 0.94 GHz/V in band 3 at tt (from the
+The gain K_VCO at 0.30 V is about 1.6 GHz/V in band 0 and 0.93 GHz/V in band 3 at tt (from the
 table's neighbouring points). The curve bends because each period holds a part that the starving
-current does not set: the fit 1/f = a/I + b gives b = 0.54 ns in band 0 at tt, 0.62 ns at ss_cold
+current does not set: the fit 1/f = a/I + b gives b = 0.55 ns in band 0 at tt, 0.63 ns at ss_cold
 and 0.68 ns at ss_hot (full run); the linearity rows hold with it.
+
+The law's terms at each corner, as the tune bench of the full run prints them **(ext)**: C_eff,
+V_eff and T0 from the ring alone at two currents a band, loaded as in the top; the MIM from the
+kit's cap_cmim at the corner's cap setting, over C_eff.
+
+| corner | C_eff, bands 0 to 3 (fF) | MIM share, bands 1 / 2 / 3 (%) | V_eff, bands 0 to 3 (V) | T0, band 0 / 3 (ns) | T0 over band 0's top period (%) |
+|---|---|---|---|---|---|
+| tt | 194 / 245 / 298 / 344 | 22.4 / 36.9 / 47.8 | 0.43 / 0.49 / 0.53 / 0.56 | 0.537 / 0.873 | 58 |
+| ss_cold | 183 / 232 / 285 / 333 | 26.0 / 42.3 / 54.4 | 0.64 / 0.73 / 0.79 / 0.82 | 0.614 / 1.042 | 51 |
+| ss_hot | 191 / 245 / 301 / 352 | 24.7 / 40.0 / 51.4 | 0.47 / 0.54 / 0.58 / 0.61 | 0.674 / 1.161 | 59 |
+| ff_cold | 200 / 250 / 301 / 344 | 19.8 / 32.9 / 43.1 | 0.38 / 0.43 / 0.47 / 0.50 | 0.432 / 0.655 | 58 |
+
+Band 0 holds no MIM at all: its frequency is set by the devices' and the wiring's capacitance and
+the inverters' delay, so its top spans 824 to 1339 MHz over the corners (1.62:1), where the
+spread of R·C alone would be about 1.5:1. Stage 3's PMOS starver keeps 66 to 70 mV at mid-rise in
+band 0 at 0.45 V against a saturation voltage of 137 to 178 mV: it works in triode through the
+edge, which puts V_eff under the rail.
 
 ## Supply sensitivity
 
-Over 1.08 to 1.32 V at 0.30 V control, the frequency moves at most 0.27% (band 0 at ss_cold).
-Split of the move (full run): the rail -0.03 to -0.09% (it moves 0.34 to 0.92 mV), the control
-current +0.18 to +0.24%, the rest -0.11 to +0.18%. Band 0's off band capacitors float (both
-switches open) and keep the charge of the start, so band 0's figures move by up to 0.1% from one
-start to another (design notes).
+Over 1.08 to 1.32 V at 0.30 V control, the frequency moves at most 0.28% (band 0 at ss_cold and
+ss_hot). Split of the move (full run): the rail -0.03 to -0.10% (it moves 0.34 to 0.99 mV), the
+control current +0.18 to +0.23%, the rest -0.10 to +0.20%. An off band capacitor's lower plate is
+held by a PMOS from its stage node, so band 0 starts alike from EN and from a held node (0.000%
+apart at ss_cold, plates bench, `doc/review.md`).
 
 ## Start-up and settling
 
 The regulator is on with VDD and starts by itself from the zero-current state (start-up branch
 released on sensed bias current); EN then starts the control current and the ring. The frequency
-is within 0.14% of its final value 200 ns after EN at every corner.
+is within 0.14% of its final value 200 ns after EN at every corner. A band change while the VCO
+runs is within 0.06% of the new band's frequency 100 ns after the band bits move (1 to 0 and 0 to
+3, tt and ss_cold, plates bench).
 
 ## Power
 
-1.868 mW from 1.2 V at 800.4 MHz in band 1 (the slowest band that reaches 800 MHz at tt), control
-0.418 V, the divider's input excluded (full run). Split from block benches at the same point:
-ring with its bias leg 946 uA, vtoi 373 uA, level shifter 105 uA, regulator about 77 uA.
+1.879 mW from 1.2 V at 800.6 MHz in band 1 (the slowest band that reaches 800 MHz at tt), control
+0.423 V, the divider's input excluded (full run). Split from block benches of the first release
+at 0.418 V (ring runs of 0ac9d49, the ring before its plate bias): ring with its bias leg 946 uA,
+vtoi 373 uA, level shifter 105 uA, regulator about 77 uA.
 
 ## Phase noise (estimate)
 
-ngspice has no periodic noise analysis, so the figure is an estimate: -78.6 dBc/Hz at 1 MHz from
-800 MHz (full run), the sum of two parts: the ring's own device noise through its impulse
-sensitivity (Hajimiri, Limotyrakis and Lee, JSSC 1999), -84.0 dBc/Hz, and the frequency
-modulation by the noise of ICTL, the bias lines and the rail, -80.1 dBc/Hz. The stretch target of
--90 dBc/Hz is missed, by the control path's noise.
+ngspice has no periodic noise analysis, so the figure is an estimate: -80.1 dBc/Hz at 1 MHz
+from 800 MHz (full run), the sum of two parts.
+
+- The ring's own device noise, -100.9 dBc/Hz, in the ring form of Hajimiri, Limotyrakis and
+  Lee ("Jitter and phase noise in ring oscillators", IEEE JSSC, 1999): L = N/(8π²Δf²) times the sum
+  over one stage's noise sources of the mean of (dφ/dq)² times the source's white density, plus
+  the flicker part through the mean of dφ/dq. The impulse sensitivity dφ/dq is measured in the
+  running VCO: 36 charge pulses of 1% of C·V into stage 1's node, one at each phase, against a
+  run with the same pulse train at zero amplitude, each step the half difference of a +dq and a
+  -dq run, and the linearity checked with 2 dq (Gamma_rms 0.487, Gamma_dc -0.076 with
+  q_max = 198.8 fF x 0.966 V). Each device's noise is taken from .noise at the waveform's bias at
+  each pulse's phase. The stage's NMOS starver (47.7%), inverter PMOS (30.5%) and PMOS
+  starver (16.6%) lead it.
+- The frequency modulation by the noise of ICTL, the bias lines and the rail, -80.1 dBc/Hz,
+  from .noise of those nodes at the operating point.
+
+The estimate leaves out the noise's correlation from stage to stage and between the two parts, the
+level shifter's and the divider's noise, and any cyclostationary effect beyond the noise taken at
+each phase; stage 1 stands for all five. The stretch target of -90 dBc/Hz is missed by the control
+path's noise alone.
 
 ## Model
 
@@ -152,10 +191,10 @@ Figures fitted by the tune bench of the full run **(model)**, against its own tr
 
 | corner | G (uA/V) | I0 (uA) | T0, band 0 / 3 (ns) | largest error (%), where |
 |---|---|---|---|---|
-| tt | 288.4 | 0.49 | 0.532 / 0.869 | 1.42, band 0 at 0.15 V |
-| ss_cold | 264.8 | 0.09 | 0.610 / 1.035 | 1.64, band 0 at 0.225 V |
-| ss_hot | 259.2 | 0.42 | 0.666 / 1.156 | 1.42, band 0 at 0.225 V |
-| ff_cold | 322.4 | 0.61 | 0.428 / 0.652 | 1.48, band 0 at 0.45 V |
+| tt | 288.4 | 0.49 | 0.537 / 0.873 | 1.64, band 0 at 0.15 V |
+| ss_cold | 264.8 | 0.09 | 0.614 / 1.042 | 1.22, band 0 at 0.225 V |
+| ss_hot | 259.2 | 0.42 | 0.674 / 1.161 | 1.42, band 0 at 0.15 V |
+| ff_cold | 322.4 | 0.61 | 0.432 / 0.655 | 1.67, band 0 at 0.15 V |
 
 Use: `iverilog -g2012 model/hagvco_model.sv YOUR_BENCH.sv`, then `vvp -n a.out
 +hagvco_params=model/corners/tt.txt`. The model has no noise and no settling: EN, the band code
@@ -191,10 +230,10 @@ On the transistor VCO **(ext)**, the search runs inside ngspice through d_cosim 
 
 | corner | final code | band nearest 600 MHz at 0.30 V | bands 0 / 1 / 2 / 3 at 0.30 V (MHz) | done after (us) |
 |---|---|---|---|---|
-| tt | 1 | 1 | 884.1 / 661.4 / 526.8 / 440.7 | 2.08 |
-| ss_cold | 0 | 0 | 651.9 / 477.6 / 376.0 / 311.8 | 3.05 |
-| ss_hot | 1 | 1 | 724.1 / 529.8 / 417.2 / 346.1 | 3.05 |
-| ff_cold | 3 | 3 | 1088.5 / 834.2 / 674.5 / 569.7 | 2.08 |
+| tt | 1 | 1 | 873.7 / 657.6 / 521.2 / 438.8 | 2.08 |
+| ss_cold | 0 | 0 | 646.5 / 475.6 / 372.5 / 310.5 | 3.08 |
+| ss_hot | 1 | 1 | 715.8 / 526.7 / 412.9 / 344.5 | 3.05 |
+| ff_cold | 3 | 3 | 1075.2 / 829.1 / 667.0 / 567.0 | 2.10 |
 
 At W = 32 one count is 20 MHz, so where the target lies near the midpoint of two bands the code
 can end one band off by rounding alone; in use W = 256 (2.5 MHz a count).
@@ -203,11 +242,11 @@ can end one band off by rounding alone; in use W = 256 (2.5 MHz a count).
 
 ## Layout
 
-The ring with its band bank (13,831 um2) and the level shifter (503 um2) are drawn by KLayout
+The ring with its band bank (14,306 um2) and the level shifter (503 um2) are drawn by KLayout
 scripts from the kit's PCells (`layout/ring.py`, `layout/lshift.py`): five identical stage slices
-in one orientation, folded 1-3-5-4-2, a dummy slice at each end, the MIMs over the devices. Both
-are DRC clean and LVS matched (`signoff/ring.toml`, `signoff/lshift.toml`, full run). vtoi and the
-regulator are not drawn.
+in one orientation, folded 1-3-5-4-2, a dummy slice at each end, the MIMs over the devices, and
+in each slice the two plate-bias PMOS in a well of their own. Both are DRC clean and LVS matched
+(`signoff/ring.toml`, `signoff/lshift.toml`, full run). vtoi and the regulator are not drawn.
 
 ![ring layout](layout_ring.png)
 
@@ -219,11 +258,10 @@ Every item of `signoff/pending`, in plain words:
 
 - **Quadrature ring.** The differential ring with quadrature outputs, which the specification
   places after this IP, is not built.
-- **Phase noise, stretch.** The estimate, -78.6 dBc/Hz at 1 MHz from 800 MHz, misses the
-  stretch target of -90 dBc/Hz; the control path's FM noise (-80.1) and the ring's own noise
-  (-84.0) both miss it. A stretch row gates nothing.
+- **Phase noise, stretch.** The estimate, -80.1 dBc/Hz at 1 MHz from 800 MHz, misses the
+  stretch target of -90 dBc/Hz; the control path's FM noise (-80.1) misses it alone, and the
+  ring's own noise (-100.9) lies well under it. A stretch row gates nothing.
 
-Not pending rows but figures to know: the plan's targets for the fixed part of the period (0.45 ns), for band 0's top
-at the slow corners (880 MHz), for linearity (4%) and for standby current (80 uA) are missed,
-while the specification's rows that they guard are met; band 0's unswitched capacitors float
-and keep the charge of the start: band 0 read 0.6 to 0.8% faster at ss_cold when the ring was started from a held node with EN high than from EN (design notes).
+Not pending rows but figures to know: the plan's targets for the fixed part of the period (0.45 ns),
+for band 0's top at the slow corners (880 MHz), for linearity (4%) and for standby current
+(80 uA) are missed, while the specification's rows that they guard are met.

@@ -1,13 +1,15 @@
 # Review status
 
-The status of each finding of the design review (D1 to D10, the second round R1 to R3, and A1 to A8
-for the raised rail; the cases and fixes are tabled in `doc/design_review.rst`): the run that shows
-it, its figure, or "not yet" and why. The ring and the level shifter are drawn; every row of the
+The status of each finding of the design review (D1 to D10, the second round R1 to R3, A1 to A8
+for the raised rail, and P1 to P8 and Q1 to Q5 from the review of the first release; the cases and
+fixes are tabled in `doc/design_review.rst`): the run that shows it, its figure, or "not yet" and
+why. The table just below holds the first release's figures; the review of that release and its
+runs follow it. The ring and the level shifter are drawn; every row of the
 full run simulates them extracted (capacitance only). Block runs use the schematic.
 
 Runs named below:
 
-- **full run**: `.ci/run` on a clean clone of commit efb710d with an empty HOME (`make check`:
+- **full run** (in this first table): `.ci/run` on a clean clone of commit efb710d with an empty HOME (`make check`:
   the tests, the kit-rule script on both GDS, then `signoff run` on `signoff/hagvco.toml`,
   `signoff/lshift.toml` and `signoff/ring.toml`). All four corners, 8 mismatch samples at tt.
 - **last full run**: the same on commit 53aef0a, with the model, the band search, its flow and
@@ -38,7 +40,7 @@ Runs named below:
 | D6 band switches R_on·Cu | ring runs, `ring_switch`; full run, supply rows with B and EN on the swept VDD | R_on·Cu 2.18 ps at tt, 2.83 ps at ss_cold (target 3), 3.32 ps at ss_hot; supply_b3 at most 0.152%; split of the move from 1.08 to 1.32 V: rail -0.03 to -0.09%, ICTL +0.18 to +0.24%, the rest (switches, inverters) -0.11 to +0.18% (+0.18% in band 0 at ss_cold, whose floating plates move with the start, design notes) | shown |
 | D7 supply budget | full run, supply rows | as D6: ICTL takes the largest share, 0.18 to 0.24% against its 0.4% budget | shown with D6 |
 | D8 model's characterisation loaded as the top | full run, tune | the ring is characterised at two currents a band with the level shifter, the divider's clock pin and the top's RO wire on RO (t0, C_eff, V_eff printed at every corner); `signoff sim ... tune` at b5cbf8a, each corner: the model against the twenty transistor points at most 1.42 (tt), 1.64 (ss_cold), 1.42 (ss_hot), 1.48% (ff_cold) | shown in `signoff sim` runs; not yet in a full run |
-| D9 phase noise with the bias chain's FM term | full run, pnoise | -78.6 dBc/Hz at 800.4 MHz, an estimate: the ring's own noise through its impulse sensitivity -84.0, the FM term of ICTL, VBN, VBP and VRING noise -80.1 | shown; the stretch row (-90) is missed, by the control path as D9 foresaw |
+| D9 phase noise with the bias chain's FM term | full run, pnoise | -78.6 dBc/Hz at 800.4 MHz, an estimate: the ring's own noise through its impulse sensitivity -84.0, the FM term of ICTL, VBN, VBP and VRING noise -80.1 | shown; the stretch row (-90) is missed, by the control path as D9 foresaw; the ISF term of this estimate was wrong (P2, below) |
 | D10 CI time | full run; last full run | 19 min 28 s and 125.4 CPU-minutes on eight cores at efb710d (218.3 at 0468992, before the bench changes in the design notes); with the model, the band search, its flow and the closed-loop search, 25 min 22 s and 158.4 CPU-minutes at 53aef0a (172.2 at 55d9901 with the same benches: two runs of the same work 14 CPU-minutes apart); simulated time and CPU-minutes of each bench in the README | met: under the 180 CPU-minutes of a two-core machine; over the 120 aimed at |
 | R1 start-up from the zero-current state | full run, row startup_zero and fault `tests/faults/no_startup.patch` | startup_zero 0.07 to 0.43%, against 2%; the fault makes startup_zero fail, and the faults check passed | fixed |
 | R2 closed-loop band search with the transistor VCO | closed-loop runs, row closed_loop_search | final code 1, 0, 1, 3 at tt, ss_cold, ss_hot, ff_cold, each the band nearest 600 MHz at 0.30 V (code_err 0 at every corner); the four bands at 0.30 V: 884.1 / 661.4 / 526.8 / 440.7 MHz at tt, 651.9 / 477.6 / 376.0 / 311.8 at ss_cold, 724.1 / 529.8 / 417.2 / 346.1 at ss_hot, 1088.5 / 834.2 / 674.5 / 569.7 at ff_cold; final count 33, 33, 36, 28 against a target of 30, each within 0.5 of the count that OUT's edges make over the last window; done at 2.075 us (two windows) at tt and ff_cold, 3.05 us (three) at ss_cold and ss_hot; 7.1, 6.9, 7.3, 8.7 CPU-minutes | fixed |
@@ -52,13 +54,46 @@ Runs named below:
 | A7 extracted ring's run time | `ring_band0` at tt on Magic's netlist and on the merged one; tests of `layout/merge_fingers.py` | 955.61 and 955.63 MHz; tune at ss_cold band 0's top 831.4 and 831.2 MHz, in 82 and 6.8 CPU-minutes | shown |
 | A8 divider load by its clock pin | `signoff sim` of tune (tt, ss_cold), func (ff_cold), supply (ss_hot), settle (ss_cold) on both loads, commit efb710d against the full run of 0468992 | tune: every frequency within 0.02%, linearity within 0.02 points; func 674.31 against 674.26 MHz, duty 48.97% both; supply at ss_hot and settle at ss_cold within 0.03 points; band 0's supply figure at ss_cold moved 0.1 points in the full run, which band 0's floating plates explain (design notes) | shown |
 
+## Review of the first release
+
+Runs named in this section:
+
+- **second full run**: `.ci/run` on a clean clone of commit 6955b11 with an empty HOME (`make
+  check`: the tests, both layouts and the rule script, then `signoff run` on
+  `signoff/hagvco.toml`, `signoff/lshift.toml` and `signoff/ring.toml`); four corners, 8
+  mismatch samples at tt, the ring with its plate bias extracted. 26 min 49 s, 162.8 CPU-minutes;
+  SIGNOFF PASS on all three configurations.
+- **plate runs**: `signoff sim signoff/hagvco.toml plates --corner C --samples 0` at commit
+  87e2684 for tt and ss_cold (the ring has not changed since), and the same bench on the ring of
+  2764832 for comparison.
+- **pnoise run**: `signoff sim signoff/hagvco.toml pnoise --corner tt --samples 0` on the tree of
+  6955b11.
+- **crossings**: `make crossings` at commit b1d9955 on the extracted ring and level shifter; the
+  ring's and the level shifter's benches again one at a time at 6955b11 to read every figure.
+
+| finding | run | figure | status |
+|---|---|---|---|
+| P1 off band plates float | plate runs; second full run (func prints the plates) | band 0 from EN and from a held start: 646.56 and 646.56 MHz at ss_cold (0.000% apart; 0.36% on the old ring), 873.82 and 873.74 MHz at tt (-0.009%; +0.22% before); a band change while running, 100 ns after the band bits move, against the new band's settled frequency: 1 to 0 0.051% (tt) and 0.0001% (ss_cold), 0 to 3 0.001% and 0.0001%; in func (band 2, B0 off) the U plates swing 0.23 to 0.99 V around 0.61 V at tt and 0.22 to 1.00 V at ss_cold (-0.19 to +0.60 V before), so the switches' drain junctions stay reversed; plate devices 54 kohm at tt, about 4 ns with Cu; DRC clean, LVS matched and every row met on the new extraction | fixed |
+| P2 phase-noise estimate passes for the wrong reason | pnoise run; second full run; `tests/test_pnoise.py` | -80.1 dBc/Hz at 800.6 MHz: FM term -80.1, ring term -100.9 through the injected ISF (Gamma_rms 0.487, Gamma_dc -0.076, q_max 198.8 fF x 0.966 V); the ring term's sources: a stage's NMOS starver 47.7%, inverter PMOS 30.5%, PMOS starver 16.6%; tests on synthetic crossings with a known step and its sign, the ring formula on a case worked by hand, missing and garbled inputs | fixed; the stretch row (-90) is missed by the FM term alone |
+| P3 `make` fails in a fresh clone | `tests/test_make.py` (in every `make check`); `make` in a fresh clone | `make -n typical` on a fresh copy of the tracked files plans both layouts, the extraction and the merge before the first simulation, and `make layout` there builds the merged extraction (6 s); `git clone` of 6955b11 and `make` with an empty HOME: exit 0, the tuning table at tt printed as in the full run, 4 min 5 s and 8.6 CPU-minutes | fixed |
+| P4 closed-loop search on a fraction of a count | | not mended yet: the target and its margin are the next change | open |
+| P5 the model does not settle | | not mended yet | open |
+| P6 the law's terms | second full run, tune | MIM share of C_eff in bands 1 / 2 / 3: 22.4 / 36.9 / 47.8% at tt, 19.8 to 54.4% over the corners; V_eff 0.43 to 0.56 V at tt, 0.38 to 0.82 V over bands and corners; T0 of band 0 0.537 ns at tt, 58% of band 0's top period (51 to 59% over the corners); band 0's top 824.4 to 1339.2 MHz over the corners (1.62:1); stage 3's PMOS starver at mid-rise 69 mV against a vdss of 162 mV (band 0, 0.45 V, tt) and 116 against 135 mV (band 3, 0.15 V); README and datasheet state the law with these terms | fixed |
+| P7 checks that lag the design | crossings; second full run (`signoff/ring.toml`); `tests/test_rules.py` | crossings on the merged extraction (table below); the ring's rows judge today's schematic, band 0 at +-15% and band 3 at +-4% of 1032.9 / 839.5 / 1162.1 and 481.3 / 369.6 / 571.7 MHz (tt, ss_cold, ff_cold), the extraction reading 942.9 / 746.9 / 1090.2 and 479.2 / 364.0 / 576.9, a ring with each node's wiring doubled outside both windows; the rule script's tests break each of the eleven wide-line rules and LU.b, each with a legal twin at the limit for the wide-line rules (22 wide-line cases, all pass) | fixed |
+| P8 CI at its ceiling, OUT lighter than in use | second full run | 162.8 CPU-minutes, under 180 but over the new budget of 115 for hagvco; OUT still loads one divider clock pin | open |
+| Q1 to Q4 the quadrature variant | | the variant is not built yet | open |
+| Q5 the injection reference run | pnoise run; second full run | the reference is the same pulse train at zero amplitude and each step the half difference of a +dq and a -dq run; linearity (dq against 2 dq, largest difference over the first half of the train) 1.96% of the peak and floor (a reading with nothing injected, after the train's tail) 1.19%, against the bench's 5% limits | fixed |
+
 ## Crossings
 
 Each block's shortest bench, outside CI, at the crossings that the specification's ranges allow:
 slow and cold (ss_cold), fast and hot at 1.08 V (ff_hot_low: ff, 85 C, bcs passives), slow
 transistors against the lowest R·C (ss_bcs: ss, 1.08 V, -20 C, bcs) and fast transistors against
-the highest (ff_wcs: ff, 1.32 V, -20 C, wcs). Ring figures are of the ring alone with the estimated
-wire loads, so the extracted ring runs about 8% slower.
+the highest (ff_wcs: ff, 1.32 V, -20 C, wcs). The ring and level shifter rows are of the merged
+extraction with the plate bias and the drawn level shifter (`make crossings` at b1d9955, each
+bench again one at a time at 6955b11 to read every figure); until then the configuration ran the
+ring's schematic with no wiring (P7). vtoi and ringreg did not change: their rows are from
+b0194e8, and the figures that `make crossings` printed for them at b1d9955 read the same.
 
 | block, figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
@@ -67,20 +102,25 @@ wire loads, so the extracted ring runs about 8% slower.
 | ringreg: rail error EN low / low load / high load (%) | 0.07 / -0.13 / -0.19 | **0.95** / 0.52 / 0.42 | 0.08 / -0.11 / -0.18 | 0.40 / 0.20 / 0.16 |
 | ringreg: line regulation at high load (mV) | 1.02 | 0.04 | 1.00 | 0.37 |
 | ringreg: current with EN low (uA) | 62 | 80 | 74 | 68 |
-| ring: band 0 top / band 3 bottom (MHz) | 911 / 188 | 1488 / 375 | 1028 / 249 | 1256 / 259 |
-| ring: worst linearity (%), band | 3.33, b0 | **4.68**, b0 | 4.05, b0 | 3.47, b0 |
-| ring: fixed part b, band 0 (ns) | 0.54 | 0.39 | 0.50 | 0.43 |
-| lshift: settled swing at OUT (%), duty (%), input | 100, 40.2, 1.5 GHz | 99.7, 42.1, 2 GHz | 100, 40.2, 1.5 GHz | 99.9, 44.7, 2 GHz |
+| ring: band 0 top / band 3 bottom (MHz) | 828 / 189 | 1404 / 389 | 932 / 249 | 1188 / 269 |
+| ring: worst linearity (%), band | 3.46, b0 | **4.85**, b0 | **4.18**, b0 | 3.59, b0 |
+| ring: fixed part b, band 0 (ns) | 0.63 | 0.44 | 0.58 | 0.48 |
+| lshift: settled swing at OUT (%), duty (%), input | 99.96, 37.2, 1.5 GHz | 99.98, 39.7, 2 GHz | 99.96, 37.2, 1.5 GHz | 99.89, 42.5, 2 GHz |
 
-Every block works at every crossing and no row's limit is crossed. Two figures leave the plan's
+Every block works at every crossing and no row's limit is crossed. These figures leave the plan's
 targets and are listed, not mended:
 
 - At ff_hot_low the rail sits 0.95% high with EN low and 0.4 to 0.5% high under load: at 85 C
   the 1.5 mm pass device leaks more than the divider's 40 uA draws, and the OTA cannot turn it
   further off. The frequency moves with the rail by the same share, which the bands absorb; no
   row reads the rail there. A larger bleeder would cost standby current at every corner.
-- At ff_hot_low band 0 bends by 4.68%, over the 4% target and under the 5% row, and band 3's
-  bottom is 375 MHz, over the 360 MHz target and under the 400 MHz row.
+- At ff_hot_low band 0 bends by 4.85%, over the 4% target and under the 5% row, and band 3's
+  bottom is 389 MHz, over the 360 MHz target and 11 MHz under the 400 MHz row; at ss_bcs band 0
+  bends by 4.18%. The extracted ring with its plate bias bends more than the estimated ring of
+  b0194e8 did (4.68 and 4.05%), since its fixed part is larger (0.44 against 0.39 ns at
+  ff_hot_low).
+- The level shifter's duty at band 0's top with margin (1.5 and 2 GHz at its input) is 37 to 42%
+  on the drawn cell; the duty row reads OUT at band 2 and 0.30 V, where it is 47.2 to 49.0%.
 
 ## Slow ramp (D3)
 
