@@ -196,27 +196,33 @@ def test_ring_term_flicker_by_hand():
 
 
 # NOISE FILES
+NOISE_CASE = CASES / "pnoise_noise_case.txt"
+
+
 def test_source_noise_known():
-    found = pnoise.source_noise(CASES / "pnoise_noise.raw")
+    found = pnoise.source_noise(NOISE_CASE)
     assert set(found) == {"x1.m1", "rload"}
     # m1: flicker 3e-11 (and a second flicker generator at 0), channel 4e-11 A/sqrt(Hz)
     assert found["x1.m1"] == pytest.approx((16e-22, 9e-22), rel=1e-6)
     # rload: thermal 1.2e-11, 1/f 0.5e-11
     assert found["rload"] == pytest.approx((1.44e-22, 0.25e-22), rel=1e-6)
     # the second point
-    second = pnoise.source_noise(CASES / "pnoise_noise.raw", 2e6)
+    second = pnoise.source_noise(NOISE_CASE, 2e6)
     assert second["x1.m1"] == pytest.approx((16e-22, 2.25e-22), rel=1e-6)
 
 
 def test_source_noise_missing_garbled_or_short(tmp_path):
     with pytest.raises(SimulationError):
         pnoise.source_noise(tmp_path / "phase0.raw")
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(NOISE_CASE.read_text().replace("\t4e-11\n", "\t4e-11 ohm\n", 1))
+    assert "ohm" in garbled.read_text()
     with pytest.raises(SimulationError):
-        pnoise.source_noise(CASES / "pnoise_noise_garbled.raw")
+        pnoise.source_noise(garbled)
     with pytest.raises(SimulationError):
-        pnoise.source_noise(CASES / "pnoise_noise.raw", 1.5e6)
+        pnoise.source_noise(NOISE_CASE, 1.5e6)
     # a total output noise that the devices do not add up to
-    text = (CASES / "pnoise_noise.raw").read_text()
+    text = (NOISE_CASE).read_text()
     short = tmp_path / "short.raw"
     short.write_text(text.replace("5.166236e-11", "6.166236e-11"))
     with pytest.raises(SimulationError):
