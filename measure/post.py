@@ -73,7 +73,7 @@ def settle(folder, vsup):
     return result
 
 
-SUPPLY_FROM = 80e-9    # supply deck: frequency from 80 ns after its running start
+SUPPLY_FROM = 120e-9   # supply deck: from its running start; ss_hot needs about 105 ns to 0.02%
 SUPPLY_PERIODS = 8
 
 
