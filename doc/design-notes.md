@@ -526,6 +526,16 @@ benches run with `signoff sim` at the corner named.
   At tt tune then took 445 CPU-seconds, supply 211, loopstep 105, power 144, search 448 and
   pnoise 438. `.ci/run` on a clean clone of 6b5b289 ended SIGNOFF PASS on all three
   configurations in 25 min 32 s and 162.2 CPU-minutes.
+- **Running start too short at ss_hot.** Read period by period in the full run of 6955b11, the
+  supply deck's runs at ss_hot came within 0.02% of their final frequency only 105 ns after the
+  running start (band 0 at 1.08 V), not the 62 ns seen at tt and ss_cold, so the window from 80 ns
+  read band 0 at 1.08 V 0.063% low and supply_b0 at ss_hot 0.279% where the settled runs give
+  0.244% (rail move 0.99 against 0.68 mV). The supply deck now reads from 120 ns. In the same full
+  run tune's first points read within 0.026% of the end of their dwell at every corner, but the
+  window after the first control step (0.15 to 0.225 V) at ss_hot reads 0.05 to 0.10% under the
+  frequency at the end of its dwell, with the window as far from the step as before the running
+  start; a longer step settling costs about 15 CPU-minutes
+  and waits for tune's rework.
 
 - **Crossings on a ring with no wiring.** `signoff/crossings/crossings.toml` had no `[[cell]]`
   keys. Since the ring dropped its wire estimates for its extraction, `make crossings` therefore
