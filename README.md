@@ -45,7 +45,7 @@ bends each band (linearity at most 4.2%).
 ## Results
 
 Every figure below is from the whole `signoff run signoff/hagvco.toml` inside `.ci/run` on a clean
-clone of commit 6955b11 with an empty HOME (the full run). The ring and the level shifter are
+clone of commit 9912ec7 with an empty HOME (the full run). The ring and the level shifter are
 drawn, and every row simulates them extracted (capacitance only, the ring's fingers merged as
 `layout/merge_fingers.py` says); vtoi, ringreg and the top's wires between blocks are the
 schematic with estimated wire loads. tt is 1.2 V and 27 C; ss_cold, ss_hot and ff_cold are the
@@ -63,7 +63,7 @@ lock's corners. Mismatch is 8 samples at tt. Rows not met stand in `signoff/pend
 | mm_coverage_low / high (MHz), worst sample | 400 / 800 | 288.3 / 1052 | | | | met |
 | mm_overlap_01 / 12 / 23 (%), worst sample | at least 10 | 58.9 / 70.4 / 79.8 | | | | met |
 | mm_linearity_b1 / b2 (%), worst sample | at most 5 | 3.94 / 3.68 | | | | met |
-| supply_b0 / b3: frequency over 1.08 to 1.32 V (%) | at most 1 | 0.186 / 0.057 | 0.279 / 0.153 | 0.279 / 0.117 | 0.181 / 0.048 | met |
+| supply_b0 / b3: frequency over 1.08 to 1.32 V (%) | at most 1 | 0.189 / 0.055 | 0.285 / 0.152 | 0.244 / 0.094 | 0.179 / 0.048 | met |
 | pm_vtoi_low / high (deg) | at least 50 | 74.0 / 71.4 | 76.6 / 71.9 | 79.2 / 76.2 | 66.8 / 65.4 | met |
 | pm_reg_low / high (deg) | at least 50 | 76.7 / 77.2 | 77.4 / 77.6 | 79.4 / 79.6 | 75.2 / 75.6 | met |
 | settle_low / high: error 200 ns after EN (%) | at most 1 | 0.015 / 0.001 | 0.131 / 0.025 | 0.108 / 0.039 | 0.010 / 0.002 | met |
@@ -121,8 +121,8 @@ saturation voltage of 162 mV in band 0 at 0.45 V, and 116 against 135 mV in band
 (tt; 66 to 70 mV in band 0 at every corner): it works in triode through the edge, which is why
 V_eff sits under the rail and T0 is large (`doc/design-notes.md`, ring). The fit 1/f = a/I + b over
 each band's five points gives b = 0.55 ns in band 0 at tt, 0.63 ns at ss_cold and 0.68 ns at
-ss_hot, over the plan's 0.45 ns target. Over the supply range the rail moves 0.34 to 0.99 mV and
-the control current 0.18 to 0.23%, most of each supply row. Standby current with EN low is 91 uA at
+ss_hot, over the plan's 0.45 ns target. Over the supply range the rail moves 0.34 to 0.92 mV and
+the control current 0.18 to 0.24%, most of each supply row. Standby current with EN low is 91 uA at
 tt (77 to 107 uA over the corners). The drawn ring is 14,306 um2 and the level shifter 503 um2.
 
 ## Model
@@ -277,7 +277,7 @@ takes 200 ns; func, settle, startup, the search's own run and the phase-noise in
 from EN. CPU-minutes are user and system time of `signoff sim signoff/hagvco.toml BENCH --corner tt
 --samples 0`, a few such commands side by side on eight cores, at commit 637a8b6 for func, settle,
 startup, startup_zero and loops, 44023b2 for supply and loopstep, and 6b5b289 or 6955b11 for the
-rest (the same benches as the full run).
+rest (the same benches as the full run, but for the supply deck's later window).
 
 | bench | simulated time per corner | CPU-minutes at tt |
 |---|---|---|
@@ -297,10 +297,10 @@ rest (the same benches as the full run).
 The logic benches run once: logic_sim 0.16 CPU-minutes and logic_flow 4.1 (the stock flow on two
 cores); the two logic faults rerun logic_sim. `signoff/ring.toml` simulates the ring's merged
 extraction too, 1.8 CPU-minutes for the whole configuration. The full run (`.ci/run` on a clean
-clone, eight cores) took 26 min 49 s and 162.8 CPU-minutes, under the 180 CPU-minutes that a two-core
+clone, eight cores) took 25 min 29 s and 161.3 CPU-minutes, under the 180 CPU-minutes that a two-core
 machine allows within CI's 120 minutes. The first full run of these benches, on 081776b before the
 running start and with the ring's rows finger by finger, took 215.5 (`doc/design-notes.md`,
-Benches); 6b5b289 took 162.2. Tune at the four corners and eight samples and the closed-loop
+Benches); 6b5b289 took 162.2 and 6955b11 162.8. Tune at the four corners and eight samples and the closed-loop
 search take the largest parts.
 
 ## Layout of the project

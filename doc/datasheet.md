@@ -15,7 +15,7 @@ band search in SystemVerilog (below) picks the band before the PLL locks.
 
 Every figure in this datasheet names its source:
 
-- **full run**: `.ci/run` on a clean clone of commit 6955b11 with an empty HOME: `signoff run
+- **full run**: `.ci/run` on a clean clone of commit 9912ec7 with an empty HOME: `signoff run
   signoff/hagvco.toml` at four corners and eight mismatch samples; it ends SIGNOFF PASS. The ring with its band bank and the level shifter
   are drawn and every row simulates them extracted (capacitance only); vtoi, ringreg and the wires
   between blocks are the schematic with estimated wire loads. Marked **(ext)** below.
@@ -84,7 +84,7 @@ All from the full run **(ext)**; "mm" is the worst of the eight mismatch samples
 | highest frequency (MHz) | band 0, 0.45 V | 1084 | 824.4 | 881.8 | 1339 | 1052 | at least 800 |
 | band overlap 0-1 / 1-2 / 2-3 (% of the lower band's span) | | 59.8 / 71.2 / 80.4 | 63.0 / 73.5 / 81.8 | 55.5 / 68.6 / 78.7 | 63.6 / 73.5 / 82.0 | 58.9 / 70.4 / 79.8 | at least 10 |
 | linearity, bands 0 / 1 / 2 / 3 (% of span from a line over 5 points) | untrimmed | 3.94 / 3.84 / 3.57 / 3.45 | 3.46 / 3.33 / 3.14 / 3.01 | 4.17 / 4.01 / 3.84 / 3.68 | 3.79 / 3.84 / 3.57 / 3.38 | bands 1 / 2: 3.94 / 3.68 | at most 5 |
-| frequency over 1.08 to 1.32 V (%), band 0 / band 3 | 0.30 V | 0.186 / 0.057 | 0.279 / 0.153 | 0.279 / 0.117 | 0.181 / 0.048 | | at most 1 |
+| frequency over 1.08 to 1.32 V (%), band 0 / band 3 | 0.30 V | 0.189 / 0.055 | 0.285 / 0.152 | 0.244 / 0.094 | 0.179 / 0.048 | | at most 1 |
 | frequency error 200 ns after EN (%), band 3 at 0.15 V / band 0 at 0.45 V | | 0.015 / 0.001 | 0.131 / 0.025 | 0.108 / 0.039 | 0.010 / 0.002 | | at most 1 |
 | phase margin, V-to-I loop (deg), 0.15 / 0.45 V | .ac, loop-gain probe | 74.0 / 71.4 | 76.6 / 71.9 | 79.2 / 76.2 | 66.8 / 65.4 | | at least 50 |
 | phase margin, rail regulator (deg), lowest / highest ring current | | 76.7 / 77.2 | 77.4 / 77.6 | 79.4 / 79.6 | 75.2 / 75.6 | | at least 50 |
@@ -133,9 +133,9 @@ edge, which puts V_eff under the rail.
 
 ## Supply sensitivity
 
-Over 1.08 to 1.32 V at 0.30 V control, the frequency moves at most 0.28% (band 0 at ss_cold and
-ss_hot). Split of the move (full run): the rail -0.03 to -0.10% (it moves 0.34 to 0.99 mV), the
-control current +0.18 to +0.23%, the rest -0.10 to +0.20%. An off band capacitor's lower plate is
+Over 1.08 to 1.32 V at 0.30 V control, the frequency moves at most 0.29% (band 0 at ss_cold).
+Split of the move (full run): the rail -0.03 to -0.09% (it moves 0.34 to 0.92 mV), the control
+current +0.18 to +0.24%, the rest -0.10 to +0.20%. An off band capacitor's lower plate is
 held by a PMOS from its stage node, so band 0 starts alike from EN and from a held node (0.000%
 apart at ss_cold, plates bench, `doc/review.md`).
 
