@@ -21,8 +21,9 @@ typical: $(PYTHON) layout
 	@echo "tuning table at tt, MHz:"
 	@cat build/signoff/hagvco.sim.tune/spec/tune/tt/tune_table.txt
 
+# .ci/timed prints each part's wall and CPU time, so that a CI log shows where the budget goes
 test: $(PYTHON)
-	$(PYTHON) -m pytest -q tests
+	.ci/timed "tests" $(PYTHON) -m pytest -q tests
 
 # every check: the tests, the layouts and their own rules, then the whole sign-off run
 check: test rules signoff
@@ -46,13 +47,13 @@ build/layout/%.gds: layout/%.py
 
 # LU.b and the wide-line spacing, by the project's own script on every GDS
 rules: $(GDS)
-	set -e; for gds in $(GDS); do klayout -b -r layout/rules.py -rd gds=$$gds; done
+	.ci/timed "kit rules" sh -c 'set -e; for gds in $(GDS); do klayout -b -r layout/rules.py -rd gds=$$gds; done'
 
 signoff: $(PYTHON) layout
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@echo "-------------------------"
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	set -e; for config in $(CONFIGS); do .ci/timed "signoff run $$config" signoff run $$config; done
 
 # outside CI: the regulator alone on a 20 us supply ramp, at every corner
 CORNERS := tt ss_cold ss_hot ff_cold
