@@ -5,7 +5,10 @@ vctl vctrl_src 0 0.15
 
 .control
 save xdut.vring vref
-tran 20p 2u
+* The step is capped at 50 ps, not 20: for 2 us of a slow ring (band 3 at 0.15 V) the cap, not the
+* edges, set many steps. At tt the rail read 0.15702% against 0.15681% at 20 ps, in 181 against
+* 219 CPU-seconds; a 200 ps cap ran no faster.
+tran 50p 2u
 meas tran rail avg v(xdut.vring) from=1.95u to=2u
 meas tran ref avg v(vref) from=1.95u to=2u
 let target = 1.25 * ref
