@@ -8,8 +8,11 @@ REN en_src en 50
 VRO ro_src 0 PULSE(0 1.0 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 RRO ro_src ro 1k
 Xls vdd vring 0 en ro out lshift
-* divider's first flip-flop as a toggle, on its own supply
-Xdiv q qn out qn vddd vddd 0 sg13g2_dfrbp_1
+* OUT as in use: the wire, the prescaler's clock pin, and the divider's first flip-flop whole,
+* as a toggle, all on their own supply
+xout out div_clk vddd 0 out_load
+Xdiv q qn div_clk qn vddd vddd 0 sg13g2_dfrbp_1
+.include benches/out_load.inc
 .control
 save v(out) v(q) v(ro) v(vdd)
 tran 2p 16n 0 2p

@@ -1,14 +1,18 @@
-level shifter at the band 0 top and at 800 MHz
+level shifter at the band 0 top and at 800 MHz, on the 1.0 V ring rail
 .param fin=2g tedge=120p
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vdd}
-VRG vring 0 0.8
+VRG vring 0 1.0
 VEN en_src 0 PWL(0 0 10n 0 10.05n {vdd})
 REN en_src en 50
-VRO ro_src 0 PULSE(0 0.8 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+VRO ro_src 0 PULSE(0 1.0 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 RRO ro_src ro 1k
 Xls vdd vring 0 en ro out lshift
-Xdiv q qn out qn vddd vddd 0 sg13g2_dfrbp_1
+* OUT as in use: the wire, the prescaler's clock pin, and the divider's first flip-flop whole,
+* as a toggle, all on their own supply
+xout out div_clk vddd 0 out_load
+Xdiv q qn div_clk qn vddd vddd 0 sg13g2_dfrbp_1
+.include benches/out_load.inc
 .control
 tran 2p 40n 0 2p
 meas tran outoff max v(out) from=2n to=10n

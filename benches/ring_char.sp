@@ -1,7 +1,7 @@
 * Ring characterisation body. The tune command puts the header and the cells ahead of it, and
 * after it the band's parameters (vsup b0 b1 tstop), the RO wire as the top draws it, and the
 * current staircase on ICTL.
-* The ring as the top wires it: the level shifter and the divider's clock pin (as in vco.inc) on RO, a rail at
+* The ring as the top wires it: the level shifter on RO with OUT's load (as in vco_core.inc), a rail at
 * 1.25 x 0.8 V from a source, and the bias current from an ideal source.
 .param vsup={vdd} b0=0 b1=0 vring=1.0
 
@@ -14,8 +14,9 @@ VB1 b1 0 {vsup*b1}
 
 XRING vring 0 ictl b0 b1 ro ring
 XLS vdd vring_ls 0 vdd ro out lshift
-XDIV out vddd 0 divider_clock
-.include benches/divider_clock.inc
+XOUT out div_clk vddd 0 out_load
+XDIV div_clk vddd 0 divider_clock
+.include benches/out_load.inc
 
 .ic v(ro)=0
 .tran 20p {tstop}

@@ -20,9 +20,11 @@ rb1 b1_src b1 50
 * VCO
 xdut vdd 0 en vref vctrl b1 b0 out hagvco
 
-* DIVIDER INPUT
-* The clock pin of the divider's first flip-flop, on its own supply.
-xdiv out vddd 0 divider_clock
-.include benches/divider_clock.inc
+* OUT'S LOAD
+* The wire to the divider's first flip-flop and the band search's prescaler, and both clock pins,
+* on their own supply (out_load.inc).
+xout out div_clk vddd 0 out_load
+xdiv div_clk vddd 0 divider_clock
+.include benches/out_load.inc
 
 .include cells/hagvco.spice
