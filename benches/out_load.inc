@@ -16,16 +16,17 @@
 * the flow routes the pin to the flop over 33 um of Metal2.
 *
 * METAL. Top-level wire on Metal3, 0.2 um wide. The kit's extraction rules
-* (libs.tech/magic/ihp-sg13g2-extract.tech) give 0.067 fF/um for such a line alone over substrate
+* (libs.tech/magic/ihp-sg13g2-extract.tech) give 0.065 fF/um for such a line alone over substrate
 * (area 12.0 aF/um2, fringe 31.4 aF/um an edge) and 0.21 fF/um between full Metal2 and Metal4
 * planes (area 67.2 aF/um2 each side, fringe 49.5 and 40.0 aF/um an edge); taken at 0.15 fF/um.
 * Resistance 0.088 ohm/sq (libs.tech/parasitics/itf/sg13g2_typ.itf), 0.44 ohm/um, and 9 ohm a via.
 * The in-block piece is the flow's own extraction of the routed net (6_final.spef): 3.26 fF, 35 ohm.
 * Capacitance in the kit's cparasitic, so it moves +-10% with the cap corner.
 *
-* SUM. 23.6 fF of wire against about 2 x 2 fF of clock pins. The largest R*C, 106 ohm into the far
-* 12 fF, is 1.3 ps, against OUT's edges of 40 ps and more: the resistors change no edge, but cost
-* nothing and keep the far pin where it is.
+* SUM. 23.6 fF of wire beside the two clock pins. The far pin's edges lag OUT's by 1.2 to 1.3 ps
+* (the level shifter alone on RO replayed from func, four corners), against 20-80% edges of 30 ps
+* and more: the resistors change no edge and cost no more than a lumped wire (doc/design-notes.md,
+* Benches).
 .subckt out_load out div vddd vss
 * divider branch: 15 um, 2.25 fF, 7 ohm and two vias
 xcd1 out vss cparasitic c=1.1f

@@ -253,7 +253,8 @@ once by charge injection. Figures for each run are in ``doc/review.md``.
        two and a wire in use; duty 0.19 point inside its stretch limit at ss_hot.
      - medium
      - Budgets per configuration; OUT loaded as in use.
-     - open, not mended yet
+     - open: OUT loaded as in use and its duty 49.5 to 49.7% (shown in ``signoff sim`` runs);
+       the CI budget not mended yet
 
 Third round: the quadrature variant
 -----------------------------------

@@ -68,7 +68,7 @@ Every figure in this datasheet names its source:
 | temperature | -20 to 85 C |
 | VREF | 0.8 V, from a source of about 1 kohm |
 | VCTRL | 0.15 to 0.45 V, from a source of about 1 kohm |
-| load on OUT | the clock pin of one sg13g2_dfrbp_1 |
+| load on OUT | the clock pins of the divider's first flop (sg13g2_dfrbp_1) and the band search's first prescaler flop (sg13g2_dfrbpq_2 after the flow), and 23.6 fF of wire between them (`benches/out_load.inc`) |
 
 Corners of the full run: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, high R and C), ss_hot
 (ss, 1.08 V, 85 C, high R and C), ff_cold (ff, 1.32 V, -20 C, low R and C). Mismatch: 8 samples
@@ -97,6 +97,12 @@ All from the full run **(ext)**; "mm" is the worst of the eight mismatch samples
 | frequency at 0.30 V, band 2 (MHz) | | 521.5 | | | | | 400 to 800 |
 | standby current, EN low (uA) | | 91 | 77 | 79 | 107 | | |
 | model against transistors, largest of the 20 points (%) | tune bench | 1.64 | 1.22 | 1.42 | 1.67 | | at most 3 |
+
+The duty and power rows above are the full run's, with OUT on one clock pin and no wire. On the
+load of the operating conditions, with the level shifter of commit 678e846, `signoff sim` reads a
+duty of 49.60, 49.64, 49.47 and 49.68% (func at tt, ss_cold, ss_hot, ff_cold, crossings at VDD/2)
+and 1.913 mW at 800 MHz (power, tt); the full run has not been repeated on it (`doc/design-notes.md`,
+lshift).
 
 ## Tuning
 
@@ -246,7 +252,9 @@ The ring with its band bank (14,306 um2) and the level shifter (503 um2) are dra
 scripts from the kit's PCells (`layout/ring.py`, `layout/lshift.py`): five identical stage slices
 in one orientation, folded 1-3-5-4-2, a dummy slice at each end, the MIMs over the devices, and
 in each slice the two plate-bias PMOS in a well of their own. Both are DRC clean and LVS matched
-(`signoff/ring.toml`, `signoff/lshift.toml`, full run). vtoi and the regulator are not drawn.
+(`signoff/ring.toml`, `signoff/lshift.toml`, full run); the level shifter of 678e846, with its inputs
+swapped and its gate pull-up widened, is again in `signoff run signoff/lshift.toml` (SIGNOFF PASS:
+DRC, LVS and its row, 99.25% at tt at least). vtoi and the regulator are not drawn.
 
 ![ring layout](layout_ring.png)
 

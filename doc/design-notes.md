@@ -277,6 +277,35 @@ benches run with `signoff sim` at the corner named.
 - **Duty cycle 38%.** A symmetric NAND after the cross-coupled shifter switched late on the slow
   rising edge of X. Skewing the NAND (4u pull-downs, 1u pull-ups) moved the low trip point onto
   that edge, and the duty cycle at the divider input is 48.8% ring-alone at tt.
+- **Duty at the edge of its stretch row, on a load lighter than in use.** OUT drove one divider
+  clock pin and no wire; in use it drives the divider's first flop, the band search's first
+  prescaler flop and the wire between them (`benches/out_load.inc`: 23.6 fF of wire from a
+  floorplan and the kit's metal figures, both clock pins on the bench's digital supply). Duty
+  (`signoff sim signoff/hagvco.toml func --samples 0`, tree of 0cdb22a, crossings at VDD/2, 16
+  settled periods from 260 ns) read 48.20, 47.36, 47.21 and 48.96% at tt, ss_cold, ss_hot and
+  ff_cold; the same deck with the new load, same cells, 48.67, 47.87, 47.81 and 49.35%. Cause:
+  X, the node OUT follows, rose through two squarer stages (A, then AB on MLN2, Y falling) and
+  then the 1 um latch PMOS, and fell through one stage and MLN1: at tt X rose 325 ps after RO's
+  rise and fell 232 ps after its fall, 93 ps apart (146 ps at ss_hot), and the skewed gate and
+  the output stage took back all but 16 ps (35 ps at ss_hot), an amount that moved with the
+  corner. Fix: MLN1 on AB and MLN2 on A, so the extra squarer stage stands in front of the fast
+  edge and the latch's slow pull-up follows the earlier one; OUT is then RO's complement. The gate's
+  pull-up MGP1 then sets the level. Three attempts, on the level shifter alone with RO and VRING
+  replayed from the whole VCO's func runs and OUT on the new load (a design run, not one of the
+  project's benches; tt, ss_hot, ss_cold, ff_cold):
+  inputs swapped with MGP1 at 1 um, drawn and extracted, 51.33, 51.72, 51.73, 51.01%; at 2 um on
+  the schematic 48.67, 48.32, 48.61, 48.87%; at 1.5 um drawn and extracted 49.59, 49.48, 49.65,
+  49.62%. The old cell on that bench read 48.70% at tt (the whole VCO 48.67%). With 1.5 um,
+  `signoff sim ... func` reads 49.60, 49.64, 49.47 and 49.68% (tt, ss_cold, ss_hot, ff_cold;
+  frequency 521.48, 372.52, 413.13, 666.88 MHz, within 0.07 MHz of before; swing 100.0%), 16
+  rising crossings in each window at 0.3, 0.5 and 0.7 VDD alike, the levels at the rails; duty
+  51.0 to 51.5% at 0.3 VDD and 47.3 to 48.3% at 0.7 VDD. On the replay bench the far pin's edges
+  lag OUT's by 1.2 to 1.3 ps. OUT's 20-80% edges into the load: 47 / 50 ps at tt, 76 /
+  80 ps at ss_hot (rise / fall). `lshift_band0` (`signoff/lshift.toml`, now with the same load
+  beside its whole toggling flop): settled swing 99.24, 99.48 and 99.97% at tt, ss_cold and
+  ff_cold, against 99.99, 99.96 and 99.89% in the last full run. Power at 800 MHz
+  (`signoff sim ... power --corner tt`) 1.913 mW against 1.879 mW in the last full run: the wire's
+  C·V²·f is 27 uW of the 34 uW.
 
 ## layout
 
@@ -548,6 +577,25 @@ benches run with `signoff sim` at the corner named.
   figures to the last digit: band 0 421.8 to 838.1 MHz and band 3 190.3 to 409.8 MHz from 40 to
   121 uA, linearity 3.46, 3.25, 3.12 and 3.03%, 7.3 CPU-minutes each. The whole `make crossings`
   was not rerun.
+- **OUT's load in use, and its cost.** `benches/out_load.inc` adds to every bench around the VCO
+  the prescaler flop's clock pin (a second `divider_clock`, eight MOS) and the wire in three
+  sections with their resistors. The flow maps the prescaler's first flop onto sg13g2_dfrbpq_1
+  and its resizer makes it sg13g2_dfrbpq_2 (a run of `flow/run.sh` on 0cdb22a); both have the
+  clock section of sg13g2_dfrbp_1, so one pin model serves. The far pin's edges lag OUT's by 1.2
+  to 1.3 ps at every corner (the replay bench of lshift), so the resistors change no edge; a lumped wire (one capacitor, both
+  pins on OUT) cost no less (tt 68.3 and 75.7 s, ff_cold 81.2 and 77.4 s). CPU-seconds (user and
+  system) of the func deck run alone with ngspice, the old drawn cell on the old load against the
+  drawn cell of 678e846 on the new load, each pair back to back: tt 66.2 / 69.4, 70.4 / 90.8,
+  59.4 / 63.2 and 58.0 / 58.6; ff_cold 79.7 / 78.9 and 69.2 / 70.3. The machine's other work moves
+  a run by up to 20% (the 90.8 s ran beside the pytest run); the pairs on a quiet machine put the
+  load's cost at 1 to 6%. `signoff sim ... func` took 67.0 s before (0cdb22a) and 74.1 s after
+  at tt, 59.0 / 59.7 s at ss_cold, 68.2 / 71.2 s at ss_hot and 71.7 / 89.6 s at ff_cold.
+- **Level shifter bench on the old rail.** `lshift_pass` ran the level shifter on a 0.8 V rail, the
+  first circuit's plan, and its measures at 2 GHz found no rising crossing of VDD/2 at OUT after
+  20 ns (tt, tree of 0cdb22a). It now runs on the 1.0 V rail with OUT on its load in use: duty 52.5% at 2 GHz and
+  50.6% at 800 MHz, VDD current 112.9 uA and VRING current 33.9 uA at 800 MHz at tt (the old cell
+  on one whole flip-flop and no wire: 38.6 and 45.9%, 84.7 and 33.5 uA). Its input edges are
+  ideal ramps, not the ring's, so its duty is not the func row's.
 
 ## Model
 

@@ -81,7 +81,7 @@ Runs named in this section:
 | P5 the model does not settle | | not mended yet | open |
 | P6 the law's terms | second full run, tune | MIM share of C_eff in bands 1 / 2 / 3: 22.4 / 36.9 / 47.8% at tt, 19.8 to 54.4% over the corners; V_eff 0.43 to 0.56 V at tt, 0.38 to 0.82 V over bands and corners; T0 of band 0 0.537 ns at tt, 58% of band 0's top period (51 to 59% over the corners); band 0's top 824.4 to 1339.2 MHz over the corners (1.62:1); stage 3's PMOS starver at mid-rise 69 mV against a vdss of 162 mV (band 0, 0.45 V, tt) and 116 against 135 mV (band 3, 0.15 V); README and datasheet state the law with these terms | fixed |
 | P7 checks that lag the design | crossings; second full run (`signoff/ring.toml`); `tests/test_rules.py` | crossings on the merged extraction (table below); the ring's rows judge today's schematic, band 0 at +-15% and band 3 at +-4% of 1032.9 / 839.5 / 1162.1 and 481.3 / 369.6 / 571.7 MHz (tt, ss_cold, ff_cold), the extraction reading 942.9 / 746.9 / 1090.2 and 479.2 / 364.0 / 576.9, a ring with each node's wiring doubled outside both windows; the rule script's tests break each of the eleven wide-line rules and LU.b, each with a legal twin at the limit for the wide-line rules (22 wide-line cases, all pass) | fixed |
-| P8 CI at its ceiling, OUT lighter than in use | second full run | 161.3 CPU-minutes, under 180 but over the new budget of 115 for hagvco; OUT still loads one divider clock pin | open |
+| P8 CI at its ceiling, OUT lighter than in use | second full run; `signoff sim` of func at the four corners and of power at tt on 678e846 | 161.3 CPU-minutes, under 180 but over the new budget of 115 for hagvco; OUT now loads both clock pins and 23.6 fF of wire (`benches/out_load.inc`), duty 49.60 / 49.64 / 49.47 / 49.68% (tt, ss_cold, ss_hot, ff_cold), power 1.913 mW (design notes, lshift) | open: the CI budget; OUT's load shown in `signoff sim` runs, not yet in a full run |
 | Q1 to Q4 the quadrature variant | | the variant is not built yet | open |
 | Q5 the injection reference run | pnoise run; second full run | the reference is the same pulse train at zero amplitude and each step the half difference of a +dq and a -dq run; linearity (dq against 2 dq, largest difference over the first half of the train) 1.96% of the peak and floor (a reading with nothing injected, after the train's tail) 1.19%, against the bench's 5% limits | fixed |
 
