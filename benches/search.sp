@@ -1,7 +1,9 @@
 * Search deck body. The search command puts the header and the cells ahead of it, and after it
-* ten (EN's rise) and tstop. The design search.vvp and the logic's stimulus (the 40 MHz reference,
-* reset and start), both written by the command, sit in the run's folder.
+* tstop. The design search.vvp and the logic's stimulus (the 40 MHz reference, reset and start),
+* both written by the command, sit in the run's folder. The VCO leaves t = 0 running (EN high
+* through the operating point, stage nodes held), in band 0 as the logic's reset holds the pins.
 .include benches/vco_core.inc
+.include benches/running.inc
 .param tstop=4u
 
 * CONTROL, HELD AT MID-RANGE

@@ -1,14 +1,20 @@
 """Search bench: the band search of rtl/ inside ngspice (d_cosim with Icarus) against the whole
-transistor VCO, W = 32, target count for 600 MHz, control held at 0.30 V; beside it the four bands
-at 0.30 V, one short run each, as the tune bench measures them.
+transistor VCO, W = 32, control held at 0.30 V.
 
-Prints the final code on the band pins, the band whose frequency at 0.30 V is nearest the target,
-their distance code_err, the search's final count, and the four frequencies.
+The four bands at 0.30 V are measured first, as the tune bench measures them. Their counts set this
+corner's target: the whole count nearest 600 MHz's that lies at least 1.5 counts from the midpoint
+of every two neighbouring bands' counts, so the search's choice never rests on a count's rounding.
+The logic is then compiled with that target and the search runs from the running start.
+
+Prints the target count, its frequency and its margin (counts from the nearest midpoint), the final
+code on the band pins, the band whose count is nearest the target, their distance code_err, the
+search's final count, and the four frequencies.
 """
 
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,19 +24,25 @@ from . import edges, ngspice, tune
 from .spiceout import SimulationError, figures, read_table
 
 TARGET_MHZ = 600.0
+MIN_MARGIN = 1.5      # counts between the target and every midpoint of neighbouring bands: each count
+                      # is within one of its exact value, so two bands' sum is within two of theirs,
+                      # and the search compares that sum with twice the target (2 x 1.5 = 3 > 2)
 WINDOW = 32           # W, reference cycles a window
 SETTLE_CYCLES = 1     # a band change to its window: two cycles, 50 ns, at least 40 ns and 8 periods
 REF_PERIOD = 25e-9    # 40 MHz
 PRESCALE = 16
 CONTROL = 0.30
 BANDS = 4
-EN_AT = 10e-9
-EN_SETTLE = 200e-9    # the first window opens once the settle row holds the frequency to 1%
+RUN_SETTLE = 125e-9   # the first window opens this long after the running start (benches/running.inc),
+                      # which holds band 0 within 0.02% from 105 ns at ss_hot and sooner elsewhere
+RELEASE_LEAD = 2.5    # reference cycles from reset's release to the edge that sees start: the
+                      # reference domain leaves reset on its second edge; the prescaled one on its
+                      # second too, long before the window reaches it
 WINDOWS = 3           # at most, where the nearest band needs band 0 measured
 CLOSE_CYCLES = 10     # bound on a window's close: two prescaled edges, then two reference cycles
 RESET_AT = 2.5e-9     # reset falls from high: the logic sees an input only when it changes
 COUNT_SLACK = 1.5     # the count against OUT's edges: one for the window's phase, half for rounding
-LANES = 2             # the search in one, the four short runs one after another in the other
+LANES = 2             # the four short runs of the bands two at a time
 TOP = "search_top"
 REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!\s*$", re.M)
 MAX_REVERSAL = 20e-12  # the step cap of the deck's .tran
@@ -41,18 +53,67 @@ def timeline():
     """(reset release, start, stop bound) of the search run, in s.
 
     The search sees start on a rising reference edge and opens its first window SETTLE_CYCLES + 1
-    cycles later, which must be EN_SETTLE after EN or more; reset and start change half a cycle
-    before the edges that sample them, reset four cycles ahead since each domain holds it two
-    edges. The reference rises at every REF_PERIOD, as stimulus() writes it.
+    cycles later, which must be RUN_SETTLE after the running start or more; reset and start change
+    half a cycle before the edges that sample them, reset RELEASE_LEAD cycles ahead and after
+    RESET_AT. The reference rises at every REF_PERIOD, as stimulus() writes it.
     """
-    seen = np.ceil((EN_AT + EN_SETTLE) / REF_PERIOD - (SETTLE_CYCLES + 1)) * REF_PERIOD
+    settled = RUN_SETTLE / REF_PERIOD - (SETTLE_CYCLES + 1)
+    released = RESET_AT / REF_PERIOD + RELEASE_LEAD
+    seen = np.ceil(max(settled - 1e-9, released + 1e-9)) * REF_PERIOD
     stop = seen + (WINDOWS * (SETTLE_CYCLES + 1 + WINDOW + CLOSE_CYCLES) + 2) * REF_PERIOD
-    return seen - 4.5 * REF_PERIOD, seen - 0.5 * REF_PERIOD, stop
+    return seen - RELEASE_LEAD * REF_PERIOD, seen - 0.5 * REF_PERIOD, stop
+
+
+def count_of(mhz, window=WINDOW):
+    """Prescaled edges in a window at mhz, exact: f*W/(16*40 MHz)."""
+    return mhz * 1e6 * window * REF_PERIOD / PRESCALE
+
+
+def mhz_of(count, window=WINDOW):
+    """The frequency whose window holds count prescaled edges."""
+    return count * PRESCALE / (window * REF_PERIOD) / 1e6
 
 
 def target_count(mhz=TARGET_MHZ, window=WINDOW):
     """Prescaled edges in a window at mhz: f*W/(16*40 MHz), rounded."""
-    return int(round(mhz * 1e6 * window * REF_PERIOD / PRESCALE))
+    return int(round(count_of(mhz, window)))
+
+
+def band_counts(counts):
+    """The four bands' counts as an array, band 0 the fastest, each slower band counting less."""
+    counts = np.asarray(counts, float)
+    if counts.shape != (BANDS,) or np.any(~np.isfinite(counts)) or np.any(counts <= 0):
+        raise SimulationError(f"need {BANDS} positive counts, got {list(counts)}")
+    if np.any(np.diff(counts) >= 0):
+        raise SimulationError(f"the bands' counts {list(np.round(counts, 3))} do not fall from band 0 to band 3")
+    return counts
+
+
+def target_margin(counts, target):
+    """Counts from target to the nearest midpoint of two neighbouring bands' counts."""
+    counts = band_counts(counts)
+    return float(np.min(np.abs(target - (counts[:-1] + counts[1:]) / 2)))
+
+
+def choose_target(counts, wanted, margin=MIN_MARGIN):
+    """(target, its margin): the whole count nearest wanted whose margin is at least `margin`.
+
+    Of two as near, the one with the larger margin, then the lower. Only counts from 1 to twice
+    wanted are taken; none there fails.
+    """
+    counts = band_counts(counts)
+    if not (np.isfinite(wanted) and wanted >= 1):
+        raise SimulationError(f"the wanted count {wanted} is not a count of one or more")
+    found = []
+    for target in range(1, int(np.floor(2 * wanted)) + 1):
+        room = target_margin(counts, target)
+        if room >= margin - 1e-9:
+            found.append((abs(target - wanted), -room, target))
+    if not found:
+        raise SimulationError(f"no count from 1 to {2 * wanted:g} lies {margin} counts from every midpoint "
+                              f"of the bands' counts {list(np.round(counts, 3))}")
+    _, room, target = min(found)
+    return target, -room
 
 
 def nearest(mhz, target=TARGET_MHZ):
@@ -114,34 +175,37 @@ def logic_result(text):
     return int(code), int(count), int(target), int(window), float(at_ns)
 
 
-def judge(pins, logic, mhz, wave, target=TARGET_MHZ, window=WINDOW):
+def judge(pins, logic, mhz, wave, target, window=WINDOW):
     """The figures of one corner from the code on the pins, the logic's result, the four
-    frequencies at 0.30 V and (MHz, count) of OUT's edges over the last window."""
+    frequencies at 0.30 V, (MHz, count) of OUT's edges over the last window, and the target count
+    that the logic was compiled with; the band nearest is the one whose count is nearest it."""
     code, count, logic_target, logic_window, at_ns = logic
     if code != pins:
         raise SimulationError(f"the logic ended on code {code}, the band pins on {pins}")
-    if (logic_target, logic_window) != (target_count(target, window), window):
+    if (logic_target, logic_window) != (target, window):
         raise SimulationError(f"the logic ran target {logic_target} over W = {logic_window}, "
-                              f"the bench asked {target_count(target, window)} over {window}")
+                              f"the bench asked {target} over {window}")
     last_mhz, edges_count = wave
     if abs(count - edges_count) > COUNT_SLACK:
         raise SimulationError(f"the logic counted {count}, OUT's edges make {edges_count:.1f}")
-    best = nearest(mhz, target)
-    result = {"code": pins, "nearest": best, "code_err": abs(pins - best), "count": count,
-              "target_count": logic_target, "count_edges": edges_count, "f_last_mhz": last_mhz,
-              "t_done_us": at_ns * 1e-3}
+    best = nearest(mhz, mhz_of(target, window))
+    result = {"target_count": target, "target_mhz": mhz_of(target, window),
+              "target_margin": target_margin([count_of(f, window) for f in mhz], target),
+              "code": pins, "nearest": best, "code_err": abs(pins - best), "count": count,
+              "count_edges": edges_count, "f_last_mhz": last_mhz, "t_done_us": at_ns * 1e-3}
     result.update({f"f_mid_b{band}_mhz": value for band, value in enumerate(mhz)})
     return result
 
 
-def compile_design(folder, root=Path(".")):
-    """search.vvp in folder: the wrapper around every SystemVerilog file of rtl/."""
+def compile_design(folder, target, root=Path(".")):
+    """search.vvp in folder: the wrapper around every SystemVerilog file of rtl/, with W, the
+    settling and the target count tied."""
     sources = sorted((root / "rtl").glob("*.sv"))
     if not sources:
         raise SimulationError("no band search in rtl/")
     folder.mkdir(parents=True, exist_ok=True)
     command = ["iverilog", "-g2012", "-s", TOP, f"-P{TOP}.W={WINDOW}", f"-P{TOP}.SETTLE={SETTLE_CYCLES}",
-               f"-P{TOP}.TARGET={target_count()}",
+               f"-P{TOP}.TARGET={int(target)}",
                "-o", str(folder / "search.vvp"), str(root / "benches/search_top.sv"), *map(str, sources)]
     try:
         done = subprocess.run(command, capture_output=True, text=True)
@@ -186,11 +250,9 @@ def screen_reversals(text):
 
 
 def run_lanes(decks):
-    """The first deck, the search, in one lane with its reversals screened; the others one after
-    another in the second."""
+    """The decks in LANES lanes, each lane's one after another."""
     with ThreadPoolExecutor(LANES) as pool:
-        running = [pool.submit(ngspice.run, [deck], screen_reversals if k == 0 else None)
-                   for k, deck in enumerate(decks)]
+        running = [pool.submit(ngspice.run, [deck]) for deck in decks]
         failures = []
         for job in running:
             try:
@@ -201,29 +263,41 @@ def run_lanes(decks):
         raise SimulationError("; ".join(failures))
 
 
-def main():
-    header, netlist, folder = ngspice.environment()
-    vsup = float(os.environ["SIGNOFF_VDD"])
-    compile_design(folder / "search")
-    release, start, stop = timeline()
-    (folder / "search/stimulus.txt").write_text(stimulus(release, start, stop))
-    params = f".param ten={EN_AT} tstop={stop:.4g}"
-    decks = [ngspice.write_deck(folder / "search", "hagvco closed-loop band search", header, netlist,
-                                [params], Path("benches/search.sp").read_text())]
+def band_frequencies(header, netlist, folder, vsup):
+    """Each band's frequency at CONTROL in MHz, as the tune bench measures it: today four short
+    runs of its deck, one a band. This is the one place that knows how the bands are run; a run
+    that holds several (band, control) points would take the four runs' place here alone."""
     body = Path("benches/tune.sp").read_text()
+    decks = []
     for band in range(BANDS):
         params = f".param b0={band & 1} b1={band >> 1} tstop={tune.stop_time(band, (CONTROL,)):.4g}"
         decks.append(ngspice.write_deck(folder / f"band{band}", f"hagvco band {band} at mid control", header,
                                         netlist, [params, tune.staircase(band, (CONTROL,))], body))
     run_lanes(decks)
     mhz = []
-    for band, deck in enumerate(decks[1:]):
+    for band, deck in enumerate(decks):
         time, out, _ = read_table(deck.parent / "tune.txt", 3).T
         mhz.append(edges.frequency(tune.windows(time, out, vsup, band, (CONTROL,))[0]) / 1e6)
-    table = read_table(decks[0].parent / "search.txt", 7)
+    return mhz
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+    vsup = float(os.environ["SIGNOFF_VDD"])
+    mhz = band_frequencies(header, netlist, folder, vsup)
+    target, margin = choose_target([count_of(f) for f in mhz], count_of(TARGET_MHZ))
+    print(f"search: target count {target} ({mhz_of(target):.1f} MHz), {margin:.2f} counts from the nearest "
+          f"midpoint; bands count {', '.join(f'{count_of(f):.2f}' for f in mhz)}", file=sys.stderr)
+    compile_design(folder / "search", target)
+    release, start, stop = timeline()
+    (folder / "search/stimulus.txt").write_text(stimulus(release, start, stop))
+    deck = ngspice.write_deck(folder / "search", "hagvco closed-loop band search", header, netlist,
+                              [f".param tstop={stop:.4g}"], Path("benches/search.sp").read_text())
+    ngspice.run([deck], screen_reversals)
+    table = read_table(deck.parent / "search.txt", 7)
     check_hold(table, start)
-    logic = logic_result(decks[0].with_suffix(".log").read_text(errors="replace"))
-    figures(judge(pin_code(table, vsup), logic, mhz, last_window(table, vsup)))
+    logic = logic_result(deck.with_suffix(".log").read_text(errors="replace"))
+    figures(judge(pin_code(table, vsup), logic, mhz, last_window(table, vsup), target))
 
 
 if __name__ == "__main__":

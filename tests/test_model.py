@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -67,10 +69,14 @@ def equation_mhz(control, g_ua_per_v=294.1, i0_ua=-1.0):
             for band in BANDS]
 
 
+# the settling figures that the tune bench's model file ends with
+TAUS = "tau_ctrl_ns = 15\ntau_band_ns = 8\n"
+
+
 def test_model_run_follows_its_equation(tmp_path):
     # band 0 at 0.15 V: I = 8 x 43.115 uA, T = 5 x 100 fF x 0.5 V / 344.92 uA + 0.5 ns = 1.2248 ns
     params = tmp_path / "p.txt"
-    params.write_text(model.params_text(294.1, -1.0, BANDS, "known figures"))
+    params.write_text(model.params_text(294.1, -1.0, BANDS, "known figures") + TAUS)
     found = model.run_model(params, tmp_path / "run", 0.15, 0.45, 3)
     assert found[0][0] == pytest.approx(816.45, rel=1e-4)
     assert np.ravel(found) == pytest.approx(np.ravel(equation_mhz([0.15, 0.30, 0.45])), rel=1e-5)
@@ -80,12 +86,112 @@ def test_model_run_missing_or_garbled_file_fails(tmp_path):
     with pytest.raises(SimulationError):
         model.run_model(tmp_path / "none.txt", tmp_path / "run", 0.15, 0.45, 3)
     params = tmp_path / "p.txt"
-    params.write_text(model.params_text(294.1, -1.0, BANDS, "known figures") + "t0_b3_ns = 0.8 ns late\n")
+    params.write_text(model.params_text(294.1, -1.0, BANDS, "known figures") + TAUS + "t0_b3_ns = 0.8 ns late\n")
     with pytest.raises(SimulationError):
         model.run_model(params, tmp_path / "run", 0.15, 0.45, 3)
-    params.write_text("\n".join(model.params_text(294.1, -1.0, BANDS, "x").splitlines()[:-1]) + "\n")
+    params.write_text("\n".join(model.params_text(294.1, -1.0, BANDS, "x").splitlines()[:-1]) + "\n" + TAUS)
     with pytest.raises(SimulationError):
         model.run_model(params, tmp_path / "run", 0.15, 0.45, 3)
+
+
+def test_model_run_needs_both_time_constants(tmp_path):
+    params = tmp_path / "p.txt"
+    for taus in ("", "tau_ctrl_ns = 15\n", "tau_band_ns = 8\n", "tau_ctrl_ns = 15\ntau_band_ns = 0\n",
+                 "tau_ctrl_ns = -15\ntau_band_ns = 8\n"):
+        params.write_text(model.params_text(294.1, -1.0, BANDS, "known figures") + taus)
+        with pytest.raises(SimulationError):
+            model.run_model(params, tmp_path / "run", 0.15, 0.45, 3)
+
+
+# SETTLING
+STEP_BENCH = f"{CASES}/model_step_tb.sv"
+
+
+def law_mhz(control, band, g_ua_per_v=294.1, i0_ua=-1.0):
+    return equation_mhz([control], g_ua_per_v, i0_ua)[band][0]
+
+
+def step_edges(tmp_path, taus=TAUS):
+    """Rising edges (s) of the step bench and the model's settled frequency at its end (MHz)."""
+    params = tmp_path / "p.txt"
+    params.write_text(model.params_text(294.1, -1.0, BANDS, "known figures") + taus)
+    sim = tmp_path / "step.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(sim), str(model.MODEL), STEP_BENCH],
+                           capture_output=True, text=True, timeout=60)
+    assert built.returncode == 0, built.stderr
+    ran = subprocess.run(["vvp", "-n", str(sim), f"+hagvco_params={params}"], capture_output=True, text=True,
+                         timeout=60)
+    assert ran.returncode == 0 and "FATAL" not in ran.stdout, ran.stdout
+    rises = np.array([float(line.split()[1]) * 1e-12 for line in ran.stdout.splitlines() if line.startswith("edge ")])
+    settled = [float(line.split()[1]) / 1e6 for line in ran.stdout.splitlines() if line.startswith("settled ")]
+    return rises, settled[0]
+
+
+def periods(rises):
+    """(middle of each period, its frequency in MHz)."""
+    return (rises[1:] + rises[:-1]) / 2, 1e-6 / np.diff(rises)
+
+
+def crossing(mids, mhz, level, after):
+    """The first time after `after` at which the per-period frequency passes level."""
+    keep = mids > after
+    mids, mhz = mids[keep], mhz[keep]
+    side = np.sign(mhz - level)
+    k = int(np.nonzero(side != side[0])[0][0])
+    return mids[k - 1] + (level - mhz[k - 1]) / (mhz[k] - mhz[k - 1]) * (mids[k] - mids[k - 1])
+
+
+def test_model_settles_after_a_control_step(tmp_path):
+    rises, _ = step_edges(tmp_path)
+    mids, mhz = periods(rises)
+    # band 0 from 816.45 MHz (0.15 V) towards 1355.2 MHz (0.45 V) from 300 ns with tau_ctrl = 15 ns
+    low, high = law_mhz(0.15, 0), law_mhz(0.45, 0)
+    assert (low, high) == pytest.approx((816.45, 1355.2), rel=1e-4)
+    assert mhz[mids < 300e-9][-1] == pytest.approx(low, rel=1e-4)
+    assert crossing(mids, mhz, high - (high - low) / np.e, 300e-9) == pytest.approx(315e-9, abs=0.3e-9)
+    # settled to 0.05% after 7.6 tau (114 ns), the figure the logic bench holds each window to
+    assert mhz[(mids > 415e-9) & (mids < 600e-9)] == pytest.approx(high, rel=5e-4)
+    # the edges over the first 100 ns: f(t) integrated, 135.52 less (1355.2 - 816.45) MHz x 15 ns
+    # x (1 - exp(-100/15)), 8.07 edges fewer than a model that jumps
+    edges = np.count_nonzero((rises > 300e-9) & (rises <= 400e-9))
+    assert edges == pytest.approx(high * 0.1 - (high - low) * 15e-3 * (1 - np.exp(-100 / 15)), abs=1.0)
+
+
+def test_model_settles_after_a_band_change(tmp_path):
+    rises, _ = step_edges(tmp_path)
+    mids, mhz = periods(rises)
+    # band 0 to band 3 at 0.45 V from 600 ns, 1355.2 to 570.9 MHz with tau_band = 8 ns
+    fast, slow = law_mhz(0.45, 0), law_mhz(0.45, 3)
+    assert slow == pytest.approx(570.88, rel=1e-4)
+    assert mhz[(mids > 500e-9) & (mids < 600e-9)] == pytest.approx(fast, rel=1e-4)
+    assert crossing(mids, mhz, slow + (fast - slow) / np.e, 600e-9) == pytest.approx(608e-9, abs=0.3e-9)
+    assert mhz[(mids > 662e-9) & (mids < 900e-9)] == pytest.approx(slow, rel=5e-4)
+
+
+def test_model_settles_both_at_once(tmp_path):
+    # at 900 ns the control falls to 0.15 V in band 3, then band 0 comes in at 0.15 V: two lags,
+    # f = f(0.15, b0) - Dc exp(-t/15 ns) - Db exp(-t/8 ns)
+    rises, settled = step_edges(tmp_path)
+    mids, mhz = periods(rises)
+    start, end = law_mhz(0.45, 3), law_mhz(0.15, 0)
+    d_ctrl = law_mhz(0.15, 3) - start
+    d_band = end - law_mhz(0.15, 3)
+    after = mids[mids > 901e-9] - 900e-9
+    expected = end - d_ctrl * np.exp(-after / 15e-9) - d_band * np.exp(-after / 8e-9)
+    assert mhz[mids > 901e-9] == pytest.approx(expected, rel=5e-3)
+    assert settled == pytest.approx(end, rel=1e-6)
+    # the taus swapped would read far off at 20 ns
+    swapped = end - d_ctrl * np.exp(-20 / 8) - d_band * np.exp(-20 / 15)
+    at = np.argmin(np.abs(after - 20e-9))
+    assert abs(mhz[mids > 901e-9][at] - swapped) > 0.02 * end
+
+
+def test_sweep_reads_the_settled_law(tmp_path):
+    # with slow settling (200 and 100 ns) the sweep still waits each point out
+    params = tmp_path / "p.txt"
+    params.write_text(model.params_text(294.1, -1.0, BANDS, "known figures") + "tau_ctrl_ns = 200\ntau_band_ns = 100\n")
+    found = model.run_model(params, tmp_path / "run", 0.15, 0.45, 3)
+    assert np.ravel(found) == pytest.approx(np.ravel(equation_mhz([0.15, 0.30, 0.45])), rel=1e-5)
 
 
 def test_params_text_needs_every_band_figure():

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -12,12 +13,15 @@ LINE = "search_result code=1 count=33 target=30 window=32 at_ns=1987.5\n"
 
 
 def test_timeline():
-    # first window 200 ns after EN or later, on the 40 MHz grid: start seen at 175 ns, window at 225
+    # first window 125 ns after the running start, on the 40 MHz grid: start seen at 75 ns, window
+    # two cycles later at 125 ns; reset released 2.5 cycles before that edge, after it fell at 2.5 ns
     release, start, stop = search.timeline()
-    assert start == pytest.approx(162.5e-9)
-    assert release == pytest.approx(62.5e-9)
-    assert start + 0.5 * search.REF_PERIOD + 2 * search.REF_PERIOD >= search.EN_AT + search.EN_SETTLE
-    assert 3.4e-6 < stop < 3.6e-6
+    assert start == pytest.approx(62.5e-9)
+    assert release == pytest.approx(12.5e-9)
+    assert start + 0.5 * search.REF_PERIOD + 2 * search.REF_PERIOD >= search.RUN_SETTLE
+    assert release > search.RESET_AT
+    # three windows of 32 with two cycles of settling and ten of close each, and two spare
+    assert stop == pytest.approx(75e-9 + 134 * 25e-9)
 
 
 def test_target_count_known():
@@ -25,6 +29,73 @@ def test_target_count_known():
     assert search.target_count() == 30
     assert search.target_count(600, 256) == 240
     assert search.target_count(800, 32) == 40
+
+
+# TARGET
+# tt of the search run at 0cdb22a: 873.69, 657.56, 521.17 and 438.77 MHz at 0.30 V, W = 32
+TT_COUNTS = [43.6845, 32.878, 26.0585, 21.9385]
+
+
+def test_count_of_known():
+    assert search.count_of(600.0) == pytest.approx(30.0)
+    assert search.count_of(600.0, 256) == pytest.approx(240.0)
+    assert search.mhz_of(31) == pytest.approx(620.0)
+    assert search.mhz_of(search.count_of(657.56)) == pytest.approx(657.56)
+
+
+def test_target_known_at_tt():
+    # midpoints 38.28, 29.47 and 24.00: 30 lies 0.53 from one and 29 0.47, 31 lies 1.53 from it
+    target, margin = search.choose_target(TT_COUNTS, 30.0)
+    assert target == 31
+    assert margin == pytest.approx(1.53175)
+    assert search.target_margin(TT_COUNTS, 30) == pytest.approx(0.53175)
+    assert search.target_margin(TT_COUNTS, 29) == pytest.approx(0.46825)
+
+
+def test_target_either_side_of_a_midpoint():
+    # a midpoint at 30.6: 30 too near, 29 lies 1.6 below it
+    assert search.choose_target([44.0, 34.2, 27.0, 20.0], 30.0) == (29, pytest.approx(1.6))
+    # a midpoint at 29.4: 30 and 29 too near, 28 only 1.4 below; 31 lies 1.6 above
+    assert search.choose_target([44.0, 31.8, 27.0, 20.0], 30.0) == (31, pytest.approx(1.6))
+
+
+def test_target_at_the_margin_boundary():
+    # midpoints 36.5, 28.5 and 22: 30 lies exactly 1.5 above the middle one and is kept
+    assert search.choose_target([40.0, 33.0, 24.0, 20.0], 30.0) == (30, pytest.approx(1.5))
+    # the middle midpoint 0.01 higher: 30 lies 1.49 from it, 31 is next nearest and 2.49 clear
+    assert search.choose_target([40.0, 33.02, 24.0, 20.0], 30.0) == (31, pytest.approx(2.49))
+    # the margin itself is a parameter: at 1.0 the nearer 30 would do
+    assert search.choose_target([40.0, 33.02, 24.0, 20.0], 30.0, margin=1.0)[0] == 30
+
+
+def test_target_unequal_room_both_orders():
+    # a midpoint at 30.2: 28 and 32 both two counts from 30, 28 with 2.2 of room and 32 with 1.8
+    assert search.choose_target([44.0, 33.4, 27.0, 20.0], 30.0) == (28, pytest.approx(2.2))
+    # the mirror, a midpoint at 29.8: 32 has the room
+    assert search.choose_target([44.0, 32.6, 27.0, 20.0], 30.0) == (32, pytest.approx(2.2))
+    # equal room either side (a midpoint at 30.0): the lower count
+    assert search.choose_target([44.0, 33.0, 27.0, 20.0], 30.0) == (28, pytest.approx(2.0))
+
+
+def test_target_unequal_band_spacing_both_orders():
+    # the nearest midpoint decides the margin, whichever gap is the wider: 40/33 (36.5) and 33/27 (30)
+    assert search.target_margin([40.0, 33.0, 27.0, 20.0], 35) == pytest.approx(1.5)
+    assert search.target_margin([40.0, 33.0, 27.0, 20.0], 31) == pytest.approx(1.0)
+    assert search.target_margin([47.0, 40.0, 27.0, 20.0], 35) == pytest.approx(1.5)
+    assert search.target_margin([47.0, 40.0, 27.0, 20.0], 31) == pytest.approx(2.5)
+
+
+def test_target_bad_input():
+    for bad in ([44.0, 33.0, 27.0], [44.0, float("nan"), 27.0, 20.0], [44.0, 33.0, 27.0, 0.0],
+                [20.0, 27.0, 33.0, 44.0], [44.0, 33.0, 33.0, 20.0]):
+        with pytest.raises(SimulationError):
+            search.choose_target(bad, 30.0)
+    for wanted in (float("nan"), 0.0, -30.0):
+        with pytest.raises(SimulationError):
+            search.choose_target([44.0, 33.0, 27.0, 20.0], wanted)
+    # bands so close that no count from 1 to 2 clears every midpoint
+    with pytest.raises(SimulationError, match="no count"):
+        search.choose_target([2.9, 2.0, 1.0, 0.5], 1.0)
 
 
 def test_nearest_known_and_both_orders():
@@ -104,33 +175,44 @@ def test_logic_result_missing_twice_or_garbled():
 
 def test_judge_known():
     mhz = [884.5, 661.6, 526.8, 440.7]
-    found = search.judge(1, (1, 33, 30, 32, 1987.5), mhz, (662.0, 33.1))
+    found = search.judge(1, (1, 33, 31, 32, 1987.5), mhz, (662.0, 33.1), 31)
     assert (found["code"], found["nearest"], found["code_err"], found["count"]) == (1, 1, 0, 33)
+    assert (found["target_count"], found["target_mhz"]) == (31, pytest.approx(620.0))
+    # counts 44.225, 33.08, 26.34, 22.035: midpoints 38.65, 29.71, 24.19; 31 lies 1.29 from 29.71
+    assert found["target_margin"] == pytest.approx(1.29)
     assert found["t_done_us"] == pytest.approx(1.9875)
     assert found["f_mid_b2_mhz"] == 526.8
     # the search one band too slow, then one too fast
-    assert search.judge(2, (2, 26, 30, 32, 1987.5), mhz, (527.0, 26.4))["code_err"] == 1
-    assert search.judge(0, (0, 44, 30, 32, 1987.5), mhz, (884.0, 44.2))["code_err"] == 1
+    assert search.judge(2, (2, 26, 31, 32, 1987.5), mhz, (527.0, 26.4), 31)["code_err"] == 1
+    assert search.judge(0, (0, 44, 31, 32, 1987.5), mhz, (884.0, 44.2), 31)["code_err"] == 1
+
+
+def test_judge_reads_the_nearest_band_of_its_own_target():
+    # target 29 (580 MHz): band 2 (526.8) is nearer than band 1 (661.6), so code 1 is one off
+    mhz = [884.5, 661.6, 526.8, 440.7]
+    found = search.judge(1, (1, 33, 29, 32, 1987.5), mhz, (662.0, 33.1), 29)
+    assert (found["nearest"], found["code_err"]) == (2, 1)
+    assert search.judge(2, (2, 26, 29, 32, 1987.5), mhz, (527.0, 26.4), 29)["code_err"] == 0
 
 
 def test_judge_disagreements_fail():
     mhz = [884.5, 661.6, 526.8, 440.7]
     wave = (662.0, 33.1)
     with pytest.raises(SimulationError):
-        search.judge(2, (1, 33, 30, 32, 1987.5), mhz, wave)     # logic and pins disagree
+        search.judge(2, (1, 33, 31, 32, 1987.5), mhz, wave, 31)     # logic and pins disagree
     with pytest.raises(SimulationError):
-        search.judge(1, (1, 33, 40, 32, 1987.5), mhz, wave)     # another target
+        search.judge(1, (1, 33, 30, 32, 1987.5), mhz, wave, 31)     # another target
     with pytest.raises(SimulationError):
-        search.judge(1, (1, 33, 30, 256, 1987.5), mhz, wave)    # another window
+        search.judge(1, (1, 33, 31, 256, 1987.5), mhz, wave, 31)    # another window
     with pytest.raises(SimulationError):
-        search.judge(1, (1, 33, 30, 32, 1987.5), mhz, (1324.0, 66.2))  # a count of half OUT's edges
+        search.judge(1, (1, 33, 31, 32, 1987.5), mhz, (1324.0, 66.2), 31)  # a count of half OUT's edges
 
 
 def test_compile_missing_rtl(tmp_path):
     (tmp_path / "benches").mkdir()
     shutil.copy(ROOT / "benches/search_top.sv", tmp_path / "benches")
     with pytest.raises(SimulationError, match="no band search"):
-        search.compile_design(tmp_path / "run", tmp_path)
+        search.compile_design(tmp_path / "run", 31, tmp_path)
 
 
 def test_compile_broken_rtl(tmp_path):
@@ -139,12 +221,22 @@ def test_compile_broken_rtl(tmp_path):
     shutil.copy(ROOT / "benches/search_top.sv", tmp_path / "benches")
     (tmp_path / "rtl/band_search.sv").write_text("module band_search (input logic clk\n")
     with pytest.raises(SimulationError, match="iverilog"):
-        search.compile_design(tmp_path / "run", tmp_path)
+        search.compile_design(tmp_path / "run", 31, tmp_path)
 
 
-def test_compile_design(tmp_path):
-    search.compile_design(tmp_path, ROOT)
-    assert (tmp_path / "search.vvp").stat().st_size > 0
+def parameter(compiled, name):
+    """A parameter's value in a compiled vvp file (.param/l "NAME" ... +C4<bits>;)."""
+    found = re.findall(rf'\.param/l "{name}" .*\+C4<([01]+)>;', compiled)
+    assert len(found) == 1
+    return int(found[0], 2)
+
+
+def test_compile_design_ties_the_target(tmp_path):
+    # the wrapper's TARGET holds the chosen count, not 600 MHz's 30; W stays 32
+    search.compile_design(tmp_path, 31, ROOT)
+    compiled = (tmp_path / "search.vvp").read_text(errors="replace")
+    assert (parameter(compiled, "TARGET"), parameter(compiled, "W")) == (31, 32)
+    assert parameter(compiled, "SETTLE") == search.SETTLE_CYCLES
 
 
 def test_stimulus_known():
