@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches' Python (measure/) runs as python3 from the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical check test signoff slowramp crossings layout rules sweep corners logic flow plots
+.PHONY: typical check test signoff slowramp crossings layout rules sweep corners logic mutants flow plots
 .DEFAULT_GOAL := typical
 
 $(PYTHON):
@@ -95,6 +95,11 @@ crossings: $(PYTHON)
 LOGIC_FIGURES ?= model/corners
 logic:
 	benches/logic_sim.sh $(LOGIC_FIGURES)
+
+# outside CI: every deliberate test bug of the search (tests/faults/search_*.patch) on a copy
+# under build/mutants, each through the same bench; one line of failures a bug
+mutants:
+	benches/logic_mutants.sh $(LOGIC_FIGURES)
 
 # the stock OpenROAD flow to a routed layout in build/flow, then slack at slow and fast
 flow:

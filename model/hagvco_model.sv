@@ -48,7 +48,18 @@ module hagvco_model (
   endfunction
 
   // PARAMETER FILE
-  // "name = value" lines; a line that starts with # is a comment, a blank line is skipped.
+  // the figures in the order of the reader's flags
+  function automatic string figure_name(input int k);
+    case (k)
+      0: return "g_ua_per_v";   1: return "i0_ua";
+      2: return "ceff_b0_ff";   3: return "ceff_b1_ff";   4: return "ceff_b2_ff";  5: return "ceff_b3_ff";
+      6: return "veff_b0_v";    7: return "veff_b1_v";    8: return "veff_b2_v";   9: return "veff_b3_v";
+      10: return "t0_b0_ns";    11: return "t0_b1_ns";    12: return "t0_b2_ns";   13: return "t0_b3_ns";
+      14: return "tau_ctrl_ns"; 15: return "tau_band_ns";
+      default: return "?";
+    endcase
+  endfunction
+
   task automatic load();
     string path;
     reg [8*64-1:0] name, rest;
@@ -57,6 +68,7 @@ module hagvco_model (
     real value;
     integer fd, found;
     reg [15:0] seen;
+    string missing;
     seen = 0;
     if (!$value$plusargs("hagvco_params=%s", path)) $fatal(1, "hagvco_model: no +hagvco_params=FILE");
     fd = $fopen(path, "r");
@@ -91,7 +103,11 @@ module hagvco_model (
       endcase
     end
     $fclose(fd);
-    if (!(&seen)) $fatal(1, "hagvco_model: %0s lacks figures (found %b)", path, seen);
+    if (!(&seen)) begin
+      missing = "";
+      for (int k = 0; k < 16; k++) if (!seen[k]) missing = {missing, " ", figure_name(k)};
+      $fatal(1, "hagvco_model: %0s lacks figures:%0s", path, missing);
+    end
     if (!(tau_ctrl > 0.0 && tau_band > 0.0))
       $fatal(1, "hagvco_model: %0s: time constants %g and %g s must be positive", path, tau_ctrl, tau_band);
     loaded = 1;
