@@ -127,10 +127,14 @@ tt (77 to 107 uA over the corners). The drawn ring is 14,306 um2 and the level s
 
 ## Model
 
-`model/hagvco_model.sv` is the VCO in real-number SystemVerilog: band b's period is
-T = N·C_b·V_eff,b/I + T0_b with I = K·(I0 + G·Vctrl), N = 5 and K = 8. Its figures come from a file
-of `name = value` lines (`+hagvco_params=FILE`; a line starting with # is a comment) that the tune
-bench writes at each corner as `hagvco_model.txt`, from two runs of its own beside the staircase: a
+`model/hagvco_model.sv` is the VCO in real-number SystemVerilog: band b's settled period is
+T = N·C_b·V_eff,b/I + T0_b with I = K·(I0 + G·Vctrl), N = 5 and K = 8, and the frequency follows
+1/T through first-order settling, `tau_ctrl_ns` after a control change and `tau_band_ns` after a
+band change: f = f_s − D_ctrl·exp(−(t − t_ctrl)/tau_ctrl) − D_band·exp(−(t − t_band)/tau_band), each
+change adding its step of f_s to what is left of its lag. `model/hagvco_sweep.sv` lets the model
+settle (20 of the longer time constant) before it measures each point. Its figures come from a file
+of `name = value` lines (`+hagvco_params=FILE`; a line starting with # is a comment; a missing
+figure stops the model) that the tune bench writes at each corner as `hagvco_model.txt`, from two runs of its own beside the staircase: a
 DC sweep of vtoi with its bias from the regulator and its output into a copy of the ring's diode
 (G and I0, the least-squares line over 0.15 to 0.45 V), and the ring alone, loaded as in the top,
 at two currents inside that corner's control current range (C_eff, V_eff and T0 per band). The same
@@ -159,7 +163,8 @@ The commands, from the project's root:
 |---|---|
 | `make` | draws both layouts and extracts the ring (as every row simulates them), then runs the whole VCO at typical (function, then the tuning staircase of all four bands) and prints its tuning table in MHz |
 | `make check` | runs the pytest tests, draws both layouts and runs the project's kit-rule script on them, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/`; this is what CI runs (`.ci/run`) |
-| `make logic` | runs the band search's Icarus benches (the search around the VCO model at each corner's figures, then the reset test) and prints `failures` and `reset_unknowns` |
+| `make logic` | runs the band search's Icarus benches (the search around the VCO model at each corner's figures, the synchroniser's structure, then the reset test) and prints `failures` and `reset_unknowns`; `LOGIC_FIGURES=DIR` names another folder of figure files |
+| `make mutants` | runs the same benches on a copy for each deliberate bug of the search (`tests/faults/search_*.patch`) and prints each one's failures |
 | `make flow` | runs the band search through the kit's stock OpenROAD flow into `build/flow` and prints the router's violations and the slack at the slow and fast corners |
 
 The project needs `signoff`, the sign-off tool, on the PATH, with ngspice, KLayout, Magic and
@@ -217,30 +222,56 @@ windows, or three, each with its settling.
 | `count[15:0]` | out | the last window's count |
 
 `benches/logic_sim.sh` (the `logic_sim` bench) runs `benches/band_search_tb.sv` around the VCO
-model once for each corner's figure file at W = 256, and once more on the typical figures at
-W = 32, the closed-loop run's window. A second model, driven by the bench alone at 0.30 V,
-gives each band's expected count. The targets are 69 for each corner: 0 and 65535, one beyond
-each end of the tuning range, each band's count at 0.30 V and one either side, each band's
-count at 0.15 and 0.45 V, seven across each crossing between neighbours, and 24 spread from
-half band 3's count to 1.5 times band 0's. Each search must end within three windows with done
-high and hold low, hold must stay high until done, the last count must lie within one count of
-the model's, and the code must be the band nearest the target. Each count is whole edges, within
-one of its exact value, so a band within two counts of the nearest also passes; the bench prints
-each such tie. `benches/band_search_reset_tb.sv` checks the five outputs at 324 points: under
-reset with no clock and every input unknown, under reset with clocks, after release, after a
-reset in mid-search, and through a search with the VCO stopped.
+model for each corner's figure file at W = 256 and at W = 32, the closed-loop run's window. The
+model's settled law gives each band's expected count. The targets are 69 for each corner: 0 and
+65535, one beyond each end of the tuning range, each band's count at 0.30 V and one either side,
+each band's count at 0.15 and 0.45 V, seven across each crossing between neighbours, and 24
+spread from half band 3's count to 1.5 times band 0's. Each search must end within three windows
+with done high and hold low, hold must stay high until done, the last count must lie within one
+count of the model's, and the code must be the band nearest the target. Each count is whole
+edges, within one of its exact value, so a band within two counts of the nearest also passes;
+the bench prints each such tie. Then each target at least 1.5 counts from every midpoint of two
+neighbouring bands (the nearest whole counts either side of each midpoint, and each band's own
+count) is searched again from random start times against the VCO's edges (seed 1), 20 times at
+W = 32 and 4 times at W = 256, and every such search must end on the nearest band. The model
+settles (below), and at every window's opening and close the bench requires it within 0.05% of
+its settled frequency, on the band the window opened on; the search runs with the least
+settle_cycles that the model's time constants allow for the bench's largest steps, so a search
+that waits less is seen. A zero-delay simulation cannot tell a one-flop synchroniser from two
+flops, so the bench also synthesises `band_sync` in Yosys and requires two flops and no other
+cell. `benches/band_search_reset_tb.sv` checks the five outputs at 324 points: under reset with
+no clock and every input unknown, under reset with clocks, after release, after a reset in
+mid-search, and through a search with the VCO stopped.
 
-On the tune bench's model figures of each corner (`model/corners/`, from the tune runs of the
-full run of 6b5b289), `benches/logic_sim.sh model/corners` at commit 6955b11 gives failures = 0
-and reset_unknowns = 0, with 1, 1, 0 and 1 ties at tt, ss_cold, ss_hot and ff_cold and none at
-W = 32; the full run's logic rows read 0 and 0 as well. Two planted faults are entries of the
-configuration; on a patched copy of 6955b11 (`patch -p1`, then `benches/logic_sim.sh
-model/corners`) the bench printed:
+The closed-loop row (`search` bench) measures the four bands at 0.30 V first and takes as target
+the whole count nearest 600 MHz's (30 at W = 32) that lies at least 1.5 counts from every midpoint
+of two neighbouring bands' counts, so two counts that each round by up to one cannot turn the
+choice; it judges the final code against the band nearest that target. At the tree of d96c04b
+(`signoff sim`, one corner at a time) the target was 31 at tt (margin 1.53 counts, where 30 kept
+only 0.53) and 29 at ss_hot (2.06), and the search ended on the nearest band at both
+(`doc/design-notes.md`, Closed-loop search).
 
-| fault | what it does | failures (tt, ss_cold, ss_hot, ff_cold, tt at W = 32) |
+The model's files in `model/corners/` (from the tune runs of the full run of 6b5b289) hold no
+settling time constants yet, so `benches/logic_sim.sh model/corners` stops ("lacks figures:
+tau_ctrl_ns tau_band_ns") until tune runs that write them are copied there. On those files with
+tau_ctrl_ns = 15 and tau_band_ns = 8 added (estimates, in a folder under `build/`), the bench at
+commit 4decb8e gives failures = 0 and reset_unknowns = 0, with 2, 0, 1 and 1 ties at tt,
+ss_cold, ss_hot and ff_cold at W = 256 and 5, 1, 4 and 2 at W = 32, no start-phase search off
+the nearest band, and every window opened within 0.046% of settled (23 CPU-seconds). Four
+deliberate faults are entries of the configuration; on patched copies of 4decb8e (`make mutants
+LOGIC_FIGURES=...`, the same figures) the bench printed:
+
+| fault | what it does | failures (tt, ss_cold, ss_hot, ff_cold; W = 256, then 32) |
 |---|---|---|
-| `tests/faults/search_early_read.patch` | reads the count one reference cycle after the window closes, before the synchronised done | 182 (23, 45, 40, 23, 51) |
-| `tests/faults/search_plain_sar.patch` | a plain two-step search, no comparison of the crossing's neighbours | 101 (21, 19, 21, 21, 19) |
+| `tests/faults/search_early_read.patch` | reads the count one reference cycle after the window closes, before the synchronised done | 715 (33, 72, 65, 28; 185, 90, 196, 46) |
+| `tests/faults/search_plain_sar.patch` | a plain two-step search, no comparison of the crossing's neighbours | 620 (45, 44, 44, 43; 109, 95, 112, 128) |
+| `tests/faults/search_settle_short.patch` | reads settle_cycles one short | 1412 (109, 109, 109, 109; 249, 209, 249, 269), every search |
+| `tests/faults/search_settle_first_only.patch` | only the first window waits; later band changes open their window on the next edge | 2083 (155, 156, 155, 156; 369, 322, 390, 380) |
+
+Three more deliberate bugs run only under `make mutants`: settle_cycles ignored
+(`search_no_settle`, 3495 failures), the first window's band switched as it opens
+(`search_band_at_window`, 1089), and a one-flop synchroniser
+(`search_one_flop_sync`, 0 failures in every simulation and 1 from the synchroniser check).
 
 `flow/run.sh` (the `logic_flow` bench) runs the stock flow with `flow/config.mk` and
 `flow/band_search.sdc` on two cores, then reads the routed design once for each corner with that
@@ -292,10 +323,11 @@ rest (the same benches as the full run, but for the supply deck's later window).
 | loops | .ac only | 0.1 |
 | power (tt only) | about 0.1 us at the top control in each of three bands, a 0.2 us two-point staircase of the chosen band, then one or two 0.19 us runs | 2.4 |
 | pnoise (tt only) | the power search, a .noise deck, five injection runs side by side (0.33 us for the reference and the dq pair, 0.27 us for the 2 dq pair) and 37 .noise points along the waveform | 7.3 |
-| search | 2.08 us (two windows, tt and ff_cold) or 3.05 us (three, ss_cold and ss_hot) of the search with its logic through d_cosim, beside four 0.1 to 0.12 us runs of the bands at 0.30 V | 7.5 |
+| search | four 0.1 to 0.12 us runs of the bands at 0.30 V, then the search with its logic through d_cosim from the running start: 2.0 us (two windows) or 2.95 us (three) | 7.5 at 6b5b289 from EN; on a busier machine 8.5 at 0cdb22a from EN and 8.4 at d96c04b from the running start |
 
-The logic benches run once: logic_sim 0.16 CPU-minutes and logic_flow 4.1 (the stock flow on two
-cores); the two logic faults rerun logic_sim. `signoff/ring.toml` simulates the ring's merged
+The logic benches run once: logic_sim 0.16 CPU-minutes (0.35 since it runs every corner at both
+windows, from random start phases, at 4decb8e) and logic_flow 4.1 (the stock flow on two
+cores); the four logic faults rerun logic_sim. `signoff/ring.toml` simulates the ring's merged
 extraction too, 1.8 CPU-minutes for the whole configuration. The full run (`.ci/run` on a clean
 clone, eight cores) took 25 min 29 s and 161.3 CPU-minutes, under the 180 CPU-minutes that a two-core
 machine allows within CI's 120 minutes. The first full run of these benches, on 081776b before the

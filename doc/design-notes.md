@@ -666,6 +666,30 @@ and prints `model_err_pct` against the twenty transistor points of the same run.
   instant this bench reads 68.5 mV at band 0's top and 116.3 mV at band 3's bottom, in triode
   either way.
 
+- **The model changed band and control at once.** A search that ignored settle_cycles, or waited
+  a cycle short, passed the logic bench with no failure. The model now settles: the frequency
+  follows the law's value f_s through first-order settling, `tau_ctrl_ns` after a control change
+  and `tau_band_ns` after a band change, f = f_s - D_ctrl exp(-(t - t_ctrl)/tau_ctrl) - D_band
+  exp(-(t - t_band)/tau_band). A change adds the step of f_s that it makes to what is left of its
+  lag (control first at the old band, then the band at the new control), so the frequency never
+  jumps. Both figures are read from the model file like the others, and a file without them stops
+  the model. Each half period is timed from the frequency at its middle (f + f' h/2), which puts
+  the 1/e point of a step within 0.3 ns of t + tau in `tests/test_model.py`; the settled law reads
+  as before to every digit (the sweep of tt's figures, 20 points). `model/hagvco_sweep.sv` waits 20
+  of the longer time constant after each change before it measures a point.
+  Until the tune bench writes the two figures, the model runs only on figure files that carry
+  them: `tests/cases/model_figures_tt.txt` (tt's figures with 15 and 8 ns typed in, a test input)
+  and files of the same kind under `build/`. `model/corners/` holds no time constant, so
+  `make logic`, the `logic_sim` bench and tune's model row stop with "lacks figures: tau_ctrl_ns
+  tau_band_ns" until those files come from tune runs that write them.
+- **The settling model cost seven times the bench.** The first settling model evaluated f(t) in
+  automatic functions twice a half period: the Icarus bench at tt, W = 32, took 6.9 s for 680 us
+  of simulation where the same model with a plain oscillator loop took 1.0 s. Static functions
+  (Icarus builds a frame for each call of an automatic one) took 3.6 s. The output loop now
+  computes its two lags inline, one pair of exponentials a half period, the middle of the half
+  period from the derivative, with a short path once both lags are gone, and drops a lag 20 time
+  constants old (exp(-20) = 2e-9 of its step): 1.9 s.
+
 ## Closed-loop search
 
 The `search` bench (`measure/search.py`, `benches/search.sp`, `benches/search_top.sv`) runs the
@@ -724,6 +748,46 @@ ring and level shifter), and the four bands at 0.30 V beside it. What it met:
   ss_cold against 651.9 MHz from EN (0.2%; "Band 0 remembers how it started", above).
   CPU-minutes 7.1, 6.9, 7.3 and 8.7 (user and system time of the command).
 
+- **The target rested on a fraction of a count.** With 600 MHz's count 30 at W = 32, tt's bands
+  counted 32.88 and 26.06 at 0.30 V (the run of 0cdb22a): their midpoint, 29.47, lay 0.53 counts
+  from the target, while each count rounds by up to one. The search compares the sum of two counts
+  with twice the target, so the choice turned on the window's phase against OUT's edges: around the
+  model at W = 32 (tt's figures), 20 searches from random start phases ended 15 times on band 1 and
+  5 times on band 2. The row passed on one phase. Fix: the bench measures the four bands first and
+  takes as target the whole count nearest 600 MHz's that lies at least 1.5 counts from every
+  midpoint of two neighbouring bands (`search.choose_target`; of two as near, the one with more
+  room, then the lower): two counts, each within one of exact, then cannot turn the comparison
+  (2 x 1.5 = 3 > 2). The logic is compiled with that target, and the row judges the final code
+  against the band whose count is nearest it. W stays 32. The bench prints `target_count`,
+  `target_mhz` and `target_margin`.
+- **From the running start.** The search deck now includes `benches/running.inc` (EN high through
+  the operating point, stage nodes held): the first window opens 125 ns after t = 0, where the
+  running start holds band 0 within 0.02% from 105 ns at ss_hot, instead of 225 ns (215 ns after
+  EN). Reset is released 2.5 reference cycles before the edge that sees start (the reference
+  domain leaves reset on its second edge; the prescaled domain on its own second edge, long before
+  the window reaches it). The four band runs now go first, two at a time, since the logic needs
+  their target; the search runs alone after them. `band_frequencies` is the one place that knows
+  how the bands are run, so a run that holds several (band, control) points can take the four
+  runs' place there alone.
+- **Results** (`signoff sim signoff/hagvco.toml search --corner C --samples 0`, tree of d96c04b for
+  the new bench against 0cdb22a; CPU is user and system time of the command, with other runs on
+  the machine):
+
+  | corner | tree | bands' counts at 0.30 V | target (margin) | code / nearest | last count (OUT's edges) | done | CPU-s |
+  |---|---|---|---|---|---|---|---|
+  | tt | 0cdb22a | 43.68, 32.88, 26.06, 21.94 | 30 (0.53) | 1 / 1 | 33 (32.88) | 2.075 us | 512.7 |
+  | tt | d96c04b | the same | 31 (1.53) | 1 / 1 | 33 (32.88) | 2.000 us | 502.7 |
+  | ss_hot | 0cdb22a | 35.79, 26.34, 20.64, 17.22 | 30 (1.06) | 1 / 1 | 35 (35.81) | 3.050 us | 547.6 |
+  | ss_hot | d96c04b | the same | 29 (2.06) | 1 / 1 | 36 (35.81) | 2.950 us | 562.5 |
+
+  The bands are the same runs as before to the printed digit, and the last window's frequency from
+  OUT's edges read the same from either start (657.59 MHz at tt, band 1; 716.21 MHz at ss_hot,
+  band 0, whose window made 35.81 counts of edges and counted 35 before and 36 now, the window's
+  phase). At ss_hot 600 MHz's count 30 already kept 1.06 counts, but under 1.5: the target moves
+  to 29, where band 1 (26.34) stays the nearest. The running start saves 100 ns of the search's
+  2.0 to 3.0 us of simulation; the CPU time moved by -2% at tt and +3% at ss_hot, within the
+  spread of a machine shared with other runs, so no saving of CPU is claimed.
+
 ## band search
 
 Figures from `signoff sim signoff/hagvco.toml logic_sim --corner tt --samples 0` and the same
@@ -758,6 +822,73 @@ until the tune bench wrote each corner's (now `model/corners`, from which the be
   reaches at most 892 MHz at the slow corners (coverage_high at ss_hot, full run of efb710d), so
   the report times OUT at 1 GHz there and at 2 GHz at the fast corner, where the loop has
   0.289 ns of slack.
+
+- **A window checked before its own edge's changes.** The first settling check read the model at
+  the window's rising edge, in the same time step as the logic's changes of that edge. A search
+  that switches the first window's band as that window opens, and one that opens each later window
+  on the edge that switches its band, passed that check (0 and 7 failures): the band changed after
+  the check had read the old one. The bench now reads the model 1 ps after the window's opening
+  edge and again after its closing edge, where the band must still be the one the window opened
+  on: 1089 and 2083 failures.
+- **A generous settle_cycles hides a short one.** The bench ran the search with settle_cycles = 8
+  (225 ns), so a search that waits a cycle short still opened every window settled. The bench now
+  takes the least settle_cycles that covers its largest steps by the model's own time constants:
+  at the start the control from 0.42 to 0.30 V in the last search's band together with that band
+  to band 2, and band 2 to 1 or 3 and 1 to 0 at 0.30 V, each to 0.05%. Between searches the control
+  rests at 0.42 V until the model is within 1e-6 of settled, so every start makes that full step.
+  With 15 and 8 ns at tt the longest, the start from band 0, needs 95.9 ns, so settle_cycles is 3
+  (100 ns), and the worst window opened 0.038% from settled.
+- **$isunknown of a concatenation.** In Icarus 13, `$isunknown({b1, b0})` read 1 with both bits
+  known, and every search failed as "code unknown". The bench tests `^{b1, b0} === 1'bx`.
+- **Start phase.** Each target at least 1.5 counts from every midpoint is searched again from
+  random start times: before each start the reference's low phase is stretched by 0 to 100 ns
+  ($dist_uniform, seed 1), more than two prescaled periods of band 3, so both the VCO's and the
+  prescaler's phase against the window fall anywhere. The targets are the nearest whole counts
+  either side of each midpoint that keep the margin, and each band's own count: 20 searches each
+  at W = 32 and 4 at W = 256 (where the margin is the same 1.5 counts and the plan's 69 targets
+  already cost most of the run). A search off the nearest band is a failure. The target of 600 MHz
+  is searched the same way when it lies inside the margin, its other bands counted as ties.
+- **A one-flop synchroniser in a zero-delay simulation.** Each synchroniser's output feeds only
+  flops of its own clock, so one flop answers a cycle sooner and nothing else changes; the bench
+  (and any random value injected into a first flop after a close sampling edge, which a one-flop
+  synchroniser passes on just as a two-flop one does a cycle later) cannot see it: 0 failures in
+  all eight runs. What it loses is the second flop's whole cycle for the first to resolve, which
+  is a matter of time, not of logic. `logic_sim.sh` therefore synthesises `band_sync`, which every
+  crossing instantiates, alone in Yosys and counts a failure unless it is two flops and no other
+  cell (with one output, two flops that both survive optimisation can only be a chain from d to q).
+- **Figures** (`benches/logic_sim.sh DIR` at 4decb8e, DIR holding each corner's file of
+  `model/corners/` with tau_ctrl_ns = 15 and tau_band_ns = 8 added, estimates that no tune run has
+  made; 21.3 CPU-s, against 10 s before for five runs of the plan alone): failures = 0,
+  reset_unknowns = 0.
+
+  | run | searches | ties | start-phase searches off the nearest band | worst window from settled |
+  |---|---|---|---|---|
+  | tt, W = 256 / 32 | 109 / 249 | 2 / 5 | 0 of 40 / 0 of 180 | 0.038% |
+  | ss_cold | 109 / 209 | 0 / 1 | 0 of 40 / 0 of 140 | 0.046% |
+  | ss_hot | 109 / 249 | 1 / 4 | 0 of 40 / 0 of 180 | 0.038% |
+  | ff_cold | 109 / 269 | 1 / 2 | 0 of 40 / 0 of 200 | 0.037% |
+
+  At W = 32 600 MHz's count 30 lies inside the margin at tt (0.35 counts on the model's bands),
+  ss_hot (1.30) and ff_cold (1.04); from random phases it ended 15 of 20 times on band 1 and 5 on
+  band 2 at tt, always on the nearest band at ss_hot and ff_cold. At ss_cold it keeps 1.67 counts
+  and is one of the start-phase targets.
+- **Deliberate bugs** (`make mutants LOGIC_FIGURES=DIR` at 4decb8e, `benches/logic_mutants.sh`:
+  each `tests/faults/search_*.patch` on a copy under `build/mutants`, the same figures; failures
+  over the eight runs, tt, ss_cold, ss_hot, ff_cold, each at W = 256 then 32; 158 CPU-s for all):
+
+  | bug | failures | by run |
+  |---|---|---|
+  | `search_no_settle`: settle_cycles ignored | 3495 | 265 609 266 531 265 644 266 649 |
+  | `search_settle_first_only`: later windows open on the band's edge | 2083 | 155 369 156 322 155 390 156 380 |
+  | `search_settle_short`: settle_cycles read one short | 1412 | 109 249 109 209 109 249 109 269 |
+  | `search_band_at_window`: the first band switched as its window opens | 1089 | 83 191 82 175 84 195 83 196 |
+  | `search_early_read` (configuration fault) | 715 | 33 185 72 90 65 196 28 46 |
+  | `search_plain_sar` (configuration fault) | 620 | 45 109 44 95 44 112 43 128 |
+  | `search_one_flop_sync`: one flop in every synchroniser | 1 | the synchroniser check; 0 in every simulation |
+
+  `search_settle_short` fails every search, at its first window, where the control's step is the
+  longest. It and `search_settle_first_only` are configuration faults now (`fails =
+  "spec:logic_bench"`), one for the start's settling and one for a band change's.
 
 ## Phase noise
 

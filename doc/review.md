@@ -77,8 +77,8 @@ Runs named in this section:
 | P1 off band plates float | plate runs; second full run (func prints the plates) | band 0 from EN and from a held start: 646.56 and 646.56 MHz at ss_cold (0.000% apart; 0.36% on the old ring), 873.82 and 873.74 MHz at tt (-0.009%; +0.22% before); a band change while running, 100 ns after the band bits move, against the new band's settled frequency: 1 to 0 0.051% (tt) and 0.0001% (ss_cold), 0 to 3 0.001% and 0.0001% (the 0.051% is the scatter of single periods of the settled trace at tt, read again at 9912ec7, where the trace settles about 30 ns after the change); in func (band 2, B0 off) the U plates swing 0.23 to 0.99 V around 0.61 V at tt and 0.22 to 1.00 V at ss_cold (-0.19 to +0.60 V before), so the switches' drain junctions stay reversed; plate devices 54 kohm at tt, about 4 ns with Cu; DRC clean, LVS matched and every row met on the new extraction | fixed |
 | P2 phase-noise estimate passes for the wrong reason | pnoise run; second full run; `tests/test_pnoise.py` | -80.1 dBc/Hz at 800.6 MHz: FM term -80.1, ring term -100.9 through the injected ISF (Gamma_rms 0.487, Gamma_dc -0.076, q_max 198.8 fF x 0.966 V); the ring term's sources: a stage's NMOS starver 47.7%, inverter PMOS 30.5%, PMOS starver 16.6%; tests on synthetic crossings with a known step and its sign, the ring formula on a case worked by hand, missing and garbled inputs | fixed; the stretch row (-90) is missed by the FM term alone |
 | P3 `make` fails in a fresh clone | `tests/test_make.py` (in every `make check`); `make` in a fresh clone | `make -n typical` on a fresh copy of the tracked files plans both layouts, the extraction and the merge before the first simulation, and `make layout` there builds the merged extraction (6 s); `git clone` of 9912ec7 and `make` with an empty HOME: exit 0, the tuning table at tt printed as in the full run, 3 min 0 s and 8.6 CPU-minutes | fixed |
-| P4 closed-loop search on a fraction of a count | | not mended yet: the target and its margin are the next change | open |
-| P5 the model does not settle | | not mended yet | open |
+| P4 closed-loop search on a fraction of a count | `signoff sim ... search` at tt and ss_hot, d96c04b; `benches/logic_sim.sh` at 4decb8e on estimated time constants | the target is the count nearest 600 MHz's at least 1.5 counts from every midpoint of the bands' counts: 31 at tt (margin 1.53; 30 kept 0.53), 29 at ss_hot (2.06), code_err 0 at both; around the model, no search from a random start phase off the nearest band at any corner at W = 32 or 256 (`doc/design-notes.md`) | mended; not yet in a full run |
+| P5 the model does not settle | `make mutants` at 4decb8e on estimated time constants | the model settles with tau_ctrl_ns and tau_band_ns; the logic bench reads it at each window's opening and close (within 0.05%) with the least settle_cycles the model allows: settle ignored 3495 failures, one short 1412, later windows unsettled 2083, the first band switched at its window 1089; a one-flop synchroniser 0 in simulation and 1 from the synchroniser's structural check | open: `model/corners/` holds no time constants until tune runs write them |
 | P6 the law's terms | second full run, tune | MIM share of C_eff in bands 1 / 2 / 3: 22.4 / 36.9 / 47.8% at tt, 19.8 to 54.4% over the corners; V_eff 0.43 to 0.56 V at tt, 0.38 to 0.82 V over bands and corners; T0 of band 0 0.537 ns at tt, 58% of band 0's top period (51 to 59% over the corners); band 0's top 824.4 to 1339.2 MHz over the corners (1.62:1); stage 3's PMOS starver at mid-rise 69 mV against a vdss of 162 mV (band 0, 0.45 V, tt) and 116 against 135 mV (band 3, 0.15 V); README and datasheet state the law with these terms | fixed |
 | P7 checks that lag the design | crossings; second full run (`signoff/ring.toml`); `tests/test_rules.py` | crossings on the merged extraction (table below); the ring's rows judge today's schematic, band 0 at +-15% and band 3 at +-4% of 1032.9 / 839.5 / 1162.1 and 481.3 / 369.6 / 571.7 MHz (tt, ss_cold, ff_cold), the extraction reading 942.9 / 746.9 / 1090.2 and 479.2 / 364.0 / 576.9, a ring with each node's wiring doubled outside both windows; the rule script's tests break each of the eleven wide-line rules and LU.b, each with a legal twin at the limit for the wide-line rules (22 wide-line cases, all pass) | fixed |
 | P8 CI at its ceiling, OUT lighter than in use | second full run | 161.3 CPU-minutes, under 180 but over the new budget of 115 for hagvco; OUT still loads one divider clock pin | open |
