@@ -59,14 +59,21 @@ def char_currents(low, high):
 
 
 # MODEL FILE
-def params_text(g_ua_per_v, i0_ua, bands, note):
+def params_text(g_ua_per_v, i0_ua, bands, note, tau_ctrl_ns, tau_band_ns):
     """The model's file: a comment line, then one "name = value" line a figure.
 
-    bands[b] holds the band's characterisation figures (ceff_ff, veff_v, t0_ns and others).
+    bands[b] holds the band's characterisation figures (ceff_ff, veff_v, t0_ns and others);
+    tau_ctrl_ns and tau_band_ns are the VCO's settling after a control step and after a band
+    change, each as a first-order time constant (measure.tune.time_constant).
     """
     if len(bands) != BANDS:
         raise SimulationError(f"the model needs {BANDS} bands, got {len(bands)}")
-    rows = [f"# {note}", f"g_ua_per_v = {g_ua_per_v:.6g}", f"i0_ua = {i0_ua:.6g}"]
+    taus = {"tau_ctrl_ns": tau_ctrl_ns, "tau_band_ns": tau_band_ns}
+    for name, value in taus.items():
+        if not (np.isfinite(value) and value > 0):
+            raise SimulationError(f"{name} is {value}: a settling time constant must be a positive number")
+    rows = [f"# {note}", f"g_ua_per_v = {g_ua_per_v:.6g}", f"i0_ua = {i0_ua:.6g}",
+            *(f"{name} = {value:.6g}" for name, value in taus.items())]
     for band, found in enumerate(bands):
         for name in BAND_FIGURES:
             stem, unit = name.rsplit("_", 1)

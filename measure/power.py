@@ -18,7 +18,7 @@ TARGET_MHZ = 800.0
 TOLERANCE = 0.005    # frequency within 0.5% of the target
 STAIRCASE = (0.30, 0.375, 0.45)
 CONFIRMS = 2         # the confirming run and one correction
-SETTLED = tune.START_SETTLE   # window begins once the running start has settled
+SETTLED = tune.SETTLES["tt"]["start"]   # power runs at tt: the window begins once the running start has settled
 STOP = 190e-9
 CONTROL_RANGE = (0.15, 0.45)
 
@@ -61,6 +61,7 @@ class Runner:
     def __init__(self):
         self.header, self.netlist, self.folder = ngspice.environment()
         self.vsup = float(os.environ["SIGNOFF_VDD"])
+        self.process = tune.process_of()
         self.body = Path("benches/power.sp").read_text()
         self.count = 0
 
@@ -70,20 +71,16 @@ class Runner:
                                   self.header, self.netlist, lines, body)
 
     def staircases(self, cases):
-        """Each (band, controls) case's frequencies at its controls, one staircase run a case, side
-        by side."""
-        body = Path("benches/tune.sp").read_text()
-        decks = [self.deck("staircase", band, [f".param b0={band & 1} b1={band >> 1} "
-                                               f"tstop={tune.stop_time(band, control):.4g}",
-                                               tune.staircase(band, control)], body)
-                 for band, control in cases]
-        ngspice.run(decks)
-        found = []
-        for (band, control), deck in zip(cases, decks):
-            time, out, _ = read_table(deck.parent / "tune.txt", 3).T
-            found.append([edges.frequency(window) / 1e6
-                          for window in tune.windows(time, out, self.vsup, band, control)])
-        return found
+        """Each (band, controls) case's frequencies at its controls, one staircase run a case as the
+        tune bench runs its points, side by side."""
+        runs = []
+        for band, control in cases:
+            self.count += 1
+            runs.append(tune.write_run(self.folder / f"staircase{self.count}", self.header, self.netlist,
+                                       [(band, volts) for volts in control], self.process,
+                                       f"hagvco power, band {band}"))
+        ngspice.run([deck for deck, _ in runs])
+        return [tune.read_run(deck, steps, self.vsup) for deck, steps in runs]
 
     def point(self, band, control):
         """(MHz, mW) at one control, and the run's folder."""

@@ -140,26 +140,134 @@ KNOWN_BANDS = [[700 + 200 * k for k in range(5)], [500 + 120 * k for k in range(
                [380 + 90 * k for k in range(5)], [300 + 70 * k for k in range(5)]]
 
 
-# each band's staircase at its own floor, the slowest frequency its windows must hold, and one
-# band 30% faster; the last case sits below band 3's floor and must fail, never read short
-@pytest.mark.parametrize("band, scale", [(0, 1.0), (0, 1.3), (3, 1.0), (3, 1.3)])
-def test_tune_staircase_known(band, scale):
-    floor = tune.FLOOR_MHZ[band] * 1e6 * scale
-    want = [floor * (1 + 0.5 * k) for k in range(5)]
-    starts = tune.schedule(band)
-    segments = [(0, want[0])] + [(start, hertz) for start, hertz in zip(starts[1:], want[1:])]
-    time, out = clock(segments, tune.stop_time(band))
-    found = tune.band_frequencies(time, out, 1.2, band)
-    assert found == pytest.approx([hertz / 1e6 for hertz in want], rel=1e-3)
+def run_clock(steps, mhz, vsup=1.2, step=2e-12):
+    """OUT over a run's schedule, each point at its frequency from its step on."""
+    return clock([(point.start, 1e6 * value) for point, value in zip(steps, mhz)], steps[-1].end, vsup, step)
 
 
-def test_tune_staircase_below_its_floor_fails():
-    slow = tune.FLOOR_MHZ[3] * 1e6 * 0.8
-    starts = tune.schedule(3)
-    segments = [(0, slow)] + [(start, slow) for start in starts[1:]]
-    time, out = clock(segments, tune.stop_time(3))
+def floors(steps, process):
+    return [tune.floor_mhz(point.band, point.volts, process) for point in steps]
+
+
+# the corner's whole run at each point's own floor, the slowest frequency its window must hold, and
+# 30% faster, for each process's floors; then one point below its floor, which must fail
+@pytest.mark.parametrize("process, scale", [("tt", 1.0), ("tt", 1.3), ("ss", 1.0), ("ff", 1.0)])
+def test_tune_run_known(process, scale):
+    points = tune.tune_points(sample=False)
+    steps = tune.plan(points, process)
+    want = [scale * value for value in floors(steps, process)]
+    time, out = run_clock(steps, want)
+    found = [tune.edges.frequency(window) / 1e6 for window in tune.point_windows(tune.rising_edges(time, out, 1.2), steps)]
+    assert found == pytest.approx(want, rel=1e-3)
+    # every window begins after its settling and ends inside its point
+    for point, window in zip(steps, tune.point_windows(tune.rising_edges(time, out, 1.2), steps)):
+        assert window[0] >= point.start + point.settle and window[-1] <= point.end
+
+
+@pytest.mark.parametrize("slow", [3, 19])
+def test_tune_run_below_a_floor_fails(slow):
+    points = tune.tune_points(sample=False)
+    steps = tune.plan(points, "tt")
+    want = floors(steps, "tt")
+    want[slow] *= 0.85
+    time, out = run_clock(steps, want)
     with pytest.raises(SimulationError):
-        tune.band_frequencies(time, out, 1.2, 3)
+        tune.point_windows(tune.rising_edges(time, out, 1.2), steps)
+
+
+def test_tune_run_order_is_a_snake():
+    points = tune.tune_points(sample=False)
+    assert [band for band, _ in points] == [0, 1, 2, 3, 3, 2, 1, 0] * 2 + [0, 1, 2, 3]
+    assert [volts for _, volts in points[::4]] == list(tune.CONTROL)
+    kinds = [point.kind for point in tune.plan(points, "tt")]
+    assert kinds.count("start") == 1 and kinds.count("control") == 4 and kinds.count("band") == 15
+    # a sample: every band's ends, bands 1 and 2 at every point; two steps move both
+    sample = tune.tune_points(sample=True)
+    assert sample == [(0, 0.15), (1, 0.15), (2, 0.15), (3, 0.15), (2, 0.225), (1, 0.225), (1, 0.30),
+                      (2, 0.30), (2, 0.375), (1, 0.375), (0, 0.45), (1, 0.45), (2, 0.45), (3, 0.45)]
+    assert [point.kind for point in tune.plan(sample, "tt")].count("both") == 2
+    bands, measured = tune.tabulate(sample, range(len(sample)))
+    assert measured == [(0, 4), (0, 1, 2, 3, 4), (0, 1, 2, 3, 4), (0, 4)]
+    assert bands[3] == [3, 13] and bands[1] == [1, 5, 6, 9, 11]
+
+
+def test_tune_run_settles_each_kind_of_step():
+    steps = tune.plan([(0, 0.15), (1, 0.15), (1, 0.225), (2, 0.30)], "tt")
+    assert [point.kind for point in steps] == ["start", "band", "control", "both"]
+    settles = tune.SETTLES["tt"]
+    assert [point.settle for point in steps] == [settles["start"], settles["band"], settles["control"],
+                                                 settles["control"]]
+    # a point lasts its settling (at least 8 periods), then 9 periods, at its floor
+    period = 1e-6 / tune.floor_mhz(1, 0.15, "tt")
+    assert steps[1].end - steps[1].start == pytest.approx(max(settles["band"], 8 * period) + 9 * period)
+    # the slow process settles longer; every settling keeps the least of 40 ns, control steps 80 ns
+    for kind in ("start", "control", "band"):
+        assert tune.SETTLES["ss"][kind] >= settles[kind]
+    for process in tune.SETTLES.values():
+        assert process["band"] >= 40e-9 and process["control"] >= 80e-9 and process["both"] == process["control"]
+    assert steps[2].start == steps[1].end
+    with pytest.raises(ValueError):
+        tune.plan([(0, 0.15), (0, 0.15)], "tt")
+    with pytest.raises(ValueError):
+        tune.plan([(4, 0.15)], "tt")
+    with pytest.raises(ValueError):
+        tune.plan([], "tt")
+
+
+def test_floors_by_process():
+    assert tune.floor_mhz(3, 0.15, "ss") == pytest.approx(149.0)
+    assert tune.floor_mhz(3, 0.45, "ss") == pytest.approx(149.0 * 1.8)
+    assert tune.floor_mhz(0, 0.30, "tt") == pytest.approx(463.0 * 1.4)
+    for band in range(tune.BANDS):
+        assert tune.FLOOR_MHZ["ss"][band] < tune.FLOOR_MHZ["tt"][band] < tune.FLOOR_MHZ["ff"][band]
+    assert tune.process_of({"SIGNOFF_PROCESS": "ff"}) == "ff"
+    for environ in ({}, {"SIGNOFF_PROCESS": "sf"}):
+        with pytest.raises(SimulationError):
+            tune.process_of(environ)
+
+
+def pwl_at(source, time, vsup=1.2):
+    """Value of a PWL source line at time (s)."""
+    words = source[source.index("pwl(") + 4:source.rindex(")")].split()
+    value = lambda word: vsup * float(word[6:-1]) if word.startswith("{vsup*") else float(word)
+    at = [float(word.rstrip("n")) * (1e-9 if word.endswith("n") else 1) for word in words[::2]]
+    assert all(np.diff(at) > 0)
+    return float(np.interp(time, at, [value(word) for word in words[1::2]]))
+
+
+def test_tune_run_sources_follow_the_points():
+    points = tune.tune_points(sample=True)
+    steps = tune.plan(points, "ss")
+    lines = tune.run_lines(steps)
+    assert lines[0] == f".param tstop={steps[-1].end * 1e9:.4f}n"
+    control, bit0, bit1 = lines[1:]
+    assert control.startswith("vctl vctrl_src 0 pwl(0 0.15 ")
+    assert bit0.startswith("vb0 b0_src 0 pwl(") and bit1.startswith("vb1 b1_src 0 pwl(")
+    for point in steps:
+        for at in (point.start + 2e-9, point.end - 1e-12):
+            assert pwl_at(control, at) == pytest.approx(point.volts)
+            assert pwl_at(bit0, at) == pytest.approx(1.2 * (point.band & 1))
+            assert pwl_at(bit1, at) == pytest.approx(1.2 * (point.band >> 1))
+
+
+def test_tune_run_deck_and_its_table(tmp_path):
+    (tmp_path / "body.sp").write_text("* body\n")
+    points = [(band, 0.30) for band in range(4)]
+    deck, steps = tune.write_run(tmp_path / "run", Path("header.spice"), Path("cells.spice"), points, "tt",
+                                 body=(tmp_path / "body.sp").read_text())
+    text = deck.read_text().splitlines()
+    assert text[1:4] == ['.include "header.spice"', '.include "cells.spice"', "* body"]
+    assert text[-5:-1] == tune.run_lines(steps) and text[-1] == ".end"
+    want = [1.2 * value for value in floors(steps, "tt")]
+    time, out = run_clock(steps, want)
+    write(deck.parent / tune.TUNE_TABLE, time, out, np.zeros_like(time))
+    assert tune.read_run(deck, steps, 1.2) == pytest.approx(want, rel=1e-3)
+    (deck.parent / tune.TUNE_TABLE).write_text("0 1 0 0\n1e-9 garbled 1e-9 0\n")
+    with pytest.raises(SimulationError):
+        tune.read_run(deck, steps, 1.2)
+    (deck.parent / tune.TUNE_TABLE).unlink()
+    with pytest.raises(SimulationError):
+        tune.read_run(deck, steps, 1.2)
 
 
 def test_fixed_part_known_and_scale_free():
@@ -206,46 +314,6 @@ def test_tune_sample_runs_the_outer_bands_at_their_ends():
         tune.figures_of(bands, [tuple(range(5))] * 4)
 
 
-@pytest.mark.parametrize("band", [0, 3])
-def test_tune_single_point_known(band):
-    want = tune.FLOOR_MHZ[band] * 1e6 * 1.7
-    stop = tune.stop_time(band, tune.CONTROL[:1])
-    assert stop > tune.START_SETTLE + (tune.PERIODS + 1) / want
-    time, out = clock([(0, want)], stop)
-    found = tune.windows(time, out, 1.2, band, tune.CONTROL[:1])
-    assert len(found) == 1 and tune.edges.frequency(found[0]) == pytest.approx(want, rel=1e-3)
-
-
-ENDS = (tune.CONTROL[0], tune.CONTROL[-1])
-
-
-def test_point_floor_rises_with_control():
-    assert tune.floor_mhz(3, 0.15) == pytest.approx(150.0)
-    assert tune.floor_mhz(3, 0.45) == pytest.approx(270.0)
-    assert tune.floor_mhz(0, 0.30) == pytest.approx(358.0 * 1.4)
-    # the step's settling bounds a point's length; the periods shrink with the floor
-    assert tune.dwell(3, 0.45) == pytest.approx(80e-9 + 9 / 270e6)
-    assert tune.dwell(3, 0.45) < tune.dwell(3, 0.15)
-
-
-def test_top_point_at_the_bottom_floor_fails():
-    # band 3 stuck at its 0.15 V floor: the top point's shorter window cannot hold its periods
-    slow = tune.FLOOR_MHZ[3] * 1e6
-    time, out = clock([(0, slow)], tune.stop_time(3))
-    with pytest.raises(SimulationError):
-        tune.band_frequencies(time, out, 1.2, 3)
-
-
-@pytest.mark.parametrize("band", [0, 3])
-def test_tune_ends_staircase_known(band):
-    floor = tune.FLOOR_MHZ[band] * 1e6
-    want = [floor * 1.1, floor * 2.3]
-    starts = tune.schedule(band, ENDS)
-    time, out = clock([(0, want[0]), (starts[1], want[1])], tune.stop_time(band, ENDS))
-    found = [tune.edges.frequency(window) / 1e6 for window in tune.windows(time, out, 1.2, band, ENDS)]
-    assert found == pytest.approx([hertz / 1e6 for hertz in want], rel=1e-3)
-
-
 def test_tune_table_rows_are_bands():
     lines = tune.table(KNOWN_BANDS).splitlines()
     assert len(lines) == 5 and "0.150 V" in lines[0] and "0.450 V" in lines[0]
@@ -253,10 +321,148 @@ def test_tune_table_rows_are_bands():
     assert lines[4].split()[1] == "300.0"
 
 
-def test_tune_staircase_source():
-    source = tune.staircase(2)
-    assert source.startswith("vctl vctrl_src 0 pwl(0 0.15 ")
-    assert source.rstrip(")").split()[-1] == "0.45"
+def step_edges(points, fine=0.5e-12):
+    """Rising edges of a clock whose frequency settles exponentially after each step: points lists
+    (step time, final Hz, time constant) in order; the first point holds from 0."""
+    stop = points[-1][0] + 300e-9
+    time = np.arange(0.0, stop, fine)
+    rate = np.full_like(time, points[0][1])
+    for (at, final, tau), (_, before, _) in zip(points[1:], points):
+        after = time >= at
+        rate[after] = final + (before - final) * np.exp(-(time[after] - at) / tau)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * fine)]) + 0.25
+    return np.interp(np.arange(1, np.floor(phase[-1])), phase, time)
+
+
+# a first-order step reads its own time constant, rising or falling; a factor of 2 or a step read
+# against the wrong end fails these bounds
+@pytest.mark.parametrize("before, final", [(500e6, 650e6), (650e6, 500e6), (430e6, 590e6)])
+@pytest.mark.parametrize("tau", [6e-9, 15e-9])
+def test_time_constant_known(before, final, tau):
+    rises = step_edges([(0.0, before, 0.0), (100e-9, final, tau)])
+    found = tune.time_constant(rises, 100e-9, before, final, rises[-17:])
+    assert found == pytest.approx(tau, rel=0.02)
+    # to 0.05% of the final frequency: tau x ln(|step| / 0.05% of final)
+    settle = tune.settling_time(rises, 100e-9, before, final, 5e-4 * final, rises[-1])
+    assert settle == pytest.approx(tau * np.log(abs(final - before) / (5e-4 * final)), rel=0.02)
+
+
+def test_time_constant_of_a_step_within_one_period():
+    # a step that settles in much less than a period reads at most the middle of the first whole
+    # period after it, never negative
+    rises = step_edges([(0.0, 500e6, 0.0), (100e-9, 600e6, 1e-12)])
+    found = tune.time_constant(rises, 100e-9, 500e6, 600e6, rises[-17:])
+    first = rises[rises >= 100e-9][0]
+    assert 0 < found * np.log(100) <= first + 0.5 / 600e6 - 100e-9
+
+
+def test_time_constant_unreadable_steps_fail():
+    rises = step_edges([(0.0, 500e6, 0.0), (100e-9, 600e6, 20e-9)])
+    window = rises[-17:]
+    assert tune.time_constant(rises, 100e-9, 500e6, 600e6, window) == pytest.approx(20e-9, rel=0.02)
+    # no step
+    with pytest.raises(SimulationError):
+        tune.time_constant(rises, 100e-9, 600e6, 600e6, window)
+    # a record that ends before the step has settled to 1% (92 ns)
+    with pytest.raises(SimulationError):
+        tune.time_constant(rises, 100e-9, 500e6, 600e6, rises[(rises > 150e-9) & (rises < 180e-9)])
+    # a window that begins before the step is within 1%: its frequency is no settled one
+    with pytest.raises(SimulationError):
+        tune.time_constant(rises, 100e-9, 500e6, 600e6, rises[(rises > 160e-9)])
+    # no edges after the step
+    with pytest.raises(SimulationError):
+        tune.time_constant(rises[rises < 100e-9], 100e-9, 500e6, 600e6, window)
+    # a frequency that is no number
+    with pytest.raises(SimulationError):
+        tune.time_constant(rises, 100e-9, float("nan"), 600e6, window)
+
+
+@pytest.mark.parametrize("values", [[("band", 2.0), ("control", 9.0), ("band", 5.0), ("control", 3.0)],
+                                    [("band", 5.0), ("control", 3.0), ("band", 2.0), ("control", 9.0)]])
+def test_slowest_step_of_a_kind_in_both_orders(values):
+    assert tune.slowest(values, "band") == 5.0 and tune.slowest(values, "control") == 9.0
+    with pytest.raises(SimulationError):
+        tune.slowest(values, "both")
+
+
+@pytest.mark.parametrize("taus", [(4e-9, 9e-9, 12e-9), (9e-9, 4e-9, 6e-9)])
+def test_settling_figures_of_a_run(taus):
+    # start at band 0, a band change, a control step, a second band change: the slowest of each kind
+    points = [(0, 0.15), (1, 0.15), (1, 0.225), (0, 0.225)]
+    settles = {"start": 80e-9, "band": 150e-9, "control": 150e-9, "both": 150e-9}
+    steps = tune.plan(points, "tt", settles, 16)
+    mhz = [590.0, 430.0, 550.0, 740.0]
+    rises = step_edges([(0.0, mhz[0] * 1e6, 0.0)] + [(step.start, value * 1e6, tau)
+                                                     for step, value, tau in zip(steps[1:], mhz[1:], taus)])
+    found = tune.point_windows(rises, steps, 16)
+    assert [tune.edges.frequency(window) / 1e6 for window in found] == pytest.approx(mhz, rel=2e-4)
+    figures = tune.settling_figures(rises, steps, found)
+    assert figures["tau_band_ns"] == pytest.approx(1e9 * max(taus[0], taus[2]), rel=0.03)
+    assert figures["tau_ctrl_ns"] == pytest.approx(1e9 * taus[1], rel=0.03)
+    # a run with no band change cannot give a band change's time constant
+    with pytest.raises(SimulationError):
+        tune.settling_figures(rises, steps[:1] + steps[2:3], [found[0], found[2]])
+
+
+@pytest.mark.parametrize("before, final", [(500e6, 650e6), (650e6, 500e6)])
+def test_settling_bench_reads_a_known_step(before, final):
+    # 20 ns: within 0.05% of the final frequency after 20 ns x ln(|step| / 0.05% of final)
+    steps = tune.plan([(1, 0.15), (1, 0.225)], "tt", tune.LONG_SETTLES, tune.LONG_PERIODS)
+    rises = step_edges([(0.0, before, 0.0), (steps[1].start, final, 20e-9)])
+    window = tune.point_windows(rises, steps, tune.LONG_PERIODS)[1]
+    settle = tune.within_time(rises, steps[1].start, before, final, window)
+    assert settle == pytest.approx(20e-9 * np.log(abs(final - before) / (5e-4 * final)), rel=0.02)
+    assert tune.within_pair(rises, steps[1].start, before, final, window) == pytest.approx(settle, rel=0.02)
+    # one edge 1 ps late 150 ns after the step moves two single periods by about 0.06%, and
+    # their pair not at all
+    late = rises.copy()
+    late[np.searchsorted(late, steps[1].start + 150e-9)] += 1e-12
+    assert tune.within_time(late, steps[1].start, before, final, window) > 149e-9
+    assert tune.within_pair(late, steps[1].start, before, final, window) == pytest.approx(settle, rel=0.02)
+    # the window that tune reads 100 ns after the step, 8 periods within 100 to 125 ns of it: the
+    # step's error over that span, -0.155 to -0.045% rising, +0.2 to +0.06% falling
+    error = tune.window_error_pct(rises, steps[1], final, 100e-9)
+    want = 100 * (before - final) / final * np.exp(-np.array([100e-9, 125e-9]) / 20e-9)
+    assert min(want) <= error <= max(want)
+
+
+@pytest.mark.parametrize("values", [[("band", -0.02), ("band", 0.01), ("control", 0.03)],
+                                    [("control", 0.03), ("band", 0.01), ("band", -0.02)]])
+def test_largest_error_keeps_its_sign_in_both_orders(values):
+    assert tune.largest(values, "band") == -0.02 and tune.largest(values, "control") == 0.03
+    with pytest.raises(SimulationError):
+        tune.largest(values, "start")
+
+
+def test_tabulate_refuses_off_grid_or_repeated_points():
+    with pytest.raises(ValueError):
+        tune.tabulate([(0, 0.15), (0, 0.20)], [500.0, 600.0])
+    with pytest.raises(ValueError):
+        tune.tabulate([(0, 0.15), (1, 0.15), (0, 0.15)], [500.0, 400.0, 500.0])
+
+
+def test_characterisation_points_at_their_own_floors():
+    # G = 300 uA/V from I0 = 0: 60 uA is 0.20 V, 120 uA 0.40 V
+    steps = tune.char_steps(3, (60e-6, 120e-6), (300.0, 0.0), "tt")
+    assert [step.volts for step in steps] == pytest.approx([0.20, 0.40])
+    periods = [1e-6 / tune.floor_mhz(3, volts, "tt") for volts in (0.20, 0.40)]
+    lengths = [max(tune.CHAR_SETTLE, 8 * period) + 9 * period for period in periods]
+    assert [step.end - step.start for step in steps] == pytest.approx(lengths)
+    assert lengths[1] < lengths[0] and steps[1].start == steps[0].end
+    source = tune.char_source((60e-6, 120e-6), steps)
+    assert source.startswith("ICHAR 0 ictl pwl(0 6e-05 ") and source.endswith(" 0.00012)")
+
+
+def test_one_band_staircase_as_the_search_runs_it(monkeypatch):
+    # the search bench's form: .param tstop=stop_time(...) and staircase(...) with its band's bits
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    lines = tune.staircase(2, (0.30,)).splitlines()
+    assert [line.split()[0] for line in lines] == ["vctl", "vb0", "vb1"]
+    assert pwl_at(lines[1], 50e-9) == 0.0 and pwl_at(lines[2], 50e-9) == pytest.approx(1.2)
+    want = 1.05e6 * tune.floor_mhz(2, 0.30, "tt")
+    time, out = clock([(0, want)], tune.stop_time(2, (0.30,)))
+    found = tune.windows(time, out, 1.2, 2, (0.30,))
+    assert len(found) == 1 and tune.edges.frequency(found[0]) == pytest.approx(want, rel=1e-3)
 
 
 def test_power_band_choice_both_orders():

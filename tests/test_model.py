@@ -58,6 +58,7 @@ def test_char_currents_refuse_a_reversed_range():
         model.char_currents(-1.0, 4.0)
 
 
+TAUS = {"tau_ctrl_ns": 18.5, "tau_band_ns": 4.25}
 BANDS = [{"ceff_ff": 100.0 * (1 + band), "veff_v": 0.5, "t0_ns": 0.5 + 0.1 * band, "leg": 0.3} for band in range(4)]
 
 
@@ -70,7 +71,7 @@ def equation_mhz(control, g_ua_per_v=294.1, i0_ua=-1.0):
 def test_model_run_follows_its_equation(tmp_path):
     # band 0 at 0.15 V: I = 8 x 43.115 uA, T = 5 x 100 fF x 0.5 V / 344.92 uA + 0.5 ns = 1.2248 ns
     params = tmp_path / "p.txt"
-    params.write_text(model.params_text(294.1, -1.0, BANDS, "known figures"))
+    params.write_text(model.params_text(294.1, -1.0, BANDS, "known figures", **TAUS))
     found = model.run_model(params, tmp_path / "run", 0.15, 0.45, 3)
     assert found[0][0] == pytest.approx(816.45, rel=1e-4)
     assert np.ravel(found) == pytest.approx(np.ravel(equation_mhz([0.15, 0.30, 0.45])), rel=1e-5)
@@ -80,19 +81,35 @@ def test_model_run_missing_or_garbled_file_fails(tmp_path):
     with pytest.raises(SimulationError):
         model.run_model(tmp_path / "none.txt", tmp_path / "run", 0.15, 0.45, 3)
     params = tmp_path / "p.txt"
-    params.write_text(model.params_text(294.1, -1.0, BANDS, "known figures") + "t0_b3_ns = 0.8 ns late\n")
+    params.write_text(model.params_text(294.1, -1.0, BANDS, "known figures", **TAUS) + "t0_b3_ns = 0.8 ns late\n")
     with pytest.raises(SimulationError):
         model.run_model(params, tmp_path / "run", 0.15, 0.45, 3)
-    params.write_text("\n".join(model.params_text(294.1, -1.0, BANDS, "x").splitlines()[:-1]) + "\n")
+    params.write_text("\n".join(model.params_text(294.1, -1.0, BANDS, "x", **TAUS).splitlines()[:-1]) + "\n")
     with pytest.raises(SimulationError):
         model.run_model(params, tmp_path / "run", 0.15, 0.45, 3)
 
 
 def test_params_text_needs_every_band_figure():
     with pytest.raises(SimulationError):
-        model.params_text(294.1, 0.0, BANDS[:3], "three bands")
+        model.params_text(294.1, 0.0, BANDS[:3], "three bands", **TAUS)
     with pytest.raises(SimulationError):
-        model.params_text(294.1, 0.0, BANDS[:3] + [{"ceff_ff": 1.0, "veff_v": 0.5}], "no t0")
+        model.params_text(294.1, 0.0, BANDS[:3] + [{"ceff_ff": 1.0, "veff_v": 0.5}], "no t0", **TAUS)
+
+
+def test_params_text_holds_the_settling_time_constants():
+    rows = model.params_text(294.1, -1.0, BANDS, "known figures", **TAUS).splitlines()
+    assert rows[:5] == ["# known figures", "g_ua_per_v = 294.1", "i0_ua = -1", "tau_ctrl_ns = 18.5",
+                        "tau_band_ns = 4.25"]
+    # swapped, they read swapped
+    swapped = model.params_text(294.1, -1.0, BANDS, "x", tau_ctrl_ns=4.25, tau_band_ns=18.5).splitlines()
+    assert swapped[3:5] == ["tau_ctrl_ns = 4.25", "tau_band_ns = 18.5"]
+    for bad in (float("nan"), 0.0, -3.0):
+        with pytest.raises(SimulationError):
+            model.params_text(294.1, -1.0, BANDS, "x", tau_ctrl_ns=bad, tau_band_ns=4.25)
+        with pytest.raises(SimulationError):
+            model.params_text(294.1, -1.0, BANDS, "x", tau_ctrl_ns=18.5, tau_band_ns=bad)
+    with pytest.raises(TypeError):
+        model.params_text(294.1, -1.0, BANDS, "x")
 
 
 def test_parse_sweep_needs_every_point_in_order():
@@ -154,3 +171,7 @@ def test_corner_copy_names_its_source_and_needs_a_commit():
     assert text.splitlines()[1] == "g_ua_per_v = 288"
     with pytest.raises(SimulationError):
         corners.copied("g_ua_per_v = 288\n", "run/tt/hagvco_model.txt")
+    # every figure of the file, the settling time constants too
+    text = model.params_text(294.1, -1.0, BANDS, "tune bench at ss_hot, commit abc1234", **TAUS)
+    copy = corners.copied(text, "run/ss_hot/hagvco_model.txt").splitlines()
+    assert copy[1:] == text.splitlines()[1:] and "tau_band_ns = 4.25" in copy
