@@ -34,10 +34,11 @@ CHAR_SETTLE = 30e-9   # the ring alone on its ideal sources settles faster
 # periods. A step that moves the band and the control at once settles as a control step. The
 # tune_settling bench (doc/design-notes.md, Benches, "One run for every band") read how long each
 # kind of step takes to come within 0.05%, period by period against the window 150 to 250 ns after
-# it: from the running start 44, 58, 98 and 45 ns at tt, ss_cold, ss_hot and ff_cold; after a
-# control step at most 81, 93, 112 and 65 ns; after a band change at most 27, 33, 40 and 25 ns.
-# Each process settles its slowest corner's time with about 20% of margin, never less than 80 ns
-# after a start or control step or 40 ns after a band change.
+# it (two neighbouring periods at a time, which cancels one misplaced edge): from the running start
+# 44, 58, 98 and 45 ns at tt, ss_cold, ss_hot and ff_cold; after a control step at most 81, 90, 112
+# and 65 ns; after a band change at most 24, 33, 40 and 25 ns. Each process settles its slowest
+# corner's time with at least about 20% of margin, never less than 80 ns after a start or control
+# step or 40 ns after a band change.
 SETTLES = {"tt": {"start": 80e-9, "control": 100e-9, "band": 40e-9},
            "ss": {"start": 120e-9, "control": 140e-9, "band": 50e-9},
            "ff": {"start": 80e-9, "control": 80e-9, "band": 40e-9}}
@@ -46,12 +47,13 @@ for _settles in SETTLES.values():
 
 # FLOORS
 # Slowest frequency at 0.15 V that each band's windows must hold (MHz), for each process: 0.8 times
-# the slowest corner of that process in the full run of 9912ec7 (its model figures in
-# model/corners/, within 1.7% of its transistor points; README), so a mismatch sample or a slower
-# circuit has 20% of room. Each later point's floor is raised by FLOOR_RISE a step of 75 mV, to
-# 1.8 times at 0.45 V; from 0.15 to 0.45 V the bands rise 1.82 (band 0, ss_hot) to 2.16 times
-# (band 3, ss_cold) in that run. Each window is sized to its point's floor, so a corner or sample
-# below it makes the bench fail, never read short.
+# the slowest corner of that process by the model's figures of the last full runs (model/corners/,
+# from 6b5b289, the same to the printed digit in 9912ec7's; within 1.7% of their transistor points,
+# and under them at 0.15 V in the README's tables), so a mismatch sample or a slower circuit has
+# 20% of room. Each later point's floor is raised by FLOOR_RISE a step of 75 mV, to 1.8 times at
+# 0.45 V; from 0.15 to 0.45 V the bands rise 1.82 (band 0, ss_hot) to 2.16 times (band 3, ss_cold)
+# in those figures. Each window is sized to its point's floor, so a corner or sample below it
+# makes the bench fail, never read short.
 FLOOR_MHZ = {"tt": (463.0, 338.0, 263.0, 219.0),    # 0.8 x tt
              "ss": (327.0, 234.0, 180.0, 149.0),    # 0.8 x ss_cold
              "ff": (568.0, 424.0, 334.0, 282.0)}    # 0.8 x ff_cold
@@ -689,9 +691,9 @@ def main():
         char_steps_of = [char_steps(band, currents, line, process) for band in range(BANDS)]
         for band, steps in enumerate(char_steps_of):
             params = f".param b0={band & 1} b1={band >> 1} tstop={steps[-1].end * 1e9:.4f}n"
-            char_decks.append(ngspice.write_deck(folder / f"ring{band}", f"hagvco ring characterisation, band {band}",
-                                                 header, netlist, [params, wire, char_source(currents, steps)],
-                                                 char_body))
+            char_decks.append(ngspice.write_deck(folder / f"ring{band}",
+                                                 f"hagvco ring characterisation, band {band}", header, netlist,
+                                                 [params, wire, char_source(currents, steps)], char_body))
         mim_decks.append(ngspice.write_deck(folder / "mim", "hagvco band MIM capacitance", header, netlist,
                                             mim_deck_lines(sizes), ""))
     deck, steps = vco_deck(folder, header, netlist, points, process, probes)

@@ -157,10 +157,10 @@ def test_tune_run_known(process, scale):
     steps = tune.plan(points, process)
     want = [scale * value for value in floors(steps, process)]
     time, out = run_clock(steps, want)
-    found = [tune.edges.frequency(window) / 1e6 for window in tune.point_windows(tune.rising_edges(time, out, 1.2), steps)]
-    assert found == pytest.approx(want, rel=1e-3)
+    found = tune.point_windows(tune.rising_edges(time, out, 1.2), steps)
+    assert [tune.edges.frequency(window) / 1e6 for window in found] == pytest.approx(want, rel=1e-3)
     # every window begins after its settling and ends inside its point
-    for point, window in zip(steps, tune.point_windows(tune.rising_edges(time, out, 1.2), steps)):
+    for point, window in zip(steps, found):
         assert window[0] >= point.start + point.settle and window[-1] <= point.end
 
 
@@ -248,6 +248,12 @@ def test_tune_run_sources_follow_the_points():
             assert pwl_at(control, at) == pytest.approx(point.volts)
             assert pwl_at(bit0, at) == pytest.approx(1.2 * (point.band & 1))
             assert pwl_at(bit1, at) == pytest.approx(1.2 * (point.band >> 1))
+
+
+def test_one_run_needs_signoffs_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SimulationError):
+        tune.one_run([(band, 0.30) for band in range(4)])
 
 
 def test_tune_run_deck_and_its_table(tmp_path):

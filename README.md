@@ -130,13 +130,18 @@ tt (77 to 107 uA over the corners). The drawn ring is 14,306 um2 and the level s
 `model/hagvco_model.sv` is the VCO in real-number SystemVerilog: band b's period is
 T = N·C_b·V_eff,b/I + T0_b with I = K·(I0 + G·Vctrl), N = 5 and K = 8. Its figures come from a file
 of `name = value` lines (`+hagvco_params=FILE`; a line starting with # is a comment) that the tune
-bench writes at each corner as `hagvco_model.txt`, from two runs of its own beside the staircase: a
+bench writes at each corner as `hagvco_model.txt`, from two runs of its own beside its tuning run: a
 DC sweep of vtoi with its bias from the regulator and its output into a copy of the ring's diode
 (G and I0, the least-squares line over 0.15 to 0.45 V), and the ring alone, loaded as in the top,
 at two currents inside that corner's control current range (C_eff, V_eff and T0 per band). The same
 bench then runs the model in Icarus at the twenty control points and prints `model_err_pct`, the
 largest error against its own transistor points. `model/corners/{corner}.txt` holds each corner's
-figures, copied by `make corners`; their first line names the run and its commit.
+figures, copied by `make corners`; their first line names the run and its commit. The file also
+holds `tau_ctrl_ns` and `tau_band_ns`, the VCO's settling after a control step and after a band
+change as first-order time constants, for a model of the loop: from the tuning run, the slowest
+step of each kind, the time at which its single-period error last exceeds 1% of the step over
+ln 100 (13.1 and 2.4 ns at tt, 18.7 and 4.0 ns at ss_hot, `signoff sim ... tune` on commit
+d6ec707; the files in `model/corners/` predate them). `hagvco_model.sv` reads past them.
 
 | corner | G (uA/V) | I0 (uA) | T0 band 0 / 3 (ns) | model_err_pct, worst point |
 |---|---|---|---|---|
@@ -157,7 +162,7 @@ The commands, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make` | draws both layouts and extracts the ring (as every row simulates them), then runs the whole VCO at typical (function, then the tuning staircase of all four bands) and prints its tuning table in MHz |
+| `make` | draws both layouts and extracts the ring (as every row simulates them), then runs the whole VCO at typical (function, then the tuning run over all four bands) and prints its tuning table in MHz |
 | `make check` | runs the pytest tests, draws both layouts and runs the project's kit-rule script on them, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 | `make logic` | runs the band search's Icarus benches (the search around the VCO model at each corner's figures, then the reset test) and prints `failures` and `reset_unknowns` |
 | `make flow` | runs the band search through the kit's stock OpenROAD flow into `build/flow` and prints the router's violations and the slack at the slow and fast corners |
@@ -173,7 +178,9 @@ python3-venv, runs `make check` and prints its wall and CPU time.
 While designing, one bench at one corner is run as
 `signoff sim signoff/hagvco.toml BENCH --corner tt --samples 0`. The block benches (`vtoi_dc`,
 `reg_dc`, `ring_tune` and the others at the end of `signoff/hagvco.toml`) are run this way; no row
-reads them. Among them, `plates` starts band 0 from EN and from a held node and changes
+reads them. Among them, `tune_settling` runs tune's schedule with long dwells and prints how long
+the running start, a control step and a band change take to come within 0.05%, which sets tune's
+settling (`doc/design-notes.md`, Benches), and `plates` starts band 0 from EN and from a held node and changes
 bands while the VCO runs (1 to 0, 0 to 3), the figures of the band plates' bias in `doc/review.md` (P1). Outside CI, `make slowramp` runs the regulator alone on a 20 us supply ramp at every
 corner, and `make crossings` each block's shortest bench at the crossings of the specification's
 ranges (`signoff/crossings/crossings.toml`, results in `doc/review.md`). `make sweep` runs the
@@ -282,8 +289,8 @@ rest (the same benches as the full run, but for the supply deck's later window).
 | bench | simulated time per corner | CPU-minutes at tt |
 |---|---|---|
 | func | 0.33 us | 1.0 |
-| tune | 2.23 us of the whole VCO (one run a band, 0.49 to 0.62 us) and 0.66 us of the ring alone (its characterisation, corners only), a DC sweep of vtoi, one .ac run of the band MIMs and the model's Icarus run (corners only) | 7.4 |
-| tune, a mismatch sample | 1.57 us (bands 0 and 3 at their ends alone) | 4.3 (`--samples 2`, less the nominal run) |
+| tune | one run of the whole VCO over every band, 1.53 us at tt (2.09 at ss, 1.36 at ff), beside 0.43 us of the ring alone (its characterisation, corners only), a DC sweep of vtoi, one .ac run of the band MIMs and the model's Icarus run (corners only) | 6.0 (d6ec707) |
+| tune, a mismatch sample | one run of 1.16 us (bands 0 and 3 at their ends alone) | 2.9 (`--samples 2`, less the nominal run, d6ec707) |
 | supply | 6 x 0.18 us | 3.5 |
 | settle | 2 x 0.5 us | 2.9 |
 | startup | 2 us | 3.1 |

@@ -198,7 +198,10 @@ Figures fitted by the tune bench of the full run **(model)**, against its own tr
 
 Use: `iverilog -g2012 model/hagvco_model.sv YOUR_BENCH.sv`, then `vvp -n a.out
 +hagvco_params=model/corners/tt.txt`. The model has no noise and no settling: EN, the band code
-and VCTRL act on the next half period.
+and VCTRL act on the next half period. The tune bench writes the transistors' settling beside the
+figures, as first-order time constants of the slowest control step and band change of its run
+(`tau_ctrl_ns`, `tau_band_ns`; at tt 13.1 and 2.4 ns, at ss_hot 18.7 and 4.0 ns, `signoff sim`
+of tune on commit d6ec707), for a model of the loop; this model reads past them.
 
 `make sweep` runs the model over 61 control points a band at each corner; the datasheet's tuning
 curves come from there, with the transistors' points beside them:

@@ -535,7 +535,58 @@ benches run with `signoff sim` at the corner named.
   window after the first control step (0.15 to 0.225 V) at ss_hot reads 0.05 to 0.10% under the
   frequency at the end of its dwell, with the window as far from the step as before the running
   start; a longer step settling costs about 15 CPU-minutes
-  and waits for tune's rework.
+  and waits for tune's rework. Mended since (below, "One run for every band"): at ss the first
+  point settles 120 ns and each control step 140 ns.
+- **One run for every band.** Tune ran one whole-VCO run a band, each from its own running start
+  through five control points of 80 ns settling each: 2.23 us a corner, 1.57 us a mismatch sample,
+  the largest part of the full run. With the plates biased, a band change does not step the ring's
+  current and settles like a control step or faster, so tune now runs one deck a corner: at each
+  control level the bands one after another by band changes, in snake order (0.15 V: bands 0 to
+  3; 0.225 V: 3 to 0; ...), 4 control steps and 15 band changes. A mismatch sample runs the points
+  its rows read (every band's ends, bands 1 and 2 at every point) the same way, 14 points.
+  - Settling, measured first with the `tune_settling` bench (the same schedule with each point's
+    window 200 ns after the running start, 250 ns after a control step and 150 ns after a band
+    change; single periods against that later window): from the running start the VCO comes within
+    0.05% in 44, 58, 98 and 45 ns at tt, ss_cold, ss_hot and ff_cold; after a control step in at
+    most 81, 90, 112 and 65 ns; after a band change in at most 24, 33, 40 and 25 ns. These are
+    means of two neighbouring periods: a few single periods read beyond 0.05% long after their
+    step (233 ns at tt, 177 ns at ss_cold, 199 ns at ss_hot), where one edge placed late by the
+    simulator moves two neighbouring periods by up to 0.07% in opposite directions, which their
+    mean cancels. The bench prints both (`settle_*` and `settle2_*`); elsewhere they agree within
+    3 ns. The settling is per process with at least about 20% of margin over its slowest corner (tt 80 ns from
+    the start, 100 ns a control step, 40 ns a band change; ss 120, 140 and 50 ns; ff 80, 80 and
+    40 ns), never under 8 periods at the point's floor. The window of 8 periods that tune reads
+    after that settling lies within 0.015% of the later window at all four corners (the bench's
+    `window_err_*`). The old 80 ns after a control step read band 3 at 0.225 V at ss_hot 0.15% low.
+  - Floors per process: each band's floor at 0.15 V is 0.8 times the slowest corner of its process
+    by the model's figures of the full run (model/corners/, within 1.7% of its transistor points),
+    so tt and its samples and ff run shorter windows, and ss a little longer ones than the old
+    floors (0.8 times ss_cold on the schematic ring).
+  - The model's settling: from the same run the slowest control step and the slowest band change
+    each give a first-order time constant, the time after the step at which its single-period
+    error last exceeds 1% of the step, over ln 100; a step still beyond 1% when its window begins
+    fails the bench. At tt tau_ctrl_ns = 13.1 and tau_band_ns = 2.4 (the settling bench's long
+    dwells: 13.1 and 2.4), at ss_hot 18.7 and 4.0 (18.7 and 4.0). A band change is fast to 1% of
+    its step and keeps a small tail of 0.05%, so its time constant says little about its 0.05%
+    settling.
+  Against the tree before (0cdb22a; `signoff sim signoff/hagvco.toml tune --samples 0`, d6ec707
+  after): at tt every frequency within 0.028% and linearity within 0.020 points, every point within
+  0.017% of the settling bench's later windows (before: 0.027%), the model's error 1.645 against
+  1.644%, 1.53 instead of 2.23 us of the whole VCO, 360 instead of 512 and 523 CPU-seconds (two
+  runs). At ss_hot every frequency rose, by up to 0.16%, and linearity by 0.07 to 0.08 points (4.25,
+  4.08, 3.91 and 3.75% against 4.17, 4.01, 3.84 and 3.68%): the tree before read every point after
+  the start or a control step 0.03 to 0.17% under the later windows (band 0 at 0.225 V the most),
+  the one run reads each within 0.015%. The full run's ss_hot linearity rows therefore read 0.07 to
+  0.08 points low. The model's error there is 1.494 against 1.424%, 2.09 instead of 2.23 us, 362
+  against 382 CPU-seconds. With two mismatch samples (`--samples 2`) each sample's frequencies
+  moved by at most 0.031% and its linearity and overlaps by at most 0.013 points;
+  a sample simulates 1.16 instead of 1.57 us. Two samples with their nominal run took 709
+  CPU-seconds, so about 174 a sample less the 360 of the nominal run; the tree before took 1203
+  and 1284 (two runs), about 340 to 380 a sample, but it starts 27 ngspice processes at once on
+  eight cores, which inflates its CPU time, so the simulated time is the fairer measure: over the
+  four corners and eight samples tune simulates 16.4 instead of 21.5 us of the whole VCO. power,
+  whose band staircases now run through the same schedule, read 1.8795 mW at 800.68 MHz in band 1
+  at 0.4227 V, as before.
 
 - **Crossings on a ring with no wiring.** `signoff/crossings/crossings.toml` had no `[[cell]]`
   keys. Since the ring dropped its wire estimates for its extraction, `make crossings` therefore
