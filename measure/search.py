@@ -15,7 +15,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,7 +41,6 @@ WINDOWS = 3           # at most, where the nearest band needs band 0 measured
 CLOSE_CYCLES = 10     # bound on a window's close: two prescaled edges, then two reference cycles
 RESET_AT = 2.5e-9     # reset falls from high: the logic sees an input only when it changes
 COUNT_SLACK = 1.5     # the count against OUT's edges: one for the window's phase, half for rounding
-LANES = 2             # the four short runs of the bands two at a time
 TOP = "search_top"
 REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!\s*$", re.M)
 MAX_REVERSAL = 20e-12  # the step cap of the deck's .tran
@@ -249,36 +247,13 @@ def screen_reversals(text):
     return REVERSAL.sub("", text)
 
 
-def run_lanes(decks):
-    """The decks in LANES lanes, each lane's one after another."""
-    with ThreadPoolExecutor(LANES) as pool:
-        running = [pool.submit(ngspice.run, [deck]) for deck in decks]
-        failures = []
-        for job in running:
-            try:
-                job.result()
-            except SimulationError as error:
-                failures.append(str(error))
-    if failures:
-        raise SimulationError("; ".join(failures))
-
-
 def band_frequencies(header, netlist, folder, vsup):
-    """Each band's frequency at CONTROL in MHz, as the tune bench measures it: today four short
-    runs of its deck, one a band. This is the one place that knows how the bands are run; a run
-    that holds several (band, control) points would take the four runs' place here alone."""
-    body = Path("benches/tune.sp").read_text()
-    decks = []
-    for band in range(BANDS):
-        params = f".param b0={band & 1} b1={band >> 1} tstop={tune.stop_time(band, (CONTROL,)):.4g}"
-        decks.append(ngspice.write_deck(folder / f"band{band}", f"hagvco band {band} at mid control", header,
-                                        netlist, [params, tune.staircase(band, (CONTROL,))], body))
-    run_lanes(decks)
-    mhz = []
-    for band, deck in enumerate(decks):
-        time, out, _ = read_table(deck.parent / "tune.txt", 3).T
-        mhz.append(edges.frequency(tune.windows(time, out, vsup, band, (CONTROL,))[0]) / 1e6)
-    return mhz
+    """Each band's frequency at CONTROL in MHz, as the tune bench measures its points: one run from
+    the running start, the bands one after another by band changes (bands 0 to 3)."""
+    deck, steps = tune.write_run(folder / "bands", header, netlist, [(band, CONTROL) for band in range(BANDS)],
+                                 tune.process_of(), "hagvco bands at mid control")
+    ngspice.run([deck])
+    return tune.read_run(deck, steps, vsup)
 
 
 def main():

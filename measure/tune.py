@@ -206,28 +206,6 @@ def one_run(points, name="points"):
     return read_run(deck, steps, float(os.environ["SIGNOFF_VDD"]))
 
 
-# ONE BAND'S STAIRCASE
-# A run of one band over control points, in the form that the search bench's runs use: the deck's
-# own lines are .param tstop=stop_time(...) and staircase(...), which drives the band bits too.
-def band_plan(band, control):
-    return plan([(band, volts) for volts in control], process_of())
-
-
-def stop_time(band, control=CONTROL):
-    """End of a band's run over its control points."""
-    return band_plan(band, control)[-1].end
-
-
-def staircase(band, control=CONTROL):
-    """The control and band sources of a band's run over its control points, one line each."""
-    return "\n".join(sources(band_plan(band, control)))
-
-
-def windows(time, out, vsup, band, control=CONTROL):
-    """The settled window of edges of each control point of one band's run."""
-    return point_windows(rising_edges(time, out, vsup), band_plan(band, control))
-
-
 # SETTLING OF A STEP
 # A step's single periods against its settled frequency: each period's frequency stands at its
 # middle, and the time at which the error last lies beyond a limit is interpolated between the last

@@ -459,18 +459,6 @@ def test_characterisation_points_at_their_own_floors():
     assert source.startswith("ICHAR 0 ictl pwl(0 6e-05 ") and source.endswith(" 0.00012)")
 
 
-def test_one_band_staircase_as_the_search_runs_it(monkeypatch):
-    # the search bench's form: .param tstop=stop_time(...) and staircase(...) with its band's bits
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    lines = tune.staircase(2, (0.30,)).splitlines()
-    assert [line.split()[0] for line in lines] == ["vctl", "vb0", "vb1"]
-    assert pwl_at(lines[1], 50e-9) == 0.0 and pwl_at(lines[2], 50e-9) == pytest.approx(1.2)
-    want = 1.05e6 * tune.floor_mhz(2, 0.30, "tt")
-    time, out = clock([(0, want)], tune.stop_time(2, (0.30,)))
-    found = tune.windows(time, out, 1.2, 2, (0.30,))
-    assert len(found) == 1 and tune.edges.frequency(found[0]) == pytest.approx(want, rel=1e-3)
-
-
 def test_power_band_choice_both_orders():
     assert power.choose_band([1500, 1100, 900, 700]) == 2
     assert power.choose_band([700, 900, 1100, 1500]) == 3
