@@ -225,13 +225,16 @@ once by charge injection. Figures for each run are in ``doc/review.md``.
        searches.
      - medium
      - A target that the search can resolve at every corner.
-     - open, not mended yet
+     - ``search`` (row closed_loop_search): the target at least 1.5 counts from every midpoint;
+       ``logic_sim``: searches from random start phases at that margin
    * - P5
      - The model switches band and control at once, so a search that ignores its settling time
        passes the logic bench.
      - medium
      - The model settles with the transistors' time constants.
-     - open, not mended yet
+     - ``tune`` writes tau_ctrl_ns and tau_band_ns at each corner; ``logic_sim`` checks each
+       window opens settled; the faults ``search_settle_short`` and ``search_settle_first_only``;
+       ``make mutants``
    * - P6
      - The documents say C is the MIM, but MIM is 0 to 47% of each node's capacitance, V_eff is
        0.38 to 0.82 V and not the rail, T0 is 58% of band 0's top period, and the PMOS starvers
@@ -253,8 +256,9 @@ once by charge injection. Figures for each run are in ``doc/review.md``.
        two and a wire in use; duty 0.19 point inside its stretch limit at ss_hot.
      - medium
      - Budgets per configuration; OUT loaded as in use.
-     - open: OUT loaded as in use and its duty 49.5 to 49.7% (shown in ``signoff sim`` runs);
-       the CI budget not mended yet
+     - ``benches/out_load.inc`` in every bench, the duty row (49.5 to 49.7% in the full run of
+       416051d); the CI budget open: 173.2 CPU-minutes for hagvco in that run, in
+       ``signoff/pending`` (ci_budget)
 
 Third round: the quadrature variant
 -----------------------------------

@@ -45,7 +45,7 @@ bends each band (linearity at most 4.2%).
 ## Results
 
 Every figure below is from the whole `signoff run signoff/hagvco.toml` inside `.ci/run` on a clean
-clone of commit 9912ec7 with an empty HOME (the full run). The ring and the level shifter are
+clone of commit 416051d with an empty HOME (the full run). The ring and the level shifter are
 drawn, and every row simulates them extracted (capacitance only, the ring's fingers merged as
 `layout/merge_fingers.py` says); vtoi, ringreg and the top's wires between blocks are the
 schematic with estimated wire loads. tt is 1.2 V and 27 C; ss_cold, ss_hot and ff_cold are the
@@ -55,22 +55,22 @@ lock's corners. Mismatch is 8 samples at tt. Rows not met stand in `signoff/pend
 |---|---|---|---|---|---|---|
 | function_tt: frequency at 0.30 V, band 2 (MHz) | 400 to 800 | 521.5 | | | | met |
 | function: settled swing at the divider input (% of VDD) | at least 90 | 100.0 | 100.0 | 100.0 | 100.0 | met |
-| coverage_low: lowest frequency (MHz) | at most 400 | 278.2 | 188.7 | 220.4 | 356.7 | met |
-| coverage_high: highest frequency (MHz) | at least 800 | 1084 | 824.4 | 881.8 | 1339 | met |
-| overlap_01 / 12 / 23 (%) | at least 10 | 59.8 / 71.2 / 80.4 | 63.0 / 73.5 / 81.8 | 55.5 / 68.6 / 78.7 | 63.6 / 73.5 / 82.0 | met |
-| linearity_b0 / b1 / b2 / b3 (%) | at most 5 | 3.94 / 3.84 / 3.57 / 3.45 | 3.46 / 3.33 / 3.14 / 3.01 | 4.17 / 4.01 / 3.84 / 3.68 | 3.79 / 3.84 / 3.57 / 3.38 | met |
-| model: model against transistors, largest of the twenty points (%) | at most 3 | 1.64 | 1.22 | 1.42 | 1.67 | met |
-| mm_coverage_low / high (MHz), worst sample | 400 / 800 | 288.3 / 1052 | | | | met |
+| coverage_low: lowest frequency (MHz) | at most 400 | 278.2 | 188.7 | 220.5 | 356.7 | met |
+| coverage_high: highest frequency (MHz) | at least 800 | 1085 | 824.1 | 881.7 | 1338 | met |
+| overlap_01 / 12 / 23 (%) | at least 10 | 59.8 / 71.1 / 80.4 | 63.0 / 73.5 / 81.8 | 55.5 / 68.6 / 78.6 | 63.6 / 73.5 / 82.0 | met |
+| linearity_b0 / b1 / b2 / b3 (%) | at most 5 | 3.92 / 3.82 / 3.61 / 3.47 | 3.48 / 3.34 / 3.17 / 3.04 | 4.26 / 4.08 / 3.89 / 3.77 | 3.85 / 3.79 / 3.60 / 3.38 | met |
+| model: model against transistors, largest of the twenty points (%) | at most 3 | 1.63 | 1.20 | 1.52 | 1.66 | met |
+| mm_coverage_low / high (MHz), worst sample | 400 / 800 | 288.4 / 1052 | | | | met |
 | mm_overlap_01 / 12 / 23 (%), worst sample | at least 10 | 58.9 / 70.4 / 79.8 | | | | met |
-| mm_linearity_b1 / b2 (%), worst sample | at most 5 | 3.94 / 3.68 | | | | met |
-| supply_b0 / b3: frequency over 1.08 to 1.32 V (%) | at most 1 | 0.189 / 0.055 | 0.285 / 0.152 | 0.244 / 0.094 | 0.179 / 0.048 | met |
+| mm_linearity_b1 / b2 (%), worst sample | at most 5 | 3.90 / 3.70 | | | | met |
+| supply_b0 / b3: frequency over 1.08 to 1.32 V (%) | at most 1 | 0.140 / 0.033 | 0.337 / 0.119 | 0.165 / 0.082 | 0.170 / 0.041 | met |
 | pm_vtoi_low / high (deg) | at least 50 | 74.0 / 71.4 | 76.6 / 71.9 | 79.2 / 76.2 | 66.8 / 65.4 | met |
 | pm_reg_low / high (deg) | at least 50 | 76.7 / 77.2 | 77.4 / 77.6 | 79.4 / 79.6 | 75.2 / 75.6 | met |
-| settle_low / high: error 200 ns after EN (%) | at most 1 | 0.015 / 0.001 | 0.131 / 0.025 | 0.108 / 0.039 | 0.010 / 0.002 | met |
-| startup: rail 1 us after the ramp (%) | at most 2 | 0.157 | 0.135 | 0.049 | 0.193 | met |
-| power at 800 MHz, band 1 at 0.423 V (mW) | at most 2 | 1.879 | | | | met |
+| settle_low / high: error 200 ns after EN (%) | at most 1 | 0.020 / 0.031 | 0.170 / 0.010 | 0.102 / 0.037 | 0.021 / 0.003 | met |
+| startup: rail 1 us after the ramp (%) | at most 2 | 0.157 | 0.136 | 0.048 | 0.193 | met |
+| power at 800 MHz, band 1 at 0.422 V (mW) | at most 2 | 1.913 | | | | met |
 | phase_noise at 1 MHz (dBc/Hz), stretch, estimate | at most -90 | -80.1 | | | | missed, in `signoff/pending` (FM term -80.1, ring term -100.9) |
-| duty at the divider input (%), stretch | 47 to 53 | 48.2 | 47.4 | 47.2 | 49.0 | met |
+| duty at the divider input (%), stretch | 47 to 53 | 49.6 | 49.6 | 49.5 | 49.7 | met |
 | logic_bench: failed checks of the band search's bench (see Band search) | 0 | 0 | | | | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | | met |
 | logic_route: router DRC markers and antenna violations | 0 | 0 | | | | met |
@@ -81,28 +81,29 @@ The project's own rows, from the same run:
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | startup_zero: rail 1 us after release from the zero-current state (%) | at most 2 | 0.43 | 0.07 | 0.40 | 0.41 |
-| reg_overshoot_low / high: rail after a 5 mV VREF step (%), stretch | at most 20 | 0.01 / 0.22 | 0.01 / 0.06 | 0.05 / 0.09 | 0.00 / 0.00 |
-| ring alone, band 0 at 100 uA (`signoff/ring.toml`, MHz) | within 15% of the schematic's 1032.9 / 839.5 / 1162.1 | 942.9 | 746.9 | | 1090.2 |
+| reg_overshoot_low / high: rail after a 5 mV VREF step (%), stretch | at most 20 | 0.00 / 0.00 | 0.04 / 0.06 | 0.05 / 0.15 | 0.03 / 0.01 |
+| ring alone, band 0 at 100 uA (`signoff/ring.toml`, MHz) | within 15% of the schematic's 1032.9 / 839.5 / 1162.1 | 942.8 | 746.9 | | 1089.7 |
 | ring alone, band 3 at 100 uA (`signoff/ring.toml`, MHz) | within 4% of the schematic's 481.3 / 369.6 / 571.7 | 479.2 | 364.0 | | 576.9 |
-| level shifter alone at band 0's top (`signoff/lshift.toml`, settled swing %) | at least 90 | 99.99 | 99.96 | | 99.89 |
-| closed_loop_search: band search through d_cosim on the transistor VCO, W = 32, 600 MHz; final code against the band nearest 600 MHz at 0.30 V (codes) | 0 | 0 (code 1) | 0 (code 0) | 0 (code 1) | 0 (code 3) |
+| level shifter alone at band 0's top (`signoff/lshift.toml`, settled swing %) | at least 90 | 99.24 | 99.48 | | 99.97 |
+| closed_loop_search: band search through d_cosim on the transistor VCO, W = 32, the target count nearest 600 MHz's at least 1.5 counts from every midpoint of the bands' counts at 0.30 V; final code against the band nearest that target (codes) | 0 | 0 (target 31, code 1) | 0 (30, code 0) | 0 (29, code 1) | 0 (29, code 3) |
 
 The ring's own windows are argued in `signoff/ring.toml`: the extracted ring sits 6 to 11% under
 the schematic in band 0 and within 2% in band 3, and a ring with each stage node's wiring doubled
 falls outside both windows. The whole configuration ends SIGNOFF PASS in the full run (every row
-met, the phase-noise stretch row missed and printed), with its five planted faults caught:
+met, the phase-noise stretch row missed and printed), with its seven planted faults caught:
 `no_startup` and `divider_slip` (startup_zero), `vtoi_rv_width` (function_tt; it halves the
-model's G), `search_early_read` and `search_plain_sar` (logic_bench). The search bench's codes and
+model's G), `search_early_read`, `search_plain_sar`, `search_settle_short` and
+`search_settle_first_only` (logic_bench). The search bench's codes and
 frequencies are in `doc/review.md` (R2).
 
 Tuning table at tt (MHz, same run, extracted ring):
 
 ```
 band     0.150 V    0.225 V    0.300 V    0.375 V    0.450 V
-   0     589.3      743.5      873.6      986.6     1084.4
-   1     429.0      552.5      657.5      748.0      827.9
-   2     333.9      434.6      521.1      597.0      663.5
-   3     278.2      364.3      438.7      504.2      562.0
+   0     589.4      743.7      873.0      986.3     1084.5
+   1     429.1      552.4      657.6      748.6      828.1
+   2     333.9      434.8      521.3      596.8      663.5
+   3     278.2      364.4      438.9      504.3      562.0
 ```
 
 The law's terms, as the tune bench of the full run prints them (C_eff, V_eff and T0 from the ring
@@ -111,10 +112,10 @@ corner's cap setting):
 
 | corner | C_eff, bands 0 to 3 (fF) | MIM share, bands 1 / 2 / 3 (%) | V_eff, bands 0 to 3 (V) | T0, band 0 / 3 (ns) | T0 over band 0's top period (%) |
 |---|---|---|---|---|---|
-| tt | 194 / 245 / 298 / 344 | 22.4 / 36.9 / 47.8 | 0.43 / 0.49 / 0.53 / 0.56 | 0.537 / 0.873 | 58 |
-| ss_cold | 183 / 232 / 285 / 333 | 26.0 / 42.3 / 54.4 | 0.64 / 0.73 / 0.79 / 0.82 | 0.614 / 1.042 | 51 |
-| ss_hot | 191 / 245 / 301 / 352 | 24.7 / 40.0 / 51.4 | 0.47 / 0.54 / 0.58 / 0.61 | 0.674 / 1.161 | 59 |
-| ff_cold | 200 / 250 / 301 / 344 | 19.8 / 32.9 / 43.1 | 0.38 / 0.43 / 0.47 / 0.50 | 0.432 / 0.655 | 58 |
+| tt | 194 / 246 / 298 / 344 | 22.4 / 36.9 / 47.8 | 0.43 / 0.49 / 0.53 / 0.56 | 0.538 / 0.874 | 58 |
+| ss_cold | 183 / 233 / 285 / 333 | 25.9 / 42.3 / 54.4 | 0.64 / 0.73 / 0.79 / 0.83 | 0.616 / 1.039 | 51 |
+| ss_hot | 191 / 246 / 302 / 352 | 24.6 / 39.9 / 51.4 | 0.47 / 0.53 / 0.58 / 0.61 | 0.673 / 1.162 | 59 |
+| ff_cold | 200 / 250 / 301 / 344 | 19.8 / 32.9 / 43.1 | 0.38 / 0.43 / 0.47 / 0.50 | 0.432 / 0.654 | 58 |
 
 At the instant stage 3's node crosses mid-rail rising, its PMOS starver keeps 69 mV against a
 saturation voltage of 162 mV in band 0 at 0.45 V, and 116 against 135 mV in band 3 at 0.15 V
@@ -149,13 +150,15 @@ d6ec707; the files in `model/corners/` predate them). `hagvco_model.sv` reads pa
 
 | corner | G (uA/V) | I0 (uA) | T0 band 0 / 3 (ns) | model_err_pct, worst point |
 |---|---|---|---|---|
-| tt | 288.4 | 0.49 | 0.537 / 0.873 | 1.64, band 0 at 0.15 V |
-| ss_cold | 264.8 | 0.09 | 0.614 / 1.042 | 1.22, band 0 at 0.225 V |
-| ss_hot | 259.2 | 0.42 | 0.674 / 1.161 | 1.42, band 0 at 0.15 V |
-| ff_cold | 322.4 | 0.61 | 0.432 / 0.655 | 1.67, band 0 at 0.15 V |
+| tt | 288.4 | 0.49 | 0.538 / 0.874 | 1.63, band 0 at 0.15 V |
+| ss_cold | 264.8 | 0.09 | 0.616 / 1.039 | 1.20, band 0 at 0.225 V |
+| ss_hot | 259.2 | 0.42 | 0.673 / 1.162 | 1.52, band 0 at 0.15 V |
+| ff_cold | 322.4 | 0.61 | 0.432 / 0.654 | 1.66, band 0 at 0.15 V |
 
-From the full run; `model/corners/` holds the same files, copied from the tune runs of the full
-run of 6b5b289, whose figures are the same to the printed digit.
+From the full run, with the settling time constants that its tune runs measured: tau_ctrl_ns
+13.2, 14.9, 18.8 and 10.1 and tau_band_ns 2.4, 2.8, 4.1 and 1.6 at tt, ss_cold, ss_hot and
+ff_cold. `model/corners/` holds the same files, copied (`make corners`) from `signoff sim ...
+tune` runs of a6e1461 at each corner, whose figures the full run repeats to the printed digit.
 The planted fault `tests/faults/vtoi_rv_width.patch` draws R_V 1 um wide instead of 2 um: in the
 full run of 53aef0a G halved (g_ua_per_v 162.9 against 322.4 at ff_cold) and function_tt read
 339.7 MHz at tt, outside 400 to 800 MHz; the full run catches it again.
@@ -253,32 +256,35 @@ mid-search, and through a search with the VCO stopped.
 The closed-loop row (`search` bench) measures the four bands at 0.30 V first and takes as target
 the whole count nearest 600 MHz's (30 at W = 32) that lies at least 1.5 counts from every midpoint
 of two neighbouring bands' counts, so two counts that each round by up to one cannot turn the
-choice; it judges the final code against the band nearest that target. At the tree of d96c04b
-(`signoff sim`, one corner at a time) the target was 31 at tt (margin 1.53 counts, where 30 kept
-only 0.53) and 29 at ss_hot (2.06), and the search ended on the nearest band at both
-(`doc/design-notes.md`, Closed-loop search).
+choice; it judges the final code against the band nearest that target. The bands are measured in
+one run of the tune bench's form (bands 0 to 3 by band changes from the running start), and the
+search runs from the running start too. In the full run the target was 31 at tt (margin 1.53
+counts, where 30 kept only 0.34), 30 at ss_cold (1.94), 29 at ss_hot (2.09) and 29 at ff_cold
+(1.86), and the search ended on the nearest band at every corner: codes 1, 0, 1 and 3, after two
+windows at tt and ff_cold (done at 2.0 and 1.975 us) and three at ss_cold and ss_hot (2.975 and
+2.95 us).
 
-The model's files in `model/corners/` (from the tune runs of the full run of 6b5b289) hold no
-settling time constants yet, so `benches/logic_sim.sh model/corners` stops ("lacks figures:
-tau_ctrl_ns tau_band_ns") until tune runs that write them are copied there. On those files with
-tau_ctrl_ns = 15 and tau_band_ns = 8 added (estimates, in a folder under `build/`), the bench at
-commit 4decb8e gives failures = 0 and reset_unknowns = 0, with 2, 0, 1 and 1 ties at tt,
-ss_cold, ss_hot and ff_cold at W = 256 and 5, 1, 4 and 2 at W = 32, no start-phase search off
-the nearest band, and every window opened within 0.046% of settled (23 CPU-seconds). Four
-deliberate faults are entries of the configuration; on patched copies of 4decb8e (`make mutants
-LOGIC_FIGURES=...`, the same figures) the bench printed:
+In the full run the logic bench, on `model/corners/` with its time constants, gave failures = 0
+and reset_unknowns = 0, with 0, 0, 0 and 1 ties at tt, ss_cold, ss_hot and ff_cold at W = 256 and
+8, 2, 1 and 3 at W = 32, none of the 700 start-phase searches at W = 32 nor of the 160 at W = 256
+off the nearest band, and every window opened within 0.043% of settled; the least settle_cycles
+that the time constants allow were 3 (100 ns) at tt and ss_cold, 4 at ss_hot and 2 at ff_cold.
+At W = 32 and tt the old fixed target of 30, 0.34 counts from the midpoint of bands 1 and 2,
+ended on band 1 in 14 of 20 start phases and on band 2 in 6, which the bench counts as ties: the
+case of the review's finding P4. Four deliberate faults are entries of the configuration; on
+patched copies of 416051d (`make mutants`, `model/corners/` of that commit) the bench printed:
 
 | fault | what it does | failures (tt, ss_cold, ss_hot, ff_cold; W = 256, then 32) |
 |---|---|---|
-| `tests/faults/search_early_read.patch` | reads the count one reference cycle after the window closes, before the synchronised done | 715 (33, 72, 65, 28; 185, 90, 196, 46) |
-| `tests/faults/search_plain_sar.patch` | a plain two-step search, no comparison of the crossing's neighbours | 620 (45, 44, 44, 43; 109, 95, 112, 128) |
+| `tests/faults/search_early_read.patch` | reads the count one reference cycle after the window closes, before the synchronised done | 715 (49, 72, 68, 25; 174, 86, 197, 44) |
+| `tests/faults/search_plain_sar.patch` | a plain two-step search, no comparison of the crossing's neighbours | 640 (44, 44, 44, 42; 108, 96, 130, 132) |
 | `tests/faults/search_settle_short.patch` | reads settle_cycles one short | 1412 (109, 109, 109, 109; 249, 209, 249, 269), every search |
-| `tests/faults/search_settle_first_only.patch` | only the first window waits; later band changes open their window on the next edge | 2083 (155, 156, 155, 156; 369, 322, 390, 380) |
+| `tests/faults/search_settle_first_only.patch` | only the first window waits; later band changes open their window on the next edge | 2075 (156, 156, 154, 156; 358, 322, 393, 380) |
 
 Three more deliberate bugs run only under `make mutants`: settle_cycles ignored
-(`search_no_settle`, 3495 failures), the first window's band switched as it opens
-(`search_band_at_window`, 1089), and a one-flop synchroniser
-(`search_one_flop_sync`, 0 failures in every simulation and 1 from the synchroniser check).
+(`search_no_settle`, 1610 failures), the first window's band switched as it opens
+(`search_band_at_window`, 1088), and a one-flop synchroniser (`search_one_flop_sync`, 0 failures
+in every simulation and 1 from the synchroniser check).
 
 `flow/run.sh` (the `logic_flow` bench) runs the stock flow with `flow/config.mk` and
 `flow/band_search.sdc` on two cores, then reads the routed design once for each corner with that
@@ -311,36 +317,39 @@ their own; a dummy slice closes each end.
 Each corner of the full run simulates the benches below, each a single-thread ngspice run. A bench
 that reads a settled VCO starts it running (`benches/running.inc`: EN high and the stage nodes held
 at alternate levels through the operating point), which settles in 80 ns where a start from EN
-takes 200 ns; func, settle, startup, the search's own run and the phase-noise injection runs start
-from EN. CPU-minutes are user and system time of `signoff sim signoff/hagvco.toml BENCH --corner tt
---samples 0`, a few such commands side by side on eight cores, at commit 637a8b6 for func, settle,
-startup, startup_zero and loops, 44023b2 for supply and loopstep, and 6b5b289 or 6955b11 for the
-rest (the same benches as the full run, but for the supply deck's later window).
+takes 200 ns; func, settle, startup and the phase-noise injection runs start from EN. CPU-minutes are user and system time of `signoff sim signoff/hagvco.toml BENCH --corner tt
+--samples 0`, a few such commands side by side on eight cores, at the commit named beside the
+figure, or at 637a8b6 for func, startup_zero and loops, 44023b2 for loopstep, and 6b5b289 or
+6955b11 for power and pnoise.
 
 | bench | simulated time per corner | CPU-minutes at tt |
 |---|---|---|
 | func | 0.33 us | 1.0 |
 | tune | one run of the whole VCO over every band, 1.53 us at tt (2.09 at ss, 1.36 at ff), beside 0.43 us of the ring alone (its characterisation, corners only), a DC sweep of vtoi, one .ac run of the band MIMs and the model's Icarus run (corners only) | 6.0 (d6ec707) |
 | tune, a mismatch sample | one run of 1.16 us (bands 0 and 3 at their ends alone) | 2.9 (`--samples 2`, less the nominal run, d6ec707) |
-| supply | 6 x 0.18 us | 3.5 |
-| settle | 2 x 0.5 us | 2.9 |
-| startup | 2 us | 3.1 |
+| supply | 3 x 0.14 us (band 0) and 3 x 0.165 us (band 3) | 3.2 (291916c) |
+| settle | 0.5 us (band 3 at 0.15 V) and 0.41 us (band 0 at 0.45 V) | 3.0 (b1a91cb) |
+| startup | 2 us, the step capped at 50 ps | 3.0 (453d5dc) |
 | startup_zero | 1 us, with EN low so the ring does not run | 0.1 |
 | loopstep | 0.34 and 0.29 us | 1.75 |
 | loops | .ac only | 0.1 |
 | power (tt only) | about 0.1 us at the top control in each of three bands, a 0.2 us two-point staircase of the chosen band, then one or two 0.19 us runs | 2.4 |
 | pnoise (tt only) | the power search, a .noise deck, five injection runs side by side (0.33 us for the reference and the dq pair, 0.27 us for the 2 dq pair) and 37 .noise points along the waveform | 7.3 |
-| search | four 0.1 to 0.12 us runs of the bands at 0.30 V, then the search with its logic through d_cosim from the running start: 2.0 us (two windows) or 2.95 us (three) | 7.5 at 6b5b289 from EN; on a busier machine 8.5 at 0cdb22a from EN and 8.4 at d96c04b from the running start |
+| search | one run of the four bands at 0.30 V (0.29 us at tt), then the search with its logic through d_cosim from the running start: 2.0 us (two windows) or 2.95 us (three), each step about 1.6 times a plain run's cost | 9.0 (a6e1461) |
 
-The logic benches run once: logic_sim 0.16 CPU-minutes (0.35 since it runs every corner at both
-windows, from random start phases, at 4decb8e) and logic_flow 4.1 (the stock flow on two
-cores); the four logic faults rerun logic_sim. `signoff/ring.toml` simulates the ring's merged
-extraction too, 1.8 CPU-minutes for the whole configuration. The full run (`.ci/run` on a clean
-clone, eight cores) took 25 min 29 s and 161.3 CPU-minutes, under the 180 CPU-minutes that a two-core
-machine allows within CI's 120 minutes. The first full run of these benches, on 081776b before the
-running start and with the ring's rows finger by finger, took 215.5 (`doc/design-notes.md`,
-Benches); 6b5b289 took 162.2 and 6955b11 162.8. Tune at the four corners and eight samples and the closed-loop
-search take the largest parts.
+The logic benches run once: logic_sim 0.4 CPU-minutes (every corner at both windows, from random
+start phases) and logic_flow 4.1 (the stock flow on two cores); the four logic faults rerun
+logic_sim. `signoff/ring.toml` simulates the ring's merged extraction too, 1.8 CPU-minutes for the
+whole configuration. The full run (`.ci/run` on a clean clone of 416051d, eight cores) took 28 min
+58 s and 177.4 CPU-minutes, of which `signoff/hagvco.toml` 173.2, `signoff/ring.toml` 1.8,
+`signoff/lshift.toml` 0.5, the tests 1.5 and the kit rules 0.1, as `.ci/run` prints each part
+(`.ci/timed`). That is under the 180 CPU-minutes that a two-core machine allows within CI's 120
+minutes, but over the architecture's 125 for the whole run and 115 for hagvco's configuration
+(`signoff/pending`, ci_budget). The machine's speed moves these figures: the same func deck took
+62 CPU-seconds in the morning and 78 in the afternoon of the day of that run, and the previous full
+run (9912ec7, 161.3 CPU-minutes) simulated about 14% more time of the whole VCO. The closed-loop search's logic
+runs, the eight mismatch samples and the corners' tune take the largest parts
+(`doc/design-notes.md`, CI room).
 
 ## Layout of the project
 

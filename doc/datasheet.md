@@ -15,7 +15,7 @@ band search in SystemVerilog (below) picks the band before the PLL locks.
 
 Every figure in this datasheet names its source:
 
-- **full run**: `.ci/run` on a clean clone of commit 9912ec7 with an empty HOME: `signoff run
+- **full run**: `.ci/run` on a clean clone of commit 416051d with an empty HOME: `signoff run
   signoff/hagvco.toml` at four corners and eight mismatch samples; it ends SIGNOFF PASS. The ring with its band bank and the level shifter
   are drawn and every row simulates them extracted (capacitance only); vtoi, ringreg and the wires
   between blocks are the schematic with estimated wire loads. Marked **(ext)** below.
@@ -80,29 +80,27 @@ All from the full run **(ext)**; "mm" is the worst of the eight mismatch samples
 
 | parameter | conditions | tt | ss_cold | ss_hot | ff_cold | mm | limit |
 |---|---|---|---|---|---|---|---|
-| lowest frequency (MHz) | band 3, 0.15 V | 278.2 | 188.7 | 220.4 | 356.7 | 288.3 | at most 400 |
-| highest frequency (MHz) | band 0, 0.45 V | 1084 | 824.4 | 881.8 | 1339 | 1052 | at least 800 |
-| band overlap 0-1 / 1-2 / 2-3 (% of the lower band's span) | | 59.8 / 71.2 / 80.4 | 63.0 / 73.5 / 81.8 | 55.5 / 68.6 / 78.7 | 63.6 / 73.5 / 82.0 | 58.9 / 70.4 / 79.8 | at least 10 |
-| linearity, bands 0 / 1 / 2 / 3 (% of span from a line over 5 points) | untrimmed | 3.94 / 3.84 / 3.57 / 3.45 | 3.46 / 3.33 / 3.14 / 3.01 | 4.17 / 4.01 / 3.84 / 3.68 | 3.79 / 3.84 / 3.57 / 3.38 | bands 1 / 2: 3.94 / 3.68 | at most 5 |
-| frequency over 1.08 to 1.32 V (%), band 0 / band 3 | 0.30 V | 0.189 / 0.055 | 0.285 / 0.152 | 0.244 / 0.094 | 0.179 / 0.048 | | at most 1 |
-| frequency error 200 ns after EN (%), band 3 at 0.15 V / band 0 at 0.45 V | | 0.015 / 0.001 | 0.131 / 0.025 | 0.108 / 0.039 | 0.010 / 0.002 | | at most 1 |
+| lowest frequency (MHz) | band 3, 0.15 V | 278.2 | 188.7 | 220.5 | 356.7 | 288.4 | at most 400 |
+| highest frequency (MHz) | band 0, 0.45 V | 1085 | 824.1 | 881.7 | 1338 | 1052 | at least 800 |
+| band overlap 0-1 / 1-2 / 2-3 (% of the lower band's span) | | 59.8 / 71.1 / 80.4 | 63.0 / 73.5 / 81.8 | 55.5 / 68.6 / 78.6 | 63.6 / 73.5 / 82.0 | 58.9 / 70.4 / 79.8 | at least 10 |
+| linearity, bands 0 / 1 / 2 / 3 (% of span from a line over 5 points) | untrimmed | 3.92 / 3.82 / 3.61 / 3.47 | 3.48 / 3.34 / 3.17 / 3.04 | 4.26 / 4.08 / 3.89 / 3.77 | 3.85 / 3.79 / 3.60 / 3.38 | bands 1 / 2: 3.90 / 3.70 | at most 5 |
+| frequency over 1.08 to 1.32 V (%), band 0 / band 3 | 0.30 V | 0.140 / 0.033 | 0.337 / 0.119 | 0.165 / 0.082 | 0.170 / 0.041 | | at most 1 |
+| frequency error 200 ns after EN (%), band 3 at 0.15 V / band 0 at 0.45 V | | 0.020 / 0.031 | 0.170 / 0.010 | 0.102 / 0.037 | 0.021 / 0.003 | | at most 1 |
 | phase margin, V-to-I loop (deg), 0.15 / 0.45 V | .ac, loop-gain probe | 74.0 / 71.4 | 76.6 / 71.9 | 79.2 / 76.2 | 66.8 / 65.4 | | at least 50 |
 | phase margin, rail regulator (deg), lowest / highest ring current | | 76.7 / 77.2 | 77.4 / 77.6 | 79.4 / 79.6 | 75.2 / 75.6 | | at least 50 |
-| rail 1 us after a 1 us supply ramp, error against 1.25·VREF (%) | EN on VDD | 0.157 | 0.135 | 0.049 | 0.193 | | at most 2 |
+| rail 1 us after a 1 us supply ramp, error against 1.25·VREF (%) | EN on VDD | 0.157 | 0.136 | 0.048 | 0.193 | | at most 2 |
 | rail 1 us after release from the zero-current state (%) | EN low | 0.43 | 0.07 | 0.40 | 0.41 | | at most 2 |
-| supply power at 800 MHz (mW) | band 1, 0.423 V | 1.879 | | | | | at most 2 |
+| supply power at 800 MHz (mW) | band 1, 0.422 V | 1.913 | | | | | at most 2 |
 | phase noise at 1 MHz offset, 800 MHz (dBc/Hz), estimate | | -80.1 | | | | | -90 (stretch, missed) |
-| duty cycle at OUT (%) | band 2, 0.30 V | 48.2 | 47.4 | 47.2 | 49.0 | | 47 to 53 (stretch) |
+| duty cycle at OUT (%) | band 2, 0.30 V | 49.6 | 49.6 | 49.5 | 49.7 | | 47 to 53 (stretch) |
 | settled swing at OUT (% of VDD) | band 2, 0.30 V | 100.0 | 100.0 | 100.0 | 100.0 | | at least 90 |
 | frequency at 0.30 V, band 2 (MHz) | | 521.5 | | | | | 400 to 800 |
 | standby current, EN low (uA) | | 91 | 77 | 79 | 107 | | |
-| model against transistors, largest of the 20 points (%) | tune bench | 1.64 | 1.22 | 1.42 | 1.67 | | at most 3 |
+| model against transistors, largest of the 20 points (%) | tune bench | 1.63 | 1.20 | 1.52 | 1.66 | | at most 3 |
 
-The duty and power rows above are the full run's, with OUT on one clock pin and no wire. On the
-load of the operating conditions, with the level shifter of commit 678e846, `signoff sim` reads a
-duty of 49.60, 49.64, 49.47 and 49.68% (func at tt, ss_cold, ss_hot, ff_cold, crossings at VDD/2)
-and 1.913 mW at 800 MHz (power, tt); the full run has not been repeated on it (`doc/design-notes.md`,
-lshift).
+OUT's load in every row is the one of the operating conditions: the clock pins of the divider's
+first flip-flop and of the band search's prescaler, and 23.6 fF of wire (`benches/out_load.inc`).
+The duty is read at VDD/2 (`doc/design-notes.md`, lshift).
 
 ## Tuning
 
@@ -110,10 +108,10 @@ Tuning table at tt **(ext)**, MHz:
 
 | band | 0.150 V | 0.225 V | 0.300 V | 0.375 V | 0.450 V |
 |---|---|---|---|---|---|
-| 0 | 589.3 | 743.5 | 873.6 | 986.6 | 1084.4 |
-| 1 | 429.0 | 552.5 | 657.5 | 748.0 | 827.9 |
-| 2 | 333.9 | 434.6 | 521.1 | 597.0 | 663.5 |
-| 3 | 278.2 | 364.3 | 438.7 | 504.2 | 562.0 |
+| 0 | 589.4 | 743.7 | 873.0 | 986.3 | 1084.5 |
+| 1 | 429.1 | 552.4 | 657.6 | 748.6 | 828.1 |
+| 2 | 333.9 | 434.8 | 521.3 | 596.8 | 663.5 |
+| 3 | 278.2 | 364.4 | 438.9 | 504.3 | 562.0 |
 
 The gain K_VCO at 0.30 V is about 1.6 GHz/V in band 0 and 0.93 GHz/V in band 3 at tt (from the
 table's neighbouring points). The curve bends because each period holds a part that the starving
@@ -126,10 +124,10 @@ kit's cap_cmim at the corner's cap setting, over C_eff.
 
 | corner | C_eff, bands 0 to 3 (fF) | MIM share, bands 1 / 2 / 3 (%) | V_eff, bands 0 to 3 (V) | T0, band 0 / 3 (ns) | T0 over band 0's top period (%) |
 |---|---|---|---|---|---|
-| tt | 194 / 245 / 298 / 344 | 22.4 / 36.9 / 47.8 | 0.43 / 0.49 / 0.53 / 0.56 | 0.537 / 0.873 | 58 |
-| ss_cold | 183 / 232 / 285 / 333 | 26.0 / 42.3 / 54.4 | 0.64 / 0.73 / 0.79 / 0.82 | 0.614 / 1.042 | 51 |
-| ss_hot | 191 / 245 / 301 / 352 | 24.7 / 40.0 / 51.4 | 0.47 / 0.54 / 0.58 / 0.61 | 0.674 / 1.161 | 59 |
-| ff_cold | 200 / 250 / 301 / 344 | 19.8 / 32.9 / 43.1 | 0.38 / 0.43 / 0.47 / 0.50 | 0.432 / 0.655 | 58 |
+| tt | 194 / 246 / 298 / 344 | 22.4 / 36.9 / 47.8 | 0.43 / 0.49 / 0.53 / 0.56 | 0.538 / 0.874 | 58 |
+| ss_cold | 183 / 233 / 285 / 333 | 25.9 / 42.3 / 54.4 | 0.64 / 0.73 / 0.79 / 0.83 | 0.616 / 1.039 | 51 |
+| ss_hot | 191 / 246 / 302 / 352 | 24.6 / 39.9 / 51.4 | 0.47 / 0.53 / 0.58 / 0.61 | 0.673 / 1.162 | 59 |
+| ff_cold | 200 / 250 / 301 / 344 | 19.8 / 32.9 / 43.1 | 0.38 / 0.43 / 0.47 / 0.50 | 0.432 / 0.654 | 58 |
 
 Band 0 holds no MIM at all: its frequency is set by the devices' and the wiring's capacitance and
 the inverters' delay, so its top spans 824 to 1339 MHz over the corners (1.62:1), where the
@@ -139,9 +137,9 @@ edge, which puts V_eff under the rail.
 
 ## Supply sensitivity
 
-Over 1.08 to 1.32 V at 0.30 V control, the frequency moves at most 0.29% (band 0 at ss_cold).
+Over 1.08 to 1.32 V at 0.30 V control, the frequency moves at most 0.34% (band 0 at ss_cold).
 Split of the move (full run): the rail -0.03 to -0.09% (it moves 0.34 to 0.92 mV), the control
-current +0.18 to +0.24%, the rest -0.10 to +0.20%. An off band capacitor's lower plate is
+current +0.18 to +0.24%, the rest -0.13 to +0.25%. An off band capacitor's lower plate is
 held by a PMOS from its stage node, so band 0 starts alike from EN and from a held node (0.000%
 apart at ss_cold, plates bench, `doc/review.md`).
 
@@ -149,14 +147,14 @@ apart at ss_cold, plates bench, `doc/review.md`).
 
 The regulator is on with VDD and starts by itself from the zero-current state (start-up branch
 released on sensed bias current); EN then starts the control current and the ring. The frequency
-is within 0.14% of its final value 200 ns after EN at every corner. A band change while the VCO
+is within 0.17% of its final value 200 ns after EN at every corner. A band change while the VCO
 runs is within 0.06% of the new band's frequency 100 ns after the band bits move (1 to 0 and 0 to
 3, tt and ss_cold, plates bench).
 
 ## Power
 
-1.879 mW from 1.2 V at 800.6 MHz in band 1 (the slowest band that reaches 800 MHz at tt), control
-0.423 V, the divider's input excluded (full run). Split from block benches of the first release
+1.913 mW from 1.2 V at 800.3 MHz in band 1 (the slowest band that reaches 800 MHz at tt), control
+0.422 V, the divider's input and the band search's prescaler excluded (full run). Split from block benches of the first release
 at 0.418 V (ring runs of 0ac9d49, the ring before its plate bias): ring with its bias leg 946 uA,
 vtoi 373 uA, level shifter 105 uA, regulator about 77 uA.
 
@@ -197,17 +195,17 @@ Figures fitted by the tune bench of the full run **(model)**, against its own tr
 
 | corner | G (uA/V) | I0 (uA) | T0, band 0 / 3 (ns) | largest error (%), where |
 |---|---|---|---|---|
-| tt | 288.4 | 0.49 | 0.537 / 0.873 | 1.64, band 0 at 0.15 V |
-| ss_cold | 264.8 | 0.09 | 0.614 / 1.042 | 1.22, band 0 at 0.225 V |
-| ss_hot | 259.2 | 0.42 | 0.674 / 1.161 | 1.42, band 0 at 0.15 V |
-| ff_cold | 322.4 | 0.61 | 0.432 / 0.655 | 1.67, band 0 at 0.15 V |
+| tt | 288.4 | 0.49 | 0.538 / 0.874 | 1.63, band 0 at 0.15 V |
+| ss_cold | 264.8 | 0.09 | 0.616 / 1.039 | 1.20, band 0 at 0.225 V |
+| ss_hot | 259.2 | 0.42 | 0.673 / 1.162 | 1.52, band 0 at 0.15 V |
+| ff_cold | 322.4 | 0.61 | 0.432 / 0.654 | 1.66, band 0 at 0.15 V |
 
 Use: `iverilog -g2012 model/hagvco_model.sv YOUR_BENCH.sv`, then `vvp -n a.out
-+hagvco_params=model/corners/tt.txt`. The model has no noise and no settling: EN, the band code
-and VCTRL act on the next half period. The tune bench writes the transistors' settling beside the
-figures, as first-order time constants of the slowest control step and band change of its run
-(`tau_ctrl_ns`, `tau_band_ns`; at tt 13.1 and 2.4 ns, at ss_hot 18.7 and 4.0 ns, `signoff sim`
-of tune on commit d6ec707), for a model of the loop; this model reads past them.
++hagvco_params=model/corners/tt.txt`. The model has no noise. It settles as the transistors do:
+after a change of VCTRL with `tau_ctrl_ns` and after a band change with `tau_band_ns`, the
+first-order time constants of the slowest control step and band change of the tune run of the
+same corner (full run: 13.2 / 14.9 / 18.8 / 10.1 ns and 2.4 / 2.8 / 4.1 / 1.6 ns at tt, ss_cold,
+ss_hot, ff_cold); EN starts it settled.
 
 `make sweep` runs the model over 61 control points a band at each corner; the datasheet's tuning
 curves come from there, with the transistors' points beside them:
@@ -227,7 +225,7 @@ the settling time before each window and the target count are pins (W = 256 in u
 
 | figure (full run, **logic**) | value |
 |---|---|
-| self-checking bench: 69 targets at each corner's model figures (W = 256) and at tt with W = 32; failed checks | 0 |
+| self-checking bench: 69 targets at each corner's model figures (settling included), at W = 256 and W = 32, and each target at least 1.5 counts from every midpoint again from random start phases (700 searches at W = 32, 160 at W = 256); failed checks | 0 |
 | reset test: unknown outputs after reset, 324 samples of 5 outputs | 0 |
 | routed on sg13g2_stdcell: router DRC markers and antenna violations | 0 |
 | setup / hold slack at the slow corner, 5% derate (ns) | 0.491 / 0.259 |
@@ -235,17 +233,19 @@ the settling time before each window and the target count are pins (W = 256 in u
 | cells | 15,461 um2 at 35% utilisation |
 
 On the transistor VCO **(ext)**, the search runs inside ngspice through d_cosim (Icarus), W =
-32, target count 30 (600 MHz), control 0.30 V:
+32, control 0.30 V, with each corner's target the count nearest 600 MHz's (30) at least 1.5 counts
+from every midpoint of the bands' counts, which the bench measures first:
 
-| corner | final code | band nearest 600 MHz at 0.30 V | bands 0 / 1 / 2 / 3 at 0.30 V (MHz) | done after (us) |
-|---|---|---|---|---|
-| tt | 1 | 1 | 873.7 / 657.6 / 521.2 / 438.8 | 2.08 |
-| ss_cold | 0 | 0 | 646.5 / 475.6 / 372.5 / 310.5 | 3.08 |
-| ss_hot | 1 | 1 | 715.8 / 526.7 / 412.9 / 344.5 | 3.05 |
-| ff_cold | 3 | 3 | 1075.2 / 829.1 / 667.0 / 567.0 | 2.10 |
+| corner | target count (MHz) | margin (counts) | final code | band nearest the target | bands 0 / 1 / 2 / 3 at 0.30 V (MHz) | done after (us) |
+|---|---|---|---|---|---|---|
+| tt | 31 (620) | 1.53 | 1 | 1 | 873.0 / 657.6 / 521.3 / 438.9 | 2.00 |
+| ss_cold | 30 (600) | 1.94 | 0 | 0 | 646.5 / 475.8 / 372.5 / 310.6 | 2.98 |
+| ss_hot | 29 (580) | 2.09 | 1 | 1 | 716.2 / 527.2 / 413.0 / 344.7 | 2.95 |
+| ff_cold | 29 (580) | 1.86 | 3 | 3 | 1075.2 / 829.0 / 667.1 / 567.1 | 1.98 |
 
-At W = 32 one count is 20 MHz, so where the target lies near the midpoint of two bands the code
-can end one band off by rounding alone; in use W = 256 (2.5 MHz a count).
+At W = 32 one count is 20 MHz, so a target near the midpoint of two bands (600 MHz at tt lies 0.34
+counts from it) can end one band off by rounding alone; the bench keeps 1.5 counts from every
+midpoint. In use W = 256 (2.5 MHz a count).
 
 ![band search layout](layout_band_search.png)
 
@@ -255,9 +255,8 @@ The ring with its band bank (14,306 um2) and the level shifter (503 um2) are dra
 scripts from the kit's PCells (`layout/ring.py`, `layout/lshift.py`): five identical stage slices
 in one orientation, folded 1-3-5-4-2, a dummy slice at each end, the MIMs over the devices, and
 in each slice the two plate-bias PMOS in a well of their own. Both are DRC clean and LVS matched
-(`signoff/ring.toml`, `signoff/lshift.toml`, full run); the level shifter of 678e846, with its inputs
-swapped and its gate pull-up widened, is again in `signoff run signoff/lshift.toml` (SIGNOFF PASS:
-DRC, LVS and its row, 99.25% at tt at least). vtoi and the regulator are not drawn.
+(`signoff/ring.toml`, `signoff/lshift.toml`, full run); the level shifter's own row reads 99.24,
+99.48 and 99.97% of VDD at band 0's top (tt, ss_cold, ff_cold). vtoi and the regulator are not drawn.
 
 ![ring layout](layout_ring.png)
 

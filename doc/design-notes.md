@@ -641,6 +641,48 @@ benches run with `signoff sim` at the corner named.
   a run by up to 20% (the 90.8 s ran beside the pytest run); the pairs on a quiet machine put the
   load's cost at 1 to 6%. `signoff sim ... func` took 67.0 s before (0cdb22a) and 74.1 s after
   at tt, 59.0 / 59.7 s at ss_cold, 68.2 / 71.2 s at ss_hot and 71.7 / 89.6 s at ff_cold.
+- **CI room: the other benches.** Beside tune's one run and the search's (above and under Closed-loop
+  search), each bench was read for simulated time it spends on nothing, and each change checked
+  at one corner against the same tree before it (`signoff sim signoff/hagvco.toml BENCH --corner C
+  --samples 0`, CPU-seconds user and system):
+  - supply: each run stopped at 180 ns whatever its band. It now stops once its window of 8
+    periods and a spare from 120 ns fits at 0.7 times the slowest corner's frequency of the last
+    full run (ss_cold: band 0 at 0.30 V 651.9 MHz, band 3 311.8 MHz): 140 ns for band 0, 165 ns
+    for band 3. At tt every figure the same to the printed digit, 193.7 against 232.6 s.
+  - startup: 2 us of a slow ring (band 3 at 0.15 V), where the 20 ps cap, not the edges, set many
+    steps. At 50 ps the rail read 0.15702 against 0.15681% at tt (181 against 219 s) and 0.1357
+    against 0.13461% at ss_cold (137 against 175 s); a 200 ps cap ran no faster than 50 ps.
+  - settle: band 0's run at 0.45 V ran 500 ns like band 3's, though its final 16 periods (under
+    20 ns) could begin 150 ns after the 200 ns point by 410 ns at ss_cold, the slowest. At
+    ss_cold on the same tree err_hi read 0.0518 against 0.0541%, f_hi 824.12 against 824.10 MHz,
+    152 against 178 s; the rule (final value at least 150 ns after the 200 ns point) is unchanged.
+  - Tried and left as they were: loopstep with its VREF step at 120 instead of 160 ns read
+    reg_overshoot_high at ss_hot 0.079 against 0.088%, because the rail was still rising (0.4 mV
+    from the 80 to 100 ns periods to the 100 to 120 ns ones, of a 6.25 mV step) and the level
+    before the step read low; loopstep with a 50 ps cap ran slower (127 against 113 s at tt) and
+    moved both figures (0.120 and 0.161 against 0.0065 and 0.220%); settle with a 50 ps cap ran
+    3% faster and moved f_lo by 0.014%; pnoise's injection runs at 20 ps ran no faster and failed
+    the bench's own linearity check (8.3% against 5%).
+  - The machine's speed moves CPU time as much as these changes: func at tt alone on the tree of
+    0cdb22a took 62 CPU-seconds at one hour of the day and 78 two hours later. The number of
+    accepted time steps does not move with it: in a whole `signoff run signoff/hagvco.toml` of
+    a6e1461's tree (with the level shifter's GDS of the tree before it) the whole-VCO runs took 2.62
+    million steps, of them tune 0.58 million at the corners and 0.63 million in the eight samples,
+    startup 0.26, supply 0.25, settle 0.24, pnoise 0.21, loopstep 0.16, func 0.13; the search's
+    logic runs about 0.55 million more, each step costing about 1.6 times a plain run's (the
+    closed-loop deck at tt alone: 539 CPU-seconds, its band run about 40 of them, for 0.14 million
+    steps, against func's 71 s for 33 thousand). The search is thus the largest single part, then
+    the samples and the corners' tune.
+  - The full run of 416051d (`.ci/run` on a clean clone, nothing else running) took 177.4
+    CPU-minutes, hagvco's configuration 173.2, against the architecture's 125 and 115: in
+    simulated time of the whole VCO the changes above and tune's one run cut about 14% from the
+    run of 9912ec7 (161.3 CPU-minutes then), but the machine ran the same func deck 25% slower that
+    afternoon than that morning. What is left is the closed-loop search (about 0.55 million logic
+    steps over four corners, a third of the whole in equivalent steps), which only fewer windows
+    or a smaller W would shorten, each a weaker row; the samples' and corners' tune, which now
+    wait mostly on their four control steps (100 ns each at tt, 140 at ss; the VCO needs 81 and
+    112 ns to 0.05%, the rail recovering from the ring's load step); and the 2 us start-up. The
+    budget stays open in `signoff/pending`.
 - **Level shifter bench on the old rail.** `lshift_pass` ran the level shifter on a 0.8 V rail, the
   first circuit's plan, and its measures at 2 GHz found no rising crossing of VDD/2 at OUT after
   20 ns (tt, tree of 0cdb22a). It now runs on the 1.0 V rail with OUT on its load in use: duty 52.5% at 2 GHz and

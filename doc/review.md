@@ -64,6 +64,12 @@ Runs named in this section:
   mismatch samples at tt, the ring with its plate bias extracted. 25 min 29 s, 161.3 CPU-minutes;
   SIGNOFF PASS on all three configurations. 6955b11 gave the same figures but for the supply rows,
   read 40 ns earlier there (`doc/design-notes.md`, Benches).
+- **third full run**: `.ci/run` on a clean clone of commit 416051d with an empty HOME, as the
+  second, after the changes of P4, P5 and P8: the tune bench in one run a corner, the search's
+  target from its bands, the settling model, OUT on its load in use. 28 min 58 s and 177.4
+  CPU-minutes as `.ci/run` printed them: `signoff/hagvco.toml` 173.2 (26 min 32 s),
+  `signoff/lshift.toml` 0.5, `signoff/ring.toml` 1.8, the tests 1.5, the kit rules 0.1; SIGNOFF
+  PASS on all three configurations, every row of hagvco met and its seven faults caught.
 - **plate runs**: `signoff sim signoff/hagvco.toml plates --corner C --samples 0` at commit
   87e2684 for tt and ss_cold (the ring has not changed since), and the same bench on the ring of
   2764832 for comparison.
@@ -76,14 +82,37 @@ Runs named in this section:
 |---|---|---|---|
 | P1 off band plates float | plate runs; second full run (func prints the plates) | band 0 from EN and from a held start: 646.56 and 646.56 MHz at ss_cold (0.000% apart; 0.36% on the old ring), 873.82 and 873.74 MHz at tt (-0.009%; +0.22% before); a band change while running, 100 ns after the band bits move, against the new band's settled frequency: 1 to 0 0.051% (tt) and 0.0001% (ss_cold), 0 to 3 0.001% and 0.0001% (the 0.051% is the scatter of single periods of the settled trace at tt, read again at 9912ec7, where the trace settles about 30 ns after the change); in func (band 2, B0 off) the U plates swing 0.23 to 0.99 V around 0.61 V at tt and 0.22 to 1.00 V at ss_cold (-0.19 to +0.60 V before), so the switches' drain junctions stay reversed; plate devices 54 kohm at tt, about 4 ns with Cu; DRC clean, LVS matched and every row met on the new extraction | fixed |
 | P2 phase-noise estimate passes for the wrong reason | pnoise run; second full run; `tests/test_pnoise.py` | -80.1 dBc/Hz at 800.6 MHz: FM term -80.1, ring term -100.9 through the injected ISF (Gamma_rms 0.487, Gamma_dc -0.076, q_max 198.8 fF x 0.966 V); the ring term's sources: a stage's NMOS starver 47.7%, inverter PMOS 30.5%, PMOS starver 16.6%; tests on synthetic crossings with a known step and its sign, the ring formula on a case worked by hand, missing and garbled inputs | fixed; the stretch row (-90) is missed by the FM term alone |
-| P3 `make` fails in a fresh clone | `tests/test_make.py` (in every `make check`); `make` in a fresh clone | `make -n typical` on a fresh copy of the tracked files plans both layouts, the extraction and the merge before the first simulation, and `make layout` there builds the merged extraction (6 s); `git clone` of 9912ec7 and `make` with an empty HOME: exit 0, the tuning table at tt printed as in the full run, 3 min 0 s and 8.6 CPU-minutes | fixed |
-| P4 closed-loop search on a fraction of a count | `signoff sim ... search` at tt and ss_hot, d96c04b; `benches/logic_sim.sh` at 4decb8e on estimated time constants | the target is the count nearest 600 MHz's at least 1.5 counts from every midpoint of the bands' counts: 31 at tt (margin 1.53; 30 kept 0.53), 29 at ss_hot (2.06), code_err 0 at both; around the model, no search from a random start phase off the nearest band at any corner at W = 32 or 256 (`doc/design-notes.md`) | mended; not yet in a full run |
-| P5 the model does not settle | `make mutants` at 4decb8e on estimated time constants | the model settles with tau_ctrl_ns and tau_band_ns; the logic bench reads it at each window's opening and close (within 0.05%) with the least settle_cycles the model allows: settle ignored 3495 failures, one short 1412, later windows unsettled 2083, the first band switched at its window 1089; a one-flop synchroniser 0 in simulation and 1 from the synchroniser's structural check | open: `model/corners/` holds no time constants until tune runs write them |
+| P3 `make` fails in a fresh clone | `tests/test_make.py` (in every `make check`); `make` in a fresh clone | `make -n typical` on a fresh copy of the tracked files plans both layouts, the extraction and the merge before the first simulation, and `make layout` there builds the merged extraction (6 s); `git clone` of 9912ec7 and `make` with an empty HOME: exit 0, the tuning table at tt printed as in the full run, 3 min 0 s and 8.6 CPU-minutes; again on 416051d: exit 0, the tuning table at tt as in the third full run, 6 min 19 s and 7.2 CPU-minutes (tune is now one long run, not four side by side) | fixed |
+| P4 closed-loop search on a fraction of a count | third full run, row closed_loop_search; the logic bench in it | the target is the count nearest 600 MHz's at least 1.5 counts from every midpoint of the bands' counts at 0.30 V: 31 at tt (margin 1.53; 30 kept 0.34), 30 at ss_cold (1.94), 29 at ss_hot (2.09), 29 at ff_cold (1.86); code_err 0 at every corner (codes 1, 0, 1, 3); around the model, none of 700 searches at W = 32 and 160 at W = 256 from random start phases (seed 1) at targets with that margin ended off the nearest band, while the old target of 30 at tt ended on band 2 in 6 of 20 | fixed |
+| P5 the model does not settle | third full run (tune at each corner writes tau_ctrl_ns and tau_band_ns; logic_sim on `model/corners/` of a6e1461's tune runs, the same to the printed digit); `make mutants` at 416051d | the model settles first-order with the slowest control step and band change of the tune run of the same corner: tau_ctrl_ns 13.2 / 14.9 / 18.8 / 10.1 and tau_band_ns 2.4 / 2.8 / 4.1 / 1.6 (tt, ss_cold, ss_hot, ff_cold); the bench requires each window to open and close within 0.05% of settled (worst 0.043%) with the least settle_cycles the time constants allow; failures of the deliberate bugs: settle_cycles ignored 1610, one short 1412, later windows unsettled 2075, the first band switched at its window 1088, the count read early 715, a plain two-step search 640; a one-flop synchroniser 0 in simulation and 1 from the bench's structural check of `band_sync` (synthesised in Yosys: two flops and no other cell), since a zero-delay simulation cannot see it | fixed; the one-flop synchroniser is seen only by the structural check |
 | P6 the law's terms | second full run, tune | MIM share of C_eff in bands 1 / 2 / 3: 22.4 / 36.9 / 47.8% at tt, 19.8 to 54.4% over the corners; V_eff 0.43 to 0.56 V at tt, 0.38 to 0.82 V over bands and corners; T0 of band 0 0.537 ns at tt, 58% of band 0's top period (51 to 59% over the corners); band 0's top 824.4 to 1339.2 MHz over the corners (1.62:1); stage 3's PMOS starver at mid-rise 69 mV against a vdss of 162 mV (band 0, 0.45 V, tt) and 116 against 135 mV (band 3, 0.15 V); README and datasheet state the law with these terms | fixed |
 | P7 checks that lag the design | crossings; second full run (`signoff/ring.toml`); `tests/test_rules.py` | crossings on the merged extraction (table below); the ring's rows judge today's schematic, band 0 at +-15% and band 3 at +-4% of 1032.9 / 839.5 / 1162.1 and 481.3 / 369.6 / 571.7 MHz (tt, ss_cold, ff_cold), the extraction reading 942.9 / 746.9 / 1090.2 and 479.2 / 364.0 / 576.9, a ring with each node's wiring doubled outside both windows; the rule script's tests break each of the eleven wide-line rules and LU.b, each with a legal twin at the limit for the wide-line rules (22 wide-line cases, all pass) | fixed |
-| P8 CI at its ceiling, OUT lighter than in use | second full run; `signoff sim` of func at the four corners and of power at tt on 678e846 | 161.3 CPU-minutes, under 180 but over the new budget of 115 for hagvco; OUT now loads both clock pins and 23.6 fF of wire (`benches/out_load.inc`), duty 49.60 / 49.64 / 49.47 / 49.68% (tt, ss_cold, ss_hot, ff_cold), power 1.913 mW (design notes, lshift) | open: the CI budget; OUT's load shown in `signoff sim` runs, not yet in a full run |
+| P8 CI at its ceiling, OUT lighter than in use | third full run; `signoff sim` of func at the four corners on 678e846 | OUT loads the divider's and the prescaler's clock pins and 23.6 fF of wire in three sections (`benches/out_load.inc`); duty 49.60 / 49.64 / 49.47 / 49.68% (tt, ss_cold, ss_hot, ff_cold) against 48.2 / 47.4 / 47.2 / 49.0% before, power 1.913 mW (1.879 before); the run took 177.4 CPU-minutes, hagvco's configuration 173.2, against the budgets of 125 and 115: the shortened benches (table below) cut tune's simulated time by 24% and supply, startup and settle by 15 to 22% each, but the same func deck ran 25% slower on this machine in the afternoon than in the morning (design notes, CI room), and the closed-loop search's logic runs are the largest part | OUT's load and duty fixed; the CI budget open, in `signoff/pending` (ci_budget) |
 | Q1 to Q4 the quadrature variant | | the variant is not built yet | open |
 | Q5 the injection reference run | pnoise run; second full run | the reference is the same pulse train at zero amplitude and each step the half difference of a +dq and a -dq run; linearity (dq against 2 dq, largest difference over the first half of the train) 1.96% of the peak and floor (a reading with nothing injected, after the train's tail) 1.19%, against the bench's 5% limits | fixed |
+
+### CI room: the shortened benches
+
+Each bench that changed for the CPU budget, against the tree before it at one corner (`signoff sim
+signoff/hagvco.toml BENCH --corner C --samples 0`), with the tolerance held: a frequency within
+0.05%, a linearity within 0.05 points, a figure of a 1% row within 0.05 points. CPU-seconds are
+user and system time of those commands on this eight-core machine, whose speed moved by up to 25%
+over the day (design notes, CI room); the simulated time is the steadier measure.
+
+| bench | change | run | figures | tolerance | simulated time; CPU-seconds |
+|---|---|---|---|---|---|
+| tune, a corner | one run over every band: 4 control steps and 15 band changes in snake order, settling per process from the `tune_settling` bench, floors per process | tt, 0cdb22a against d6ec707 | every frequency within 0.028%, linearity within 0.020 points, model 1.644 against 1.645% | held | 2.23 against 1.53 us; 512 and 523 against 360 |
+| tune, a corner | the same | ss_hot, the same trees | frequencies up to 0.16% higher and linearity 0.07 to 0.08 points: the old runs read the points after the start and the control steps 0.03 to 0.17% under their later windows, the one run within 0.015% | outside, the old figures being the unsettled ones (design notes, One run for every band) | 2.23 against 2.09 us; 382 against 362 |
+| tune, a mismatch sample | its 14 points in one run | tt, `--samples 2`, the same trees | within 0.031%, linearity and overlaps within 0.013 points | held | 1.57 against 1.16 us; about 174 a sample after |
+| supply | each run stops once its window fits at 0.7 times the slowest corner: 140 ns for band 0, 165 ns for band 3, instead of 180 | tt, 0cdb22a against 291916c | every figure the same to the printed digit | held | 1.08 against 0.915 us; 232.6 against 193.7 |
+| startup | step capped at 50 ps instead of 20 | tt and ss_cold, 0cdb22a against 453d5dc | rail error 0.15681 against 0.15702% (tt), 0.13461 against 0.1357% (ss_cold) | held | 2 us both; 219 against 181 (tt), 175 against 137 (ss_cold) |
+| settle | band 0's run at 0.45 V ends at 410 instead of 500 ns, its final value still 150 ns after the 200 ns point | ss_cold, one tree (b1a91cb) with each deck | err_hi 0.0541 against 0.0518%, f_hi 824.10 against 824.12 MHz; err_lo the same run | held | 1.0 against 0.91 us; 178 against 152 |
+| search, the bands | the four bands at 0.30 V in one run by band changes instead of four runs | tt and ss_hot, 416051d, both ways in one bench | within 0.007% (tt) and 0.017% (ss_hot) | held | 0.41 against 0.29 us at tt, 0.61 against 0.40 at ss |
+| search, the logic's run | from the running start instead of from EN | tt and ss_hot, 0cdb22a against d96c04b | band frequencies and the last window's frequency the same to the printed digit; the final count at ss_hot 35 against 36, both roundings of 35.81 edges | held | 0.1 us less |
+
+Tried and left as they were (design notes, CI room): loopstep's VREF step at 120 ns (its level
+before the step read low at ss_hot), loopstep and settle at a 50 ps cap, the phase-noise injection
+runs at 20 ps (the bench's own linearity check failed).
 
 ## Crossings
 
