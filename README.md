@@ -317,7 +317,8 @@ their own; a dummy slice closes each end.
 Each corner of the full run simulates the benches below, each a single-thread ngspice run. A bench
 that reads a settled VCO starts it running (`benches/running.inc`: EN high and the stage nodes held
 at alternate levels through the operating point), which settles in 80 ns where a start from EN
-takes 200 ns; func, settle, startup and the phase-noise injection runs start from EN. CPU-minutes are user and system time of `signoff sim signoff/hagvco.toml BENCH --corner tt
+takes 200 ns; func, settle, startup and the phase-noise injection runs start from EN.
+CPU-minutes are user and system time of `signoff sim signoff/hagvco.toml BENCH --corner tt
 --samples 0`, a few such commands side by side on eight cores, at the commit named beside the
 figure, or at 637a8b6 for func, startup_zero and loops, 44023b2 for loopstep, and 6b5b289 or
 6955b11 for power and pnoise.
