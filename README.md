@@ -344,7 +344,8 @@ logic_sim. `signoff/ring.toml` simulates the ring's merged extraction too, 1.8 C
 whole configuration. The full run (`.ci/run` on a clean clone of 416051d, eight cores) took 28 min
 58 s and 177.4 CPU-minutes, of which `signoff/hagvco.toml` 173.2, `signoff/ring.toml` 1.8,
 `signoff/lshift.toml` 0.5, the tests 1.5 and the kit rules 0.1, as `.ci/run` prints each part
-(`.ci/timed`). That is under the 180 CPU-minutes that a two-core machine allows within CI's 120
+(`.ci/timed`); a second run of the same code on a clean clone of ae80016 took 162.0, hagvco's
+configuration 157.1. That is under the 180 CPU-minutes that a two-core machine allows within CI's 120
 minutes, but over the architecture's 125 for the whole run and 115 for hagvco's configuration
 (`signoff/pending`, ci_budget). The machine's speed moves these figures: the same func deck took
 62 CPU-seconds in the morning and 78 in the afternoon of the day of that run, and the previous full

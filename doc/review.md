@@ -87,7 +87,7 @@ Runs named in this section:
 | P5 the model does not settle | third full run (tune at each corner writes tau_ctrl_ns and tau_band_ns; logic_sim on `model/corners/` of a6e1461's tune runs, the same to the printed digit); `make mutants` at 416051d | the model settles first-order with the slowest control step and band change of the tune run of the same corner: tau_ctrl_ns 13.2 / 14.9 / 18.8 / 10.1 and tau_band_ns 2.4 / 2.8 / 4.1 / 1.6 (tt, ss_cold, ss_hot, ff_cold); the bench requires each window to open and close within 0.05% of settled (worst 0.043%) with the least settle_cycles the time constants allow; failures of the deliberate bugs: settle_cycles ignored 1610, one short 1412, later windows unsettled 2075, the first band switched at its window 1088, the count read early 715, a plain two-step search 640; a one-flop synchroniser 0 in simulation and 1 from the bench's structural check of `band_sync` (synthesised in Yosys: two flops and no other cell), since a zero-delay simulation cannot see it | fixed; the one-flop synchroniser is seen only by the structural check |
 | P6 the law's terms | second full run, tune | MIM share of C_eff in bands 1 / 2 / 3: 22.4 / 36.9 / 47.8% at tt, 19.8 to 54.4% over the corners; V_eff 0.43 to 0.56 V at tt, 0.38 to 0.82 V over bands and corners; T0 of band 0 0.537 ns at tt, 58% of band 0's top period (51 to 59% over the corners); band 0's top 824.4 to 1339.2 MHz over the corners (1.62:1); stage 3's PMOS starver at mid-rise 69 mV against a vdss of 162 mV (band 0, 0.45 V, tt) and 116 against 135 mV (band 3, 0.15 V); README and datasheet state the law with these terms | fixed |
 | P7 checks that lag the design | crossings; second full run (`signoff/ring.toml`); `tests/test_rules.py` | crossings on the merged extraction (table below); the ring's rows judge today's schematic, band 0 at +-15% and band 3 at +-4% of 1032.9 / 839.5 / 1162.1 and 481.3 / 369.6 / 571.7 MHz (tt, ss_cold, ff_cold), the extraction reading 942.9 / 746.9 / 1090.2 and 479.2 / 364.0 / 576.9, a ring with each node's wiring doubled outside both windows; the rule script's tests break each of the eleven wide-line rules and LU.b, each with a legal twin at the limit for the wide-line rules (22 wide-line cases, all pass) | fixed |
-| P8 CI at its ceiling, OUT lighter than in use | third full run; `signoff sim` of func at the four corners on 678e846 | OUT loads the divider's and the prescaler's clock pins and 23.6 fF of wire in three sections (`benches/out_load.inc`); duty 49.60 / 49.64 / 49.47 / 49.68% (tt, ss_cold, ss_hot, ff_cold) against 48.2 / 47.4 / 47.2 / 49.0% before, power 1.913 mW (1.879 before); the run took 177.4 CPU-minutes, hagvco's configuration 173.2, against the budgets of 125 and 115: the shortened benches (table below) cut tune's simulated time by 24% and supply, startup and settle by 15 to 22% each, but the same func deck ran 25% slower on this machine in the afternoon than in the morning (design notes, CI room), and the closed-loop search's logic runs are the largest part | OUT's load and duty fixed; the CI budget open, in `signoff/pending` (ci_budget) |
+| P8 CI at its ceiling, OUT lighter than in use | third full run; `signoff sim` of func at the four corners on 678e846 | OUT loads the divider's and the prescaler's clock pins and 23.6 fF of wire in three sections (`benches/out_load.inc`); duty 49.60 / 49.64 / 49.47 / 49.68% (tt, ss_cold, ss_hot, ff_cold) against 48.2 / 47.4 / 47.2 / 49.0% before, power 1.913 mW (1.879 before); the run took 177.4 CPU-minutes, hagvco's configuration 173.2 (a second `.ci/run` of the same code, on a clean clone of ae80016, 162.0 and 157.1), against the budgets of 125 and 115: the shortened benches (table below) cut tune's simulated time by 24% and supply, startup and settle by 15 to 22% each, but the same func deck ran 25% slower on this machine in the afternoon than in the morning (design notes, CI room), and the closed-loop search's logic runs are the largest part | OUT's load and duty fixed; the CI budget open, in `signoff/pending` (ci_budget) |
 | Q1 to Q4 the quadrature variant | | the variant is not built yet | open |
 | Q5 the injection reference run | pnoise run; second full run | the reference is the same pulse train at zero amplitude and each step the half difference of a +dq and a -dq run; linearity (dq against 2 dq, largest difference over the first half of the train) 1.96% of the peak and floor (a reading with nothing injected, after the train's tail) 1.19%, against the bench's 5% limits | fixed |
 
