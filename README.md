@@ -203,6 +203,9 @@ search (`layout/plot.py`, after `make flow`).
 ## Band search
 
 The band search (`rtl/`, top `band_search`) picks the band code B1 B0 for the PLL before it locks.
+The band is chosen at the temperature of the search: at the slow corner, a band chosen at 85 C
+does not reach targets just under the midpoint of bands 0 and 1 once the die has cooled to -20 C,
+so the search is run again after the temperature has moved.
 While it runs, `hold` asks the loop to hold VCTRL at 0.30 V. OUT clocks a four-flop ripple
 prescaler (divide by 16), and a counter in the prescaled domain counts its edges over a window
 of W cycles of the 40 MHz reference, so a band counts f·W/(16·40 MHz). The window crosses into

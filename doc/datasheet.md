@@ -8,10 +8,11 @@ converter sets the starving current, I_S = 8·VCTRL/R_V. The period is T = N·C_
 with N = 5, each term measured by the tune bench at every corner (Tuning, below): C_eff is the
 stage node's whole capacitance, of which the band's switched MIM is 0 to 48% at tt; V_eff, the
 swing that I_S charges, is 0.43 to 0.56 V at tt, under the rail because the starvers leave
-saturation at each edge; T0, the inverters' own delay, is 58% of band 0's top period at tt. The
-frequency follows the regulated rail and R_V, not the supply, and tracks R_V·C only in part; a
-2-bit band bank absorbs the spread. The output is 1.2 V CMOS for the divider's first flip-flop. A
-band search in SystemVerilog (below) picks the band before the PLL locks.
+saturation at each edge; T0, the inverters' own delay, is 58% of band 0's top period at tt. At DC
+and for slow changes of VDD, the frequency follows the regulated rail and R_V, not the supply, and
+tracks R_V·C only in part; a 2-bit band bank absorbs the spread. The output is 1.2 V CMOS for the
+divider's first flip-flop. A band search in SystemVerilog (below) picks the band before the PLL
+locks.
 
 Every figure in this datasheet names its source:
 
@@ -142,6 +143,8 @@ Split of the move (full run): the rail -0.03 to -0.09% (it moves 0.34 to 0.92 mV
 current +0.18 to +0.24%, the rest -0.13 to +0.25%. An off band capacitor's lower plate is
 held by a PMOS from its stage node, so band 0 starts alike from EN and from a held node (0.000%
 apart at ss_cold, plates bench, `doc/review.md`).
+These figures are static. The regulator rejects ripple on VDD of some MHz and above only in part,
+so that ripple reaches the rail and moves the frequency; no row or bench measures it.
 
 ## Start-up and settling
 
@@ -215,13 +218,16 @@ curves come from there, with the transistors' points beside them:
 ## Band search
 
 `rtl/band_search.sv` (with its prescaler, counter and synchronisers, one module a file) picks the
-band before the PLL locks. With `hold` high the loop holds VCTRL at 0.30 V; OUT clocks a
-four-flop ripple prescaler (divide by 16) whose edges a counter counts over W cycles of the
-40 MHz reference, so a band counts f·W/(16·40 MHz). The window crosses into the prescaled domain
-through a two-flop synchroniser and the count is read after a synchronised done. The search
-measures band 2, then band 3 or 1, and ends on the nearer neighbour of the target's crossing,
-spending a third window on band 0 only when bands 2 and 1 both count at or below the target. W,
-the settling time before each window and the target count are pins (W = 256 in use).
+band before the PLL locks. The band is chosen at the temperature of the search: at the slow
+corner, a band chosen at 85 C does not reach targets just under the midpoint of bands 0 and 1
+once the die has cooled to -20 C, so the search is run again after the temperature has moved.
+With `hold` high the loop holds VCTRL at 0.30 V; OUT clocks a four-flop ripple prescaler (divide
+by 16) whose edges a counter counts over W cycles of the 40 MHz reference, so a band counts
+f·W/(16·40 MHz). The window crosses into the prescaled domain through a two-flop synchroniser and
+the count is read after a synchronised done. The search measures band 2, then band 3 or 1, and
+ends on the nearer neighbour of the target's crossing, spending a third window on band 0 only when
+bands 2 and 1 both count at or below the target. W, the settling time before each window and the
+target count are pins (W = 256 in use).
 
 | figure (full run, **logic**) | value |
 |---|---|
